@@ -1,0 +1,3 @@
+# Sumvane PFSCL library
+
+__version__ = "0.1.0"

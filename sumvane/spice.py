@@ -1,0 +1,79 @@
+# ngspice runs with the kit's models
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+MODEL_LIBRARY = "cornerMOSlv.lib"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def ngspice_binary():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise SpiceError("ngspice is not on PATH")
+    return path
+
+
+def models_dir():
+    return kit.kit_dir() / "libs.tech" / "ngspice"
+
+
+def header(corner, mismatch=False):
+    """Model and temperature lines for one corner."""
+    section = f"mos_{corner.process}" + ("_mismatch" if mismatch else "")
+    library = models_dir() / "models" / MODEL_LIBRARY
+    return f".lib {library} {section}\n.temp {corner.temp:g}\n"
+
+
+def spiceinit():
+    osdi = models_dir() / "osdi"
+    lines = [f"osdi '{osdi / name}'" for name in OSDI]
+    return "\n".join(["set ngbehavior=hsa", "set num_threads=1", *lines]) + "\n"
+
+
+def run(deck, folder, name="deck", timeout=600):
+    """Run one deck in batch in its own folder and return its output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.KIT)
+    try:
+        result = subprocess.run(
+            [ngspice_binary(), "-b", path.name],
+            cwd=folder, capture_output=True, text=True, timeout=timeout, env=environment,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"ngspice timed out after {timeout} s on {path}") from error
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*Error\b|fatal|could not find|no such", output, re.I | re.M):
+        tail = "\n".join(output.splitlines()[-15:])
+        raise SpiceError(f"ngspice failed on {path} (exit {result.returncode}):\n{tail}")
+    return output
+
+
+def figures(output, names=None):
+    """Read 'name = value' lines; every name asked for must be there."""
+    values = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    if names is not None:
+        missing = [name for name in names if name.lower() not in values]
+        if missing:
+            raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
+        return {name: values[name.lower()] for name in names}
+    return values
