@@ -1,0 +1,47 @@
+# Sumvane build and checks
+
+PYTHON ?= python3
+VENV ?= build/venv
+SIGNOFF ?= signoff
+CORE ?= signoff/core.toml
+SHELL := /bin/bash
+
+ifneq ($(wildcard $(VENV)/bin/python),)
+PYTHON := $(VENV)/bin/python
+endif
+
+.PHONY: library install design views layout test signoff pending check clean
+
+# main job: install the package and build every cell
+library: install
+	$(MAKE) views
+
+install:
+	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e ".[test]"
+
+views:
+	time $(PYTHON) -m sumvane all
+
+design:
+	$(PYTHON) -m sumvane design
+
+layout:
+	$(PYTHON) -m sumvane layout
+
+test:
+	time $(PYTHON) -m pytest -q tests
+
+signoff:
+	time $(SIGNOFF) run $(CORE)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# tests, then the views from source, then sign-off on what was just built
+check: install
+	$(MAKE) test views signoff pending
+
+clean:
+	rm -rf build/design build/fit build/magic build/gds build/mag build/lef build/extracted build/signoff

@@ -1,0 +1,102 @@
+# Command line
+
+import argparse
+import json
+import sys
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+from . import cells, kit
+
+BUILD = Path("build")
+SIZES = BUILD / "design" / "sizes.json"
+
+
+def log(message):
+    print(f"sumvane: {message}", flush=True)
+
+
+def load_sizes():
+    if not SIZES.is_file():
+        raise SystemExit(f"sumvane: {SIZES} is missing; run 'python -m sumvane design' first")
+    try:
+        return cells.StageSizes(**json.loads(SIZES.read_text()))
+    except (TypeError, ValueError) as error:
+        raise SystemExit(f"sumvane: {SIZES} is garbled ({error}); run 'python -m sumvane design' again")
+
+
+def step_design(arguments):
+    from . import design, devices
+
+    kit.kit_dir()
+    log("fitting device parameters at every corner")
+    fits = devices.fit_all(BUILD / "fit")
+    devices.write_report(fits, "doc/devices.rst")
+    log("running the design procedure")
+    result = design.design(fits, folder=BUILD / "design")
+    design.write_report(result, "doc/design.rst", folder=BUILD / "design" / "report")
+    SIZES.parent.mkdir(parents=True, exist_ok=True)
+    SIZES.write_text(json.dumps(asdict(result.sizes), indent=1) + "\n")
+    log(f"stage sizes written to {SIZES}")
+
+
+def library_cells(names):
+    sizes = load_sizes()
+    return [cells.build(name, sizes) for name in names]
+
+
+def step_schematic(arguments):
+    for cell in library_cells(arguments.cells):
+        path = cells.write_schematic(cell, "cells")
+        log(f"wrote {path}")
+
+
+def step_verilog(arguments):
+    from . import verilog
+
+    for cell in library_cells(arguments.cells):
+        log(f"wrote {verilog.write(cell, 'verilog')}")
+
+
+def step_layout(arguments):
+    from . import layout
+
+    for cell in library_cells(arguments.cells):
+        started = time.monotonic()
+        paths = layout.draw(cell, BUILD)
+        log(f"drew {cell.name} in {time.monotonic() - started:.1f} s: {paths['gds']}")
+    layout.write_library_lef(cells.CELLS, BUILD, "lef/sumvane_pfscl.lef")
+    log("wrote lef/sumvane_pfscl.lef")
+
+
+def step_all(arguments):
+    step_design(arguments)
+    step_schematic(arguments)
+    step_verilog(arguments)
+    step_layout(arguments)
+
+
+STEPS = {
+    "design": step_design,
+    "schematic": step_schematic,
+    "verilog": step_verilog,
+    "layout": step_layout,
+    "all": step_all,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sumvane", description="Build the Sumvane PFSCL library.")
+    parser.add_argument("step", choices=sorted(STEPS))
+    parser.add_argument("cells", nargs="*", default=list(cells.CELLS))
+    arguments = parser.parse_args(argv)
+    unknown = [name for name in arguments.cells if name not in cells.CELLS]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(cells.CELLS)}")
+    try:
+        STEPS[arguments.step](arguments)
+    except (kit.KitError, RuntimeError) as error:
+        print(f"sumvane: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,58 @@
+# Sumvane
+
+Sumvane is a cell library in positive feedback source coupled logic (PFSCL) for the IHP SG13G2 process, and the Python package that builds it. It is meant for the digital part of a radiation-tolerant read-out chip, next to sensitive analog blocks. A PFSCL gate draws a constant tail current and switches a small swing, so it disturbs the supply and the substrate far less than static CMOS.
+
+Every signal is single-ended. A logic 1 is VDD and a logic 0 is VDD minus the swing, VDD / 3 (0.40 V at 1.20 V). Outputs must reach VDD - 0.85 x VDD / 3 for a 0 and VDD - 0.05 x VDD / 3 for a 1, and every check drives inputs at exactly those levels, so a chain of cells closes. The tail current of every gate (about 20 uA at drive 1) is set by one bias voltage, VBN, which runs as a Metal1 rail through every cell of a row.
+
+The package sizes each stage with the design procedure of "Impact of multi threshold transistor in positive feedback source coupled logic (PFSCL) fundamental cell" (Appendix, equations 32 to 37), from device parameters that it fits to ngspice sweeps of the kit's models. It writes each cell's schematic from its topology, draws the layout by writing a Magic Tcl script and running Magic in batch, and writes the LEF abstract with Magic's `lef write`.
+
+## Cells
+
+| cell | function | state |
+| --- | --- | --- |
+| pfscl_buf_1 | X = A | drawn |
+| pfscl_bias | VBN for a row segment | open |
+| pfscl_xor2_1 | X = A ^ B | open |
+| pfscl_dlhq_1 | D latch, transparent while GATE is 1 | open |
+| pfscl_dfrq_1 | D flip-flop, rising CLK, RESET_B low clears Q | open |
+
+Every cell has the ports VDD, VSS and VBN besides its signals. The open items of the library are listed in signoff/pending, which CI prints on every run.
+
+## Row template
+
+| item | value |
+| --- | --- |
+| row height | 3.78 um, as sg13g2_stdcell |
+| site | PfsclSite, 0.48 um by 3.78 um, in lef/sumvane_pfscl.lef |
+| VDD and VSS rails | Metal1, 0.44 um, centred on the top and bottom cell edges |
+| VBN rail | Metal1, 0.30 um, centred 0.84 um above the VSS rail centre, full cell width |
+| taps | continuous ptap under VSS and ntap under VDD in every cell |
+
+PFSCL cells are placed only in rows of PfsclSite, which carry the VBN rail, and never in the kit's CoreSite rows.
+
+## Tools
+
+You need the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic, ngspice with the kit's OSDI models, Python 3.11 or later, and `signoff`, the sign-off command that judges the library. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Use
+
+On a fresh machine, build the library (installs the package in build/venv, fits the devices, sizes the stages, writes schematics, Verilog, layouts and LEF):
+
+    make library
+
+Run the tests, rebuild every view from source and sign the core stage off:
+
+    make check
+
+Generated views that are committed (cells/, lef/, verilog/ and the reports in doc/) are written by `python -m sumvane all`. GDS, Magic and extraction output stay under build/.
+
+## Layout of the repository
+
+| folder | content |
+| --- | --- |
+| sumvane/ | the package: device fit, design procedure, cells, layout, Verilog |
+| cells/ | schematics, written from the topology |
+| lef/, verilog/ | committed views |
+| signoff/ | sign-off configuration, limits and the pending list |
+| tests/ | unit tests; tests/cases holds own inputs, tests/faults planted faults |
+| doc/ | device fit, design report, review table and CI budget |
