@@ -48,3 +48,18 @@ def test_sizes_garbled(tmp_path, monkeypatch):
 def test_snap_to_grid():
     assert cells.topology.snap(0.9024) == 0.9
     assert cells.topology.snap(0.1326) == 0.135
+
+
+def test_fixture_must_match_design(tmp_path):
+    print("sign-off fixture against the stage sizes")
+    config = tmp_path / "core.toml"
+    config.write_text('fixture = """\nXFLOAD FIXR VSS VDD VDD sg13_lv_pmos w=0.150u l=0.200u\n'
+                      'XFDIODE VBN VBN VSS VSS sg13_lv_nmos w=2.000u l=1.000u\n"""\n')
+    cli.check_fixture(SIZES, config)
+    with pytest.raises(RuntimeError, match="XFDIODE"):
+        cli.check_fixture(cells.StageSizes(0.9, 0.13, 1.35, 0.13, 0.15, 0.2, 1.395, 1.0), config)
+    with pytest.raises(RuntimeError, match="XFLOAD"):
+        cli.check_fixture(cells.StageSizes(0.9, 0.13, 1.35, 0.13, 0.15, 0.195, 2.0, 1.0), config)
+    config.write_text("")
+    with pytest.raises(RuntimeError, match="XFLOAD"):
+        cli.check_fixture(SIZES, config)

@@ -1,0 +1,218 @@
+# Design procedure tests
+
+import pytest
+
+from sumvane import design, kit
+from sumvane.cells import StageSizes
+from sumvane.design import CornerBounds, DesignError, LoadCheck
+from sumvane.devices import DeviceFit
+
+
+def hand_fit(r_pmin=20e3, k_n=125e-6):
+    """A typical-corner fit with round numbers: k_p 100 uA/V^2, |V_TP| 0.5 V, R_DSW 500 Ohm um."""
+    return DeviceFit(
+        corner=kit.TYPICAL.name, vdd=1.2, temp=25.0, v_swing=0.4, k_n=k_n, gm_over_id=10.0,
+        density_n=20e-6, k_p=100e-6, v_tp=0.5, r_dsw=500.0, r_pmin=r_pmin, i_low=3e-6,
+    )
+
+
+# Equations at one point each, worked by hand
+
+def test_equation_32():
+    print("equation 32: 2 x 0.10 / (1 - 1/2) = 0.40 V")
+    assert design.swing(0.10, 2.0) == pytest.approx(0.40)
+
+
+def test_equation_33():
+    # 2 x 0.4 / (2 x 20 uA) = 20 kOhm
+    assert design.load_resistance(0.4, 20e-6, 2) == pytest.approx(20e3)
+
+
+def test_equation_34():
+    # 2 x 0.4 / (2 x 11.49 kOhm) = 34.81 uA
+    assert design.high_current(0.4, 11.49e3, 2) == pytest.approx(34.813e-6, rel=1e-4)
+
+
+def test_equation_35():
+    # 2 x 50 uA / 0.8 V x (0.13 um / (100 uA/V^2 x 0.7 V) + 500e-6 Ohm m) = 0.29464 um
+    width = design.load_width(50e-6, 0.4, 100e-6, 0.7, 500.0, l_min=0.13e-6, p=2)
+    assert width == pytest.approx(0.294643e-6, rel=1e-5)
+
+
+def test_equation_36():
+    # 100 uA/V^2 x 0.15 um x 0.7 V x (20 kOhm - 500e-6 / 0.15e-6 Ohm) = 0.175 um
+    length = design.load_length(20e-6, 0.4, 100e-6, 0.7, 500.0, w_min=0.15e-6, p=2)
+    assert length == pytest.approx(0.175e-6, rel=1e-6)
+
+
+def test_equation_37():
+    # 4 x 4 x 0.13 um x 20 uA / (2 x 125 uA/V^2 x 0.16 V^2) = 1.04 um
+    width = design.pulldown_width(20e-6, 0.4, 2.0, 125e-6, l_min=0.13e-6, p=2)
+    assert width == pytest.approx(1.04e-6, rel=1e-6)
+
+
+def test_low_current():
+    # 0.15 um x 2 x 125 uA/V^2 x 0.16 V^2 / (4 x 4 x 0.13 um) = 2.8846 uA
+    current = design.low_current(0.4, 2.0, 125e-6, w_min=0.15e-6, l_min=0.13e-6, p=2)
+    assert current == pytest.approx(2.88462e-6, rel=1e-5)
+
+
+def test_stage_at_plan_values():
+    print("sizing the stage from the hand fit")
+    stage = design.size_stage(hand_fit(), 20e-6, 0.10, 2.0)
+    assert stage.load_branch == "36" and stage.pulldown_branch == "37"
+    assert (stage.w_p, stage.l_p, stage.w_n, stage.l_n) == (0.15, 0.175, 1.04, 0.13)
+
+
+# Branches on either side of I_HIGH and I_LOW
+
+def test_load_branch_around_high_current():
+    # R_Pmin from the model itself, (0.13 / (100e-6 x 0.7) + 500) / 0.15 = 15.714 kOhm, so the branches meet
+    fit = hand_fit(r_pmin=15714.29)
+    i_high = design.high_current(0.4, fit.r_pmin)
+    assert i_high == pytest.approx(25.455e-6, rel=1e-4)
+    print(f"I_HIGH = {i_high * 1e6:.2f} uA")
+
+    below = design.size_stage(fit, i_high * 0.99, 0.10, 2.0)
+    assert below.load_branch == "36"
+    assert below.w_p_raw == 0.15 and below.l_p_raw == pytest.approx(0.13167, rel=1e-3)
+
+    above = design.size_stage(fit, i_high * 1.01, 0.10, 2.0)
+    assert above.load_branch == "35"
+    assert above.l_p_raw == 0.13 and above.w_p_raw == pytest.approx(0.1515, rel=1e-3)
+
+
+def test_pulldown_branch_around_low_current():
+    fit = hand_fit()
+    i_low = design.low_current(0.4, 2.0, fit.k_n)
+    print(f"I_LOW = {i_low * 1e6:.3f} uA")
+
+    below = design.size_stage(fit, i_low * 0.99, 0.10, 2.0)
+    assert below.pulldown_branch == "W_Nmin" and below.w_n == 0.15
+
+    above = design.size_stage(fit, i_low * 1.01, 0.10, 2.0)
+    assert above.pulldown_branch == "37"
+    assert above.w_n_raw == pytest.approx(0.1515, rel=1e-3)
+
+
+def test_sizes_on_grid_and_limits():
+    assert design.round_size(0.1234, 0.13) == 0.13
+    assert design.round_size(1.0435, 0.15) == 1.045
+    assert design.round_size(0.1951, 0.13) == 0.195
+
+
+# Centre transistor window
+
+def test_window_takes_greatest_lower_and_least_upper():
+    first = CornerBounds("typ_1p20V_25C", 0.753, 1.947)
+    second = CornerBounds("slow_1p08V_m40C", 0.890, 1.500)
+    third = CornerBounds("fast_1p32V_m40C", 0.688, 2.167)
+    for order in ([first, second, third], [third, second, first], [second, first, third]):
+        assert design.combine_window(order) == (0.89, 1.5)
+
+
+def test_window_refused_when_empty():
+    first = CornerBounds("typ_1p20V_25C", 0.70, 1.00)
+    second = CornerBounds("slow_1p08V_m40C", 1.20, 2.00)
+    for order in ([first, second], [second, first]):
+        with pytest.raises(DesignError, match="window is empty"):
+            design.combine_window(order)
+
+
+def test_centre_just_past_each_bound():
+    lower, upper = 0.89, 1.435
+    assert design.choose_centre(lower, upper) == 1.13
+    assert design.check_centre(lower, lower, upper) == lower
+    assert design.check_centre(upper, lower, upper) == upper
+    with pytest.raises(DesignError, match="below the lower bound"):
+        design.check_centre(lower - 0.005, lower, upper)
+    with pytest.raises(DesignError, match="above the upper bound"):
+        design.check_centre(upper + 0.005, lower, upper)
+
+
+def test_bounds_from_search_ends():
+    inside = "lower_at_least = 0\nupper_at_least = 1\nlower_at_most = 1\nupper_at_most = 0\nlower = 0.8\nupper = 1.6\n"
+    assert design.read_bounds("typ_1p20V_25C", inside) == CornerBounds("typ_1p20V_25C", 0.8, 1.6)
+
+    never_holds = inside.replace("lower_at_most = 1", "lower_at_most = 0")
+    with pytest.raises(DesignError, match="loses its low state"):
+        design.read_bounds("typ_1p20V_25C", never_holds)
+
+    never_margin = inside.replace("upper_at_least = 1", "upper_at_least = 0")
+    with pytest.raises(DesignError, match="keeps the high level"):
+        design.read_bounds("typ_1p20V_25C", never_margin)
+
+
+def test_garbled_search_output_fails():
+    garbled = "lower_at_least = 0\nupper_at_least = 1\nlower_at_most = #\nupper_at_most = 0\nlower = 0.8\n"
+    with pytest.raises(design.spice.SpiceError, match="lower_at_most, upper"):
+        design.read_bounds("typ_1p20V_25C", garbled)
+
+
+# Load headroom
+
+def test_load_headroom_just_past_limit():
+    print("load headroom 0.1% either side of 1.3 x I_SS")
+    current = 20e-6
+    typical_pass = LoadCheck("typ_1p20V_25C", current, 1.3 * current * 1.001)
+    typical_fail = LoadCheck("typ_1p20V_25C", current, 1.3 * current * 0.999)
+    cold_pass = LoadCheck("slow_1p08V_m40C", current, 1.3 * current * 1.001)
+    cold_fail = LoadCheck("slow_1p08V_m40C", current, 1.3 * current * 0.999)
+    assert design.check_load([typical_pass, cold_pass]) == []
+    for order in ([typical_fail, cold_pass], [cold_pass, typical_fail]):
+        with pytest.raises(DesignError, match="typ_1p20V_25C") as error:
+            design.check_load(order)
+        assert "slow_1p08V_m40C" not in str(error.value)
+    for order in ([typical_pass, cold_fail], [cold_fail, typical_pass]):
+        assert design.check_load(order) == [cold_fail]
+
+
+def test_load_headroom_needs_typical():
+    with pytest.raises(DesignError, match="no load headroom measured"):
+        design.check_load([LoadCheck("slow_1p08V_m40C", 20e-6, 30e-6)])
+
+
+# Refused inputs
+
+@pytest.mark.parametrize("gain", [1.0, 0.5, -2.0])
+def test_gain_at_or_below_one_refused(gain):
+    with pytest.raises(DesignError, match="must exceed 1"):
+        design.swing(0.10, gain)
+    with pytest.raises(DesignError, match="must exceed 1"):
+        design.design({}, gain=gain)
+
+
+@pytest.mark.parametrize("margin", [0.0, -0.10])
+def test_noise_margin_not_positive_refused(margin):
+    with pytest.raises(DesignError, match="must be positive"):
+        design.design({}, noise_margin=margin)
+
+
+def test_unknown_kit_refused():
+    with pytest.raises(kit.KitError, match="nokit"):
+        design.design({}, kit_name="nokit")
+
+
+def test_missing_corner_fit_refused():
+    with pytest.raises(DesignError, match="no device fit"):
+        design.design({kit.TYPICAL.name: hand_fit()})
+
+
+# The transfer-curve reduction in ngspice
+
+def test_worse_sweep_counts(tmp_path):
+    print("measuring pfscl_buf_1 at the typical corner with a centre width that has hysteresis")
+    sizes = StageSizes(w_n=1.045, l_n=0.13, w_centre=2.07, l_centre=0.13,
+                       w_p=0.15, l_p=0.195, w_tail=1.395, l_tail=1.0)
+    corner = kit.TYPICAL
+    level = design.levels(corner, 0.4)
+    output = design.spice.run(design.measure_deck(corner, sizes, level), tmp_path)
+    values = design.spice.figures(output, design.MEASURED)
+    print({name: round(value, 4) for name, value in values.items()})
+
+    # the rising sweep trips later, so its high-side margin is the lesser
+    assert values["hysteresis"] > 0.005
+    assert values["nmh_rise"] < values["nmh_fall"]
+    assert values["nmh"] == pytest.approx(values["nmh_rise"])
+    assert values["nml"] == pytest.approx(min(values["nml_rise"], values["nml_fall"]))
+    assert values["hold"] <= level.high_zero and values["reach"] >= level.low_one
