@@ -60,3 +60,37 @@ Findings of the first review
      - medium
      - R_P is fitted as the large-signal resistance at a drop of V_SWING, the load must carry 1.3 x I_SS in saturation, and the tail current is reported at every corner.
      - The fit report (doc/devices.rst), its unit test against an ngspice operating point, and the refusal test of the design procedure (tests/test_design.py).
+
+Cases of the second review
+--------------------------
+
+A second review read the plan and the specification without simulating. Each case below held for the plan. The configuration row that now stands for it is named, and where the part is not built yet, the row is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - #
+     - Case
+     - Shortest run that shows it
+     - State
+   * - 1
+     - Every corner is global, so the bias replica and each gate are identical in simulation, and the 0 level has little room for mismatch. The swing row alone reads only the replica.
+     - Thirty fixed-seed mismatch samples of pfscl_buf_1 at the typical corner with the design's sizes, its stand-in bias devices apart from the cell's, input at the highest 0. The output 0 level is 0.785 V with a sigma of 42 mV, against a limit of 0.860 V, so the mean is only 1.8 sigma inside the window (0.856 V at worst of 30).
+     - Still open. The project row zero_level_mismatch (three sigma of headroom under the highest 0, 30 samples) is pending until the margin bench exists and the loads, tails and switches are sized to a stated sigma.
+   * - 2
+     - A strike on VBN or in the bias amplifier takes the tail current from every gate of a row segment, and each latch then settles at random. No row judges a strike in pfscl_bias.
+     - Not run, because pfscl_bias is not built yet.
+     - Not built yet. The project row qcrit_bias requires that no strike on a pfscl_bias node below the kit flip-flop's critical charge flips a latch on its VBN, at the least and greatest fan-out. It is pending.
+   * - 3
+     - The storage row takes only storage nodes, while a strike on the internal clock or reset complement can steer the tail and overwrite the latch at a smaller charge.
+     - Not run, because the latch is not built yet.
+     - Not built yet. The project row qcrit_sequential takes the least charge on any internal node that changes the stored value, with D equal and opposite to Q, for the PFSCL and the kit cells. It is pending.
+   * - 4
+     - The CI budget of the plan is spent on the core cells, so the full configuration would not fit in 60 minutes.
+     - The CI budget report measures each step of the core run on 2 cores.
+     - Still open. The budget report gives the measured core figures and the projection for the full library. The full configuration does not exist yet.
+   * - 5
+     - Hold is assigned to the fast corner, but delay and constraint tables are made only at the typical and slow corners.
+     - Not run, because no Liberty file is built yet.
+     - Not built yet. The core configuration now names a Liberty file at fast_1p32V_m40C as well, so liberty, arcs and logic judge that corner once the characteriser exists. The routed block's hold check at the fast corner is part of the block, which is pending.
