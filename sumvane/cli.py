@@ -49,7 +49,7 @@ def check_fixture(sizes, config=Path("signoff/core.toml")):
     text = config.read_text()
     wanted = {
         "XFLOAD": f"sg13_lv_pmos w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u",
-        "XFDIODE": f"sg13_lv_nmos w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u",
+        "XFDIODE": f"sg13_lv_nmos w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u ng={cells.tail_fingers(sizes.w_tail)}",
     }
     for device, size in wanted.items():
         match = re.search(rf"^{device} .*$", text, re.M)

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import cells, devices, kit, spice
-from .cells.topology import NMOS, PMOS, StageSizes, snap
+from .cells.topology import NMOS, PMOS, StageSizes, snap, tail_fingers
 
 P = 2
 L_MIN = devices.L_MIN
@@ -196,7 +196,7 @@ def levels(corner, v_swing):
     return Levels(corner.vdd, v_swing * corner.vdd / kit.TYPICAL.vdd)
 
 
-def bias_lines(sizes, level):
+def bias_lines(sizes, level, fingers=None):
     """VBN from a replica load held one swing below VDD, mirrored into a tail-sized diode."""
     return "\n".join([
         "* bias: replica load current mirrored into a diode of the tail's size",
@@ -205,7 +205,8 @@ def bias_lines(sizes, level):
         f"VREPLICA rs 0 {level.vdd - level.swing:.6g}",
         "VSENSE rep rs 0",
         "FMIRROR vbias vbn VSENSE 1",
-        f"XDIODE vbn vbn 0 0 {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u",
+        f"XDIODE vbn vbn 0 0 {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u "
+        f"ng={fingers or tail_fingers(sizes.w_tail)}",
     ])
 
 
@@ -276,19 +277,23 @@ class TailStep:
     current: float
 
 
+TAIL_SEARCH_FINGERS = 2
+
+
 def tail_deck(corner, sizes, level):
     limit = TAIL_MARGIN
     lines = [
         f"* tail headroom of a two-level stack at {corner.name}",
         spice.header(corner).rstrip(),
-        bias_lines(sizes, level),
+        # The search alters w only, so it keeps the least finger count the layout draws
+        bias_lines(sizes, level, fingers=TAIL_SEARCH_FINGERS),
         "* load, two switches fully on, tail",
         f"VDD vdd 0 {corner.vdd:g}",
         f"VON on 0 {level.low_one:.6g}",
         f"XLOAD out 0 vdd vdd {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u",
         f"XUPPER out on mid 0 {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u",
         f"XLOWER mid on tail 0 {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u",
-        f"XTAIL tail vbn 0 0 {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u",
+        f"XTAIL tail vbn 0 0 {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u ng={TAIL_SEARCH_FINGERS}",
         ".control",
         "setplot const",
         f"let lo = ln({TAIL_RANGE[0]:g})",

@@ -1,13 +1,14 @@
 # pfscl_buf_1, the fundamental cell with one input
 
-from .topology import NMOS, PMOS, Cell, Device
+from .topology import NMOS, PMOS, Cell, Device, tail_fingers
 
 
 def pfscl_buf(sizes, name="pfscl_buf_1"):
     cell = Cell(name=name, inputs=("A",), outputs=("X",), function={"X": "A"})
 
     # tail on VBN
-    cell.devices.append(Device("MT", NMOS, "S", "VBN", "VSS", "VSS", sizes.w_tail, sizes.l_tail))
+    cell.devices.append(Device("MT", NMOS, "S", "VBN", "VSS", "VSS", sizes.w_tail, sizes.l_tail,
+                               tail_fingers(sizes.w_tail)))
 
     # input branch pulls YN, centre branch pulls X
     cell.devices.append(Device("M1", NMOS, "YN", "A", "S", "VSS", sizes.w_n, sizes.l_n))

@@ -7,10 +7,25 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 GRID_UM = 0.005
 
+# The tail is drawn in an even number of fingers, each contacted under the VBN
+# rail, and no finger wider than this. Its bias replica must copy the same
+# fingers, because narrow fingers carry measurably less current per um.
+TAIL_FINGER_UM = 1.0
+
 
 def snap(value_um):
     """Round a size to the 5 nm grid."""
     return round(round(value_um / GRID_UM) * GRID_UM, 3)
+
+
+def tail_fingers(width_um):
+    """The least even finger count that keeps every tail finger within TAIL_FINGER_UM."""
+    if not width_um > 0:
+        raise ValueError(f"tail width must be positive, not {width_um}")
+    count = 2
+    while width_um / count > TAIL_FINGER_UM + 1e-9:
+        count += 2
+    return count
 
 
 @dataclass(frozen=True)
