@@ -18,7 +18,7 @@ library: install
 
 install:
 	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet -e ".[test]"
+	time $(VENV)/bin/python -m pip install --quiet -e ".[test]"
 
 views:
 	time $(PYTHON) -m sumvane all
@@ -39,9 +39,9 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# tests, then the views from source, then sign-off on what was just built
+# tests, then the views from source, the open items, and sign-off on what was just built
 check: install
-	$(MAKE) test views signoff pending
+	$(MAKE) test views pending signoff
 
 clean:
 	rm -rf build/design build/fit build/magic build/gds build/mag build/lef build/extracted build/signoff
