@@ -3,13 +3,16 @@
 import dataclasses
 import re
 import stat
+import tomllib
+from pathlib import Path
 
 import pytest
 
 from sumvane import cells, layout
 from sumvane.cells.topology import NMOS, Cell, Device
+from sumvane.layout.drawing import Box
 from sumvane.layout.lef import without_masterslice
-from sumvane.layout import stage, template
+from sumvane.layout import neighbours, stage, strip, template
 from sumvane.layout.template import LayoutError
 
 SIZES = cells.StageSizes(w_n=0.9, l_n=0.13, w_centre=1.35, l_centre=0.13, w_p=0.15, l_p=0.2,
@@ -174,6 +177,151 @@ def test_hardening_rules_of_the_row(changes):
     taps = {box.layer: box for box in drawing.boxes if box.layer in ("psd", "nsd")}
     assert (taps["psd"].x0, taps["psd"].x1) == (0, drawing.width)
     assert (taps["nsd"].x0, taps["nsd"].x1) == (0, drawing.width)
+
+
+@pytest.mark.parametrize("box, fails", [
+    (("ndiff", 840, 1045, 1180, 2090), False),
+    (("ndiff", 835, 1045, 1180, 2090), True),
+    (("ndiff", 4580, 1045, 4920, 2090), False),
+    (("ndiff", 4580, 1045, 4925, 2090), True),
+    (("ndiff", 110, 150, 400, 1140), False),
+    (("ndiff", 5360, 150, 5650, 1145), True),
+    (("ndc", 700, 1600, 860, 1760), True),
+    (("pdiff", 110, 3000, 400, 3300), False),
+])
+def test_edge_zones(box, fails):
+    print(f"edge zones of a 5.76 um cell against {box}")
+    boxes = [Box(*box)]
+    if fails:
+        with pytest.raises(LayoutError, match="within 0.840 um of a side edge"):
+            template.check_edge_zones(boxes, 5760)
+    else:
+        template.check_edge_zones(boxes, 5760)
+
+
+@pytest.mark.parametrize("changes", CORNERS)
+def test_nmos_clear_of_a_neighbour_well(changes):
+    print(f"H5 against wells overhanging both edges, in both flips, for {changes}")
+    drawing = layout.plan(buffer(**changes))
+    width = drawing.width
+    nmos = [box for box in drawing.boxes if box.layer in ("ndiff", "ndc")]
+    mirrored = [Box(box.layer, width - box.x1, box.y0, width - box.x0, box.y1) for box in nmos]
+    far = 100000
+    wells = [Box("nwell", -far, template.NEIGHBOUR_NWELL_BOTTOM, template.NEIGHBOUR_NWELL_OVERHANG, far),
+             Box("nwell", width - template.NEIGHBOUR_NWELL_OVERHANG, template.NEIGHBOUR_NWELL_BOTTOM,
+                 width + far, far)]
+    for boxes in (nmos, mirrored):
+        assert min(distance(a, b) for a in boxes for b in wells) >= template.NMOS_TO_NWELL
+        template.check_edge_zones(boxes, width)
+
+    # the cell's own wells must fit what its neighbours allow for, and either
+    # merge with a neighbour's overhang or keep NW.b from it
+    for well in nm_boxes(drawing, "nwell"):
+        assert well.y0 >= template.NEIGHBOUR_NWELL_BOTTOM
+        assert max(-well.x0, well.x1 - width) <= template.NEIGHBOUR_NWELL_OVERHANG
+        for gap in (well.x0, width - well.x1):
+            assert gap <= -template.NEIGHBOUR_NWELL_OVERHANG or \
+                gap >= template.NEIGHBOUR_NWELL_OVERHANG + template.NWELL_SPACE
+
+
+def test_edge_zone_covers_the_kit_cells():
+    config = Path(__file__).resolve().parents[1] / "signoff" / "core.toml"
+    abuts = tomllib.loads(config.read_text()).get("library", {}).get("abuts")
+    assert abuts, f"{config} names no kit cells in library.abuts"
+    print(f"NWell at the edges of {', '.join(abuts)}")
+    wells = neighbours.edge_wells(abuts)
+    for name in abuts:
+        for side in ("left", "right"):
+            print(f"  {name} {side}: (overhang, bottom) {wells[name][side]} nm")
+            if wells[name][side] is not None:
+                overhang, bottom = wells[name][side]
+                assert overhang <= template.NEIGHBOUR_NWELL_OVERHANG
+                assert bottom >= template.NEIGHBOUR_NWELL_BOTTOM
+    assert template.EDGE_ZONE == 840 and template.EDGE_ZONE_CEILING == 1140
+
+
+def gds_real(value):
+    exponent = 64
+    while value >= 1:
+        value, exponent = value / 16, exponent + 1
+    while value < 1 / 16:
+        value, exponent = value * 16, exponent - 1
+    return bytes([exponent]) + round(value * 2 ** 56).to_bytes(7, "big")
+
+
+def write_gds(path, name, boxes):
+    """A one-cell GDS of (layer, datatype, x0, y0, x1, y1) boxes in nm."""
+    def record(kind, data=b""):
+        return (len(data) + 4).to_bytes(2, "big") + kind.to_bytes(2, "big") + data
+
+    def text(value):
+        data = value.encode()
+        return data + b"\0" * (len(data) % 2)
+
+    def shorts(*values):
+        return b"".join(value.to_bytes(2, "big", signed=True) for value in values)
+
+    stream = record(0x0002, shorts(600)) + record(0x0102, shorts(*[1] * 12)) + record(0x0206, text("test"))
+    stream += record(0x0305, gds_real(0.001) + gds_real(1e-9))
+    stream += record(0x0502, shorts(*[1] * 12)) + record(0x0606, text(name))
+    for layer, datatype, x0, y0, x1, y1 in boxes:
+        points = (x0, y0, x1, y0, x1, y1, x0, y1, x0, y0)
+        stream += record(0x0800) + record(0x0D02, shorts(layer)) + record(0x0E02, shorts(datatype))
+        stream += record(0x1003, b"".join(value.to_bytes(4, "big", signed=True) for value in points))
+        stream += record(0x1100)
+    path.write_bytes(stream + record(0x0700) + record(0x0400))
+    return path
+
+
+@pytest.mark.parametrize("inner, bottom", [
+    ((595, 1000, 700, 1200), 1000),
+    ((600, 1000, 700, 1200), 1750),
+    ((1300, 1000, 1405, 1200), 1000),
+    ((1200, 1000, 1400, 1200), 1750),
+])
+def test_edge_wells_take_the_lowest_near_an_edge(tmp_path, inner, bottom):
+    print(f"a second well at {inner} beside the 2 um cell's band")
+    outline = (189, 4, 0, 0, 2000, 3780)
+    band = (31, 0, -240, 1750, 2240, 4170)
+    for order in ((outline, band, (31, 0, *inner)), ((31, 0, *inner), band, outline)):
+        gds = write_gds(tmp_path / "edge.gds", "edge_cell", order)
+        wells = neighbours.edge_wells(["edge_cell"], gds)["edge_cell"]
+        side = "left" if inner[0] < 1000 else "right"
+        assert wells[side] == (240, bottom)
+
+
+def test_edge_wells_fail_clearly(tmp_path, monkeypatch):
+    print("edge wells of a missing cell, of no cells, from a missing GDS, without klayout, garbled")
+    with pytest.raises(LayoutError, match="no cell sg13g2_nocell"):
+        neighbours.edge_wells(["sg13g2_nocell"])
+    with pytest.raises(LayoutError, match="no kit cells"):
+        neighbours.edge_wells([])
+    with pytest.raises(LayoutError, match="cell GDS is missing"):
+        neighbours.edge_wells(["sg13g2_fill_1"], tmp_path / "none.gds")
+    gds = tmp_path / "cells.gds"
+    gds.write_bytes(b"")
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(LayoutError, match="klayout is not on PATH"):
+        neighbours.edge_wells(["sg13g2_fill_1"], gds)
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    program = bin_dir / "klayout"
+    program.write_text("#!/bin/sh\necho 'EDGE {\"cell\": \"sg13g2_fill_1\", \"left\": [240'\n")
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{bin_dir}:/usr/bin:/bin")
+    with pytest.raises(LayoutError, match="garbled edge line"):
+        neighbours.edge_wells(["sg13g2_fill_1"], gds)
+
+
+def test_contact_clear_of_a_poly_end():
+    print("butted contact below the tail poly, just clear of it and just too close")
+    clear = stage.BUTT_ROW + template.CONTACT + template.CONTACT_IN_ACTIVE + template.POLY_TO_ACTIVE
+    for length, gap, margin in ((1000, 0, template.CONTACT_IN_ACTIVE),
+                                (1000, -template.GRID, template.CONTACT_IN_ACTIVE + template.POLY_TO_ACTIVE),
+                                (130, 0, template.CONTACT_IN_ACTIVE + 40)):
+        gate = strip.Gate("VBN", "MT", length, 1500, 2090, clear + gap, 2270)
+        assert gate.contact_clearance("left", stage.BUTT_ROW) == margin
+        assert gate.contact_clearance("right", stage.BUTT_ROW) == margin
 
 
 @pytest.mark.parametrize("code, output, message", [

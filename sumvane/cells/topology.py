@@ -8,9 +8,10 @@ PMOS = "sg13_lv_pmos"
 GRID_UM = 0.005
 
 # The tail is drawn in an even number of fingers, each contacted under the VBN
-# rail, and no finger wider than this. Its bias replica must copy the same
-# fingers, because narrow fingers carry measurably less current per um.
-TAIL_FINGER_UM = 1.0
+# rail, and no finger wider than this, which still fits the NMOS band under
+# 1 um loads. Its bias replica must copy the same fingers, because narrow
+# fingers carry measurably less current per um.
+TAIL_FINGER_UM = 0.75
 
 
 def snap(value_um):

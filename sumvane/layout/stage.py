@@ -142,7 +142,8 @@ def draw_stage(cell, stage, top, extra=0):
 
     # choose fingers that fit the two bands
     odd = range(1, 16, 2)
-    tail_parts = fingers(nm(stage.tail, stage.tail.w, "w"), top - TAIL_FLOOR, range(2, 17, 2))
+    # the topology sets the tail fingers, which its bias replica copies
+    tail_parts = fingers(nm(stage.tail, stage.tail.w, "w"), top - TAIL_FLOOR, (stage.tail.fingers,))
     switch_parts = fingers(nm(stage.switch, stage.switch.w, "w"), top - SWITCH_FLOOR, odd)
     centre_parts = fingers(nm(stage.centre, stage.centre.w, "w"), top - SWITCH_FLOOR, odd)
     if not (tail_parts and switch_parts and centre_parts):
@@ -197,10 +198,10 @@ def draw_stage(cell, stage, top, extra=0):
     sources[len(sources) // 2].extra = extra
     link(items)
 
-    # place it clear of the tie pad at the left edge
+    # place it clear of the tie pad and out of the left edge zone
     low = columns[0].span()[0]
     left = TIE_PAD[1] if low < TIE_ROW + t.CONTACT + t.POLY_CONTACT_TO_ACTIVE else TIE_LINE[1]
-    nmos_right = place(items, left + t.POLY_TO_ACTIVE)
+    nmos_right = place(items, max(left + t.POLY_TO_ACTIVE, t.EDGE_ZONE))
     gates = [item for item in items if isinstance(item, Gate)]
     switch_gates = [gate for gate in gates if gate.device == stage.switch.name]
     tail_gates = [gate for gate in gates if gate.device == stage.tail.name]
@@ -338,11 +339,12 @@ def draw_stage(cell, stage, top, extra=0):
 
     # size the cell from the widest layer
     pdiff = drawing.extent({"pdiff"})
-    width = t.cell_width(max(nmos_right + t.EDGE_ACTIVE,
+    width = t.cell_width(max(nmos_right + t.EDGE_ZONE,
                              pdiff[1] + t.NWELL_OVER_PDIFF + t.NWELL_EDGE_CLEARANCE,
                              drawing.extent({"poly"})[1] + t.EDGE_POLY,
                              drawing.extent({"metal1"})[1] + t.EDGE_METAL1))
     drawing.width = width
+    t.check_edge_zones(drawing.boxes, width)
 
     # draw the wells, taps and rails of the row template
     nwell_bottom = min(box.y0 for box in drawing.boxes if box.layer == "pdiff") - t.NWELL_OVER_PDIFF

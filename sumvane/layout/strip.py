@@ -32,10 +32,23 @@ class Gate:
     def width(self):
         return self.top - self.bottom
 
+    def on_channel(self, y0, y1):
+        return self.bottom <= y0 and y1 <= self.top
+
+    def reach(self):
+        """Lowest and highest y of the poly, pads included."""
+        return (min([self.poly_bottom] + [pad[2] for pad in self.pads]),
+                max([self.poly_top] + [pad[3] for pad in self.pads]))
+
     def clearance(self, side, y0, y1):
         """Distance that diffusion spanning y0..y1 keeps from this gate's edge."""
-        if self.bottom <= y0 and y1 <= self.top:
+        if self.on_channel(y0, y1):
             return 0
+        # Past the ends of the poly the columns on both sides face each
+        # other across the gate, so each keeps half of Act.b from the gate line
+        low, high = self.reach()
+        if y1 + t.POLY_TO_ACTIVE <= low or high + t.POLY_TO_ACTIVE <= y0:
+            return max(0, t.snap_up(-(-(t.ACTIVE_SPACE - self.length) // 2)))
         need = t.POLY_TO_ACTIVE
         for dx0, dx1, py0, py1 in self.pads:
             if py0 < y1 + t.POLY_TO_ACTIVE and y0 - t.POLY_TO_ACTIVE < py1:
@@ -49,10 +62,15 @@ class Gate:
 
     def contact_clearance(self, side, row):
         band = (row - t.CONTACT_IN_ACTIVE, row + t.CONTACT + t.CONTACT_IN_ACTIVE)
-        return max(t.CONTACT_TO_GATE, self.clearance(side, *band) + t.CONTACT_IN_ACTIVE)
+        low, high = self.reach()
+        near = t.CONTACT_TO_GATE
+        if row + t.CONTACT + t.CONTACT_TO_GATE <= low or high + t.CONTACT_TO_GATE <= row:
+            near = 0
+        return max(near, self.clearance(side, *band) + t.CONTACT_IN_ACTIVE)
 
     def breakpoints(self):
-        points = {self.bottom, self.top}
+        low, high = self.reach()
+        points = {self.bottom, self.top, low - t.POLY_TO_ACTIVE, high + t.POLY_TO_ACTIVE}
         for _, _, y0, y1 in self.pads:
             points |= {y0 - t.POLY_TO_ACTIVE, y1 + t.POLY_TO_ACTIVE}
         for _, _, y0, y1 in self.contacts:
@@ -106,10 +124,11 @@ class Column:
         steps = []
         for low, high in zip(points, points[1:]):
             need = gate.clearance(side, low, high)
-            if steps and steps[-1][2] == need:
+            fixed = gate.on_channel(low, high)
+            if steps and steps[-1][2:] == [need, fixed]:
                 steps[-1][1] = high
             else:
-                steps.append([low, high, need, need == 0])
+                steps.append([low, high, need, fixed])
 
         # raise a short bump to its neighbours (Act.a) and the sides of a short
         # waist to the waist (Act.b notch); neither may move a channel edge
@@ -152,8 +171,7 @@ class Column:
         result = []
         for low, high in zip(points, points[1:]):
             a, b = at(left, low), at(right, low)
-            result.append((low, high, a[2], b[2], bool(self.left) and a[2] == 0,
-                           bool(self.right) and b[2] == 0))
+            result.append((low, high, a[2], b[2], bool(self.left) and a[3], bool(self.right) and b[3]))
         return result
 
     def margins(self, row):

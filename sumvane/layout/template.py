@@ -24,18 +24,30 @@ PTAP = (-150, 150)
 NTAP = (ROW_HEIGHT - 150, ROW_HEIGHT + 150)
 TAP_CONTACT_X = 160
 
+# A neighbour's NWell, of a kit cell (sg13g2_stdcell starts it at 1.74 um) or
+# of a PFSCL cell, may overhang the shared edge by 0.24 um
+NEIGHBOUR_NWELL_BOTTOM = 1740
+NEIGHBOUR_NWELL_OVERHANG = 240
+
 # The NWell band over the ntap overhangs both cell edges to enclose the tap and
-# merge with the neighbours. The body over the PMOS stays clear of the edges,
-# because its lower edge differs from cell to cell and a neighbour's NMOS must
-# stay 0.6 um away from it.
+# merge with the neighbours. The body over the PMOS keeps NW.b from a
+# neighbour's overhang. A body drawn out to the edge would merge with a kit
+# cell's well instead, but with a kit cell in the flipped row above, the deck
+# then generates nBuLay pieces closer than NBL.b.
 NWELL_TOP = NTAP[1] + 240
 NWELL_BAND_BOTTOM = NTAP[0] - 240
 NWELL_OVERHANG = 240
-NWELL_EDGE_CLEARANCE = 500
+NWELL_SPACE = 620
+NWELL_EDGE_CLEARANCE = NEIGHBOUR_NWELL_OVERHANG + NWELL_SPACE
 
 # Hardening rules of the project
 TAP_REACH = 2000
 NMOS_TO_NWELL = 600
+
+# Within 0.84 um of either side edge, NMOS diffusion stays at or below 1.14 um,
+# 0.6 um (H5) from a neighbour's overhanging well
+EDGE_ZONE = NEIGHBOUR_NWELL_OVERHANG + NMOS_TO_NWELL
+EDGE_ZONE_CEILING = NEIGHBOUR_NWELL_BOTTOM - NMOS_TO_NWELL
 
 # Kit rules (SG13G2 layout rules, KLayout deck and Magic tech)
 GRID = 5
@@ -60,7 +72,6 @@ GATE_TO_TAP = 330
 PAD = CONTACT + 2 * CONTACT_IN_POLY
 
 # Half of each spacing rule, kept from the cell edges so that any neighbour fits
-EDGE_ACTIVE = ACTIVE_SPACE // 2 + GRID
 EDGE_POLY = POLY_SPACE // 2
 EDGE_METAL1 = METAL1_SPACE // 2
 
@@ -92,6 +103,16 @@ def check_width(width):
         raise LayoutError(f"cell width {um(width)} um is not a positive multiple of the "
                           f"{SITE_NAME} width {um(SITE_WIDTH)} um")
     return width
+
+
+def check_edge_zones(boxes, width):
+    """Refuse NMOS diffusion above the ceiling of either edge zone."""
+    for box in boxes:
+        if box.layer in ("ndiff", "ndc") and box.y1 > EDGE_ZONE_CEILING \
+                and (box.x0 < EDGE_ZONE or box.x1 > width - EDGE_ZONE):
+            raise LayoutError(f"{box.layer} from ({um(box.x0)}, {um(box.y0)}) to ({um(box.x1)}, "
+                              f"{um(box.y1)}) um rises above {um(EDGE_ZONE_CEILING)} um within "
+                              f"{um(EDGE_ZONE)} um of a side edge of the {um(width)} um cell")
 
 
 def cell_width(extent):
