@@ -76,7 +76,7 @@ A second review read the plan and the specification without simulating. Each cas
      - State
    * - 1
      - Every corner is global, so the bias replica and each gate are identical in simulation, and the 0 level has little room for mismatch. The swing row alone reads only the replica.
-     - Thirty fixed-seed mismatch samples of pfscl_buf_1 at the typical corner with the design's sizes, its stand-in bias devices apart from the cell's, input at the highest 0. The output 0 level is 0.785 V with a sigma of 42 mV, against a limit of 0.860 V, so the mean is only 1.8 sigma inside the window (0.856 V at worst of 30).
+     - Thirty fixed-seed mismatch samples of pfscl_buf_1 at the typical corner with the design's sizes and its stand-in bias devices apart from the cell's, input at the highest 0 (benches/zero_level_mismatch.py, seeds 1 to 30). The output 0 level has a mean of 0.786 V and a sigma of 47.7 mV against a limit of 0.860 V, so the mean is 1.55 sigma inside the window, and 2 of the 30 samples miss it (0.863 V at worst). The 1 level holds in every sample (1.197 V at worst).
      - Still open. The project row zero_level_mismatch (three sigma of headroom under the highest 0, 30 samples) is pending until the margin bench exists and the loads, tails and switches are sized to a stated sigma.
    * - 2
      - A strike on VBN or in the bias amplifier takes the tail current from every gate of a row segment, and each latch then settles at random. No row judges a strike in pfscl_bias.
