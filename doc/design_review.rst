@@ -19,7 +19,7 @@ Findings of the first review
      - A large centre transistor M3 moves the rising trip point of the input towards VDD. At tt with W_N = 0.9 um, M3 at four times W_N leaves 0.026 V of high-side margin, and at eight times W_N an input at 1.15 V does not switch the cell.
      - high
      - M3 is sized by a design step of its own, between the least width that holds the low-input state and the greatest width that keeps the noise margin at every corner.
-     - Unit tests of the M3 step (tests/test_design.py). The M3 window of the design report, simulated at all four corners on the schematic. The noise-margin row margin.nm_pct is pending (no margin bench yet).
+     - Unit tests of the M3 step (tests/test_design.py), and the bound at slow_1p08V_m40C against two independent operating points (tests/test_design_sims.py). The M3 window of the design report, simulated at all four corners on the schematic (0.890 um to 1.440 um, M3 = 1.130 um). The noise-margin row margin.nm_pct is pending (no margin bench yet).
    * - 2
      - A single-ended buffer driving four PFSCL inputs swings its supply current by 50% to 62% of its mean, so a 20% ripple limit cannot be met.
      - high
@@ -34,12 +34,12 @@ Findings of the first review
      - Three steering levels lose their levels at ss, 1.08 V and 125 C (a 0 at VDD - 0.275 V and a 1 at VDD - 0.052 V).
      - high
      - No cell stacks more than two steering levels above its tail. Set and reset steer at an existing level, and the bias replica copies the two-level stack.
-     - The tail of pfscl_buf_1 is sized for the headroom of a two-level stack at ss, 1.08 V and -40 C (design report). Pending: bias.swing_error_pct and the flip-flops' logic at the slow corner.
+     - The tail of pfscl_buf_1 is sized for 0.1 V above saturation in a two-level stack at ss, 1.08 V and -40 C (design report, tail step). Pending: bias.swing_error_pct and the flip-flops' logic at the slow corner.
    * - 5
      - Checks drove inputs with the full swing while outputs were held to looser windows, so a two-level stage passed at full drive and failed at the worst accepted levels.
      - high
      - V_SWING = VDD / 3. Outputs must reach VDD - 0.85 x VDD / 3 (highest 0) and VDD - 0.05 x VDD / 3 (lowest 1), and every input is driven at exactly those levels.
-     - The levels of the core sign-off configuration. The design report drives the M3 bounds at these levels. Pending: logic and arcs of every cell, which need the Liberty files.
+     - The levels of the core sign-off configuration. The design report drives the M3 bounds at these levels. Logic of pfscl_buf_1 at slow_1p08V_m40C passes in the core sign-off run on the extracted netlist with these levels. Pending: logic and arcs at the corners that need the Liberty files, and every other cell.
    * - 6
      - The CI budget came to 79 minutes on 2 cores before the critical-charge search and the constraints were counted.
      - high
