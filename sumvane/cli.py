@@ -112,7 +112,7 @@ def main(argv=None):
         parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(cells.CELLS)}")
     try:
         STEPS[arguments.step](arguments)
-    except (kit.KitError, RuntimeError) as error:
+    except (kit.KitError, RuntimeError, ValueError) as error:
         print(f"sumvane: {error}", file=sys.stderr)
         return 1
     return 0
