@@ -7,7 +7,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from sumvane import cells, kit, spice
+from sumvane import cells, design, kit, spice
 
 SAMPLES = 30
 
@@ -21,11 +21,7 @@ def deck(cell, sizes, corner, seed):
         f"VSUPPLY VDD 0 {corner.vdd}",
 
         # stand-in bias with its own devices, apart from the cell's
-        f"XREPLICA R 0 VDD VDD sg13_lv_pmos w={sizes.w_p}u l={sizes.l_p}u",
-        f"VREPLICA RS 0 {corner.vdd - levels.swing}",
-        "VSENSE R RS 0",
-        "FMIRROR VDD VBN VSENSE 1",
-        f"XDIODE VBN VBN 0 0 sg13_lv_nmos w={sizes.w_tail}u l={sizes.l_tail}u ng={cells.tail_fingers(sizes.w_tail)}",
+        design.bias_lines(sizes, levels),
 
         # one buffer at each drive level
         f"VZERO AZ 0 {levels.high_zero}",

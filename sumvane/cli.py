@@ -34,7 +34,14 @@ def step_design(arguments):
     fits = devices.fit_all(BUILD / "fit")
     devices.write_report(fits, "doc/devices.rst")
     log("running the design procedure")
-    result = design.design(fits, folder=BUILD / "design")
+    try:
+        result = design.design(fits, folder=BUILD / "design")
+    except design.DesignError as error:
+        # report what was worked out, then stop on the refusal
+        if error.design is not None:
+            design.write_report(error.design, "doc/design.rst", folder=BUILD / "design" / "report")
+            log("wrote doc/design.rst with the refusal")
+        raise
     design.write_report(result, "doc/design.rst", folder=BUILD / "design" / "report")
     SIZES.parent.mkdir(parents=True, exist_ok=True)
     SIZES.write_text(json.dumps(asdict(result.sizes), indent=1) + "\n")

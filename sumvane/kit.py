@@ -51,23 +51,28 @@ def kit_dir(name=KIT):
     return path
 
 
+HIGH_ZERO_SHARE = 0.85
+LOW_ONE_SHARE = 0.05
+
+
 @dataclass(frozen=True)
 class Levels:
-    """PFSCL logic levels at one supply: a 1 is VDD, a 0 is VDD minus the swing."""
+    """PFSCL logic levels at one supply: a 1 is VDD, a 0 is VDD minus the swing (VDD/3 unless given)."""
 
     vdd: float
+    swing: float = None
 
-    @property
-    def swing(self):
-        return self.vdd / 3.0
+    def __post_init__(self):
+        if self.swing is None:
+            object.__setattr__(self, "swing", self.vdd / 3.0)
 
     @property
     def high_zero(self):
-        return self.vdd - 0.85 * self.swing
+        return self.vdd - HIGH_ZERO_SHARE * self.swing
 
     @property
     def low_one(self):
-        return self.vdd - 0.05 * self.swing
+        return self.vdd - LOW_ONE_SHARE * self.swing
 
 
 # Signoff takes level expressions in vdd

@@ -14,6 +14,12 @@ def test_levels_at_typical():
     assert levels.low_one - levels.high_zero == pytest.approx(0.32)
 
 
+def test_levels_with_given_swing():
+    levels = kit.Levels(1.08, 0.30)
+    assert levels.high_zero == pytest.approx(1.08 - 0.255)
+    assert levels.low_one == pytest.approx(1.08 - 0.015)
+
+
 def test_wrong_kit_is_refused():
     print("kit nokit")
     with pytest.raises(kit.KitError, match="nokit"):
