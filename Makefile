@@ -10,7 +10,7 @@ ifneq ($(wildcard $(VENV)/bin/python),)
 PYTHON := $(VENV)/bin/python
 endif
 
-.PHONY: library install design views layout test signoff pending check clean
+.PHONY: library install design views commit-views layout test signoff pending check clean
 
 # main job: install the package and build every cell
 library: install
@@ -20,8 +20,14 @@ install:
 	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
 	time $(VENV)/bin/python -m pip install --quiet -e ".[test]"
 
+# Write the generated views to build/views only. make check signs off the committed views
+# against these, so this target must not copy them over.
 views:
 	time $(PYTHON) -m sumvane all
+
+# rebuild, then copy build/views over the committed views
+commit-views: views
+	$(PYTHON) -m sumvane commit
 
 design:
 	$(PYTHON) -m sumvane design
@@ -44,4 +50,4 @@ check: install
 	$(MAKE) test views pending signoff
 
 clean:
-	rm -rf build/design build/fit build/magic build/gds build/mag build/lef build/extracted build/signoff
+	rm -rf build/views build/design build/fit build/magic build/gds build/mag build/lef build/extracted build/signoff

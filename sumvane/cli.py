@@ -7,7 +7,7 @@ import time
 from dataclasses import asdict
 from pathlib import Path
 
-from . import cells, kit
+from . import cells, kit, views
 
 BUILD = Path("build")
 SIZES = BUILD / "design" / "sizes.json"
@@ -32,17 +32,18 @@ def step_design(arguments):
     kit.kit_dir()
     log("fitting device parameters at every corner")
     fits = devices.fit_all(BUILD / "fit")
-    devices.write_report(fits, "doc/devices.rst")
+    log(f"wrote {devices.write_report(fits, views.built('doc/devices.rst'))}")
     log("running the design procedure")
+    report = views.built("doc/design.rst")
     try:
         result = design.design(fits, folder=BUILD / "design")
     except design.DesignError as error:
         # report what was worked out, then stop on the refusal
         if error.design is not None:
-            design.write_report(error.design, "doc/design.rst", folder=BUILD / "design" / "report")
-            log("wrote doc/design.rst with the refusal")
+            design.write_report(error.design, report, folder=BUILD / "design" / "report")
+            log(f"wrote {report} with the refusal")
         raise
-    design.write_report(result, "doc/design.rst", folder=BUILD / "design" / "report")
+    log(f"wrote {design.write_report(result, report, folder=BUILD / 'design' / 'report')}")
     SIZES.parent.mkdir(parents=True, exist_ok=True)
     SIZES.write_text(json.dumps(asdict(result.sizes), indent=1) + "\n")
     log(f"stage sizes written to {SIZES}")
@@ -71,15 +72,14 @@ def library_cells(names):
 
 def step_schematic(arguments):
     for cell in library_cells(arguments.cells):
-        path = cells.write_schematic(cell, "cells")
-        log(f"wrote {path}")
+        log(f"wrote {cells.write_schematic(cell, views.built('cells'))}")
 
 
 def step_verilog(arguments):
     from . import verilog
 
     for cell in library_cells(arguments.cells):
-        log(f"wrote {verilog.write(cell, 'verilog')}")
+        log(f"wrote {verilog.write(cell, views.built('verilog'))}")
 
 
 def step_layout(arguments):
@@ -89,8 +89,7 @@ def step_layout(arguments):
         started = time.monotonic()
         paths = layout.draw(cell, BUILD)
         log(f"drew {cell.name} in {time.monotonic() - started:.1f} s: {paths['gds']}")
-    layout.write_library_lef(cells.CELLS, BUILD, "lef/sumvane_pfscl.lef")
-    log("wrote lef/sumvane_pfscl.lef")
+    log(f"wrote {layout.write_library_lef(cells.CELLS, BUILD, views.built('lef/sumvane_pfscl.lef'))}")
 
 
 def step_all(arguments):
@@ -100,12 +99,18 @@ def step_all(arguments):
     step_layout(arguments)
 
 
+def step_commit(arguments):
+    for path in views.commit(arguments.cells):
+        log(f"refreshed {path}")
+
+
 STEPS = {
     "design": step_design,
     "schematic": step_schematic,
     "verilog": step_verilog,
     "layout": step_layout,
     "all": step_all,
+    "commit": step_commit,
 }
 
 

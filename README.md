@@ -44,7 +44,22 @@ Run the tests, rebuild every view from source and sign the core stage off:
 
     make check
 
-Generated views that are committed (cells/, lef/, verilog/ and the reports in doc/) are written by `python -m sumvane all`. GDS, Magic and extraction output stay under build/.
+The build (`make views`, which runs `python -m sumvane all`) writes every generated view under build/views, at the same path as its committed copy, and leaves the committed copies as they are. Sign-off compares each committed view with its built copy in the rebuilt check, and any difference fails it.
+
+| committed view | built copy |
+| --- | --- |
+| cells/CELL.spice | build/views/cells/CELL.spice |
+| verilog/CELL.v | build/views/verilog/CELL.v |
+| lef/sumvane_pfscl.lef | build/views/lef/sumvane_pfscl.lef |
+| doc/devices.rst, doc/design.rst | build/views/doc/devices.rst, build/views/doc/design.rst |
+
+After a change that moves a view, refresh the committed views and commit them with the change:
+
+    make commit-views
+
+This rebuilds the library and copies build/views over the committed views. If you have just run `make views`, `python -m sumvane commit` does the copy alone. The copy stops before it writes anything if a built view is missing. GDS, Magic and extraction output stay under build/.
+
+A new generated view is one line in `GENERATED` (sumvane/views.py), and it needs a [[rebuilt]] entry at the end of signoff/core.toml. tests/test_views.py fails while either is missing.
 
 ## Layout of the repository
 
