@@ -27,7 +27,7 @@ def load_sizes():
 
 
 def step_design(arguments):
-    from . import design, devices
+    from . import bias, design, devices
 
     kit.kit_dir()
     log("fitting device parameters at every corner")
@@ -47,22 +47,7 @@ def step_design(arguments):
     SIZES.parent.mkdir(parents=True, exist_ok=True)
     SIZES.write_text(json.dumps(asdict(result.sizes), indent=1) + "\n")
     log(f"stage sizes written to {SIZES}")
-    check_fixture(result.sizes)
-
-
-def check_fixture(sizes, config=Path("signoff/core.toml")):
-    """The stand-in bias of the sign-off fixture must use the design's load and tail."""
-    import re
-
-    text = config.read_text()
-    wanted = {
-        "XFLOAD": f"sg13_lv_pmos w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u",
-        "XFDIODE": f"sg13_lv_nmos w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u ng={cells.tail_fingers(sizes.w_tail)}",
-    }
-    for device, size in wanted.items():
-        match = re.search(rf"^{device} .*$", text, re.M)
-        if match is None or not match.group(0).endswith(size):
-            raise RuntimeError(f"{config}: fixture device {device} must be '{size}' to match the design")
+    log(f"wrote {bias.write(result.sizes, views.built(str(bias.PATH)))}")
 
 
 def library_cells(names):

@@ -1,10 +1,11 @@
 # Design procedure of the PFSCL stage
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import cells, devices, kit, spice
+from . import bias, cells, devices, kit, mismatch, spice
 from .cells.topology import NMOS, PMOS, StageSizes, snap, tail_fingers
 
 P = 2
@@ -180,16 +181,11 @@ def levels(corner, v_swing):
 
 
 def bias_lines(sizes, level, fingers=None):
-    """VBN from a replica load held one swing below VDD, mirrored into a tail-sized diode."""
+    """VBN from the stand-in bias on a supply of its own, so the cell's supply carries only its tail."""
     return "\n".join([
-        "* bias: replica load current mirrored into a diode of the tail's size",
+        bias.subckt(sizes, fingers).rstrip(),
         f"VBIAS vbias 0 {level.vdd:g}",
-        f"XREPLICA rep 0 vbias vbias {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u",
-        f"VREPLICA rs 0 {level.vdd - level.swing:.6g}",
-        "VSENSE rep rs 0",
-        "FMIRROR vbias vbn VSENSE 1",
-        f"XDIODE vbn vbn 0 0 {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u "
-        f"ng={fingers or tail_fingers(sizes.w_tail)}",
+        f"XBIAS vbn vbias 0 {bias.NAME}",
     ])
 
 
@@ -226,24 +222,20 @@ def load_deck(corner, sizes, level):
     ])
 
 
-def check_load(checks, headroom=LOAD_HEADROOM, binding=kit.TYPICAL.name):
-    """Refuse a load that saturates below headroom x I_SS at the design corner.
+def check_load(checks, headroom=LOAD_HEADROOM):
+    """Corners whose load saturates below headroom x I_SS.
 
-    I_SS is specified at the typical corner, so the refusal binds there. The
-    shortfalls at the other corners are returned, and the report and the
-    pending list carry them as unmet figures.
+    With its gate on VSS, the load's saturation current over its current at a
+    drop of one swing is set by VDD - |V_TP| against the swing, not by W and L
+    scaled together, so the shortfalls are returned as unmet figures for the
+    report and the pending list. What the nearness to saturation costs the 0
+    level is judged by the mismatch step at every corner.
     """
-    failing = [check for check in checks if not check.saturation >= headroom * check.current]
-    if not any(check.corner == binding for check in checks):
-        raise DesignError(f"no load headroom measured at {binding}")
-    refused = [check for check in failing if check.corner == binding]
-    if refused:
-        detail = ", ".join(
-            f"{check.corner} {check.saturation * 1e6:.2f} uA against {check.current * 1e6:.2f} uA "
-            f"({check.ratio:.2f} x)" for check in refused
-        )
-        raise DesignError(f"PMOS load carries less than {headroom:g} x I_SS in saturation: {detail}")
-    return [check for check in failing if check.corner != binding]
+    measured = {check.corner for check in checks}
+    missing = [corner.name for corner in kit.CORNERS if corner.name not in measured]
+    if missing:
+        raise DesignError(f"no load headroom measured at {', '.join(missing)}")
+    return [check for check in checks if not check.saturation >= headroom * check.current]
 
 
 # Tail transistor
@@ -288,7 +280,7 @@ def tail_deck(corner, sizes, level):
         "  let width = exp((lo + hi) / 2)",
         "  let metres = width * 1e-6",
         "  alter @n.xtail.nsg13_lv_nmos[w] = $&metres",
-        "  alter @n.xdiode.nsg13_lv_nmos[w] = $&metres",
+        "  alter @n.xbias.xtail.nsg13_lv_nmos[w] = $&metres",
         "  op",
         "  let headroom = v(tail) - @n.xtail.nsg13_lv_nmos[vdss]",
         f"  let const.ok = headroom ge {limit:g}",
@@ -303,7 +295,7 @@ def tail_deck(corner, sizes, level):
         "let tail_width = exp(hi)",
         "let metres = tail_width * 1e-6",
         "alter @n.xtail.nsg13_lv_nmos[w] = $&metres",
-        "alter @n.xdiode.nsg13_lv_nmos[w] = $&metres",
+        "alter @n.xbias.xtail.nsg13_lv_nmos[w] = $&metres",
         "op",
         "let tail_drain = v(tail)",
         "let tail_vdss = @n.xtail.nsg13_lv_nmos[vdss]",
@@ -396,7 +388,7 @@ def evaluate_lines(level):
                 f"let const.reach = vecmax(v(x) * {near.format(f'{level.low_one:.6g}')})",
                 f"let const.tail_current = vecmax(-i(VDUT) * {near.format(f'{level.high_zero:.6g}')})",
                 f"let const.tail_drain = vecmax(v(xdut.s) * {near.format(f'{level.high_zero:.6g}')})",
-                "let const.reference = vecmax(i(VSENSE))",
+                "let const.reference = vecmax(-i(VBIAS))",
             ]
         else:
             lines.append(f"let trip = vecmax(v(a) - 10 * (1 - (v(x) lt {middle:.6g})))")
@@ -568,6 +560,7 @@ class Design:
     predictions: list = field(default_factory=list)
     refusal: str = ""
     load_shortfalls: list = field(default_factory=list)
+    mismatch: object = None
 
 
 def _refuse(result, error):
@@ -597,19 +590,22 @@ def design(fits, i_ss=20e-6, noise_margin=0.10, gain=2.0, kit_name=kit.KIT, fold
     result.tail = size_tail(sizes, equations.v_swing, folder / "tail")
     sizes = replace(sizes, w_tail=result.tail.w)
 
-    # centre transistor bounds at every corner
-    for corner in kit.CORNERS:
-        print(f"bounding the centre transistor at {corner.name}", flush=True)
-        level = levels(corner, equations.v_swing)
-        output = spice.run(window_deck(corner, sizes, level), folder / corner.name, name="window")
-        try:
-            result.bounds.append(read_bounds(corner.name, output))
-        except DesignError as error:
-            raise _refuse(result, error) from None
+    # centre transistor at the sizes of the equations
     try:
-        result.window = combine_window(result.bounds)
+        result.bounds, result.window = bound_centre(sizes, equations.v_swing, folder)
         sizes = replace(sizes, w_centre=choose_centre(*result.window))
     except DesignError as error:
+        raise _refuse(result, error) from None
+
+    # loads and tail against mismatch, then the centre transistor again at their sizes
+    try:
+        result.mismatch = size_for_mismatch(sizes, equations.v_swing, folder / "mismatch")
+        sizes = result.mismatch.sizes
+        result.bounds, result.window = bound_centre(sizes, equations.v_swing, folder)
+        sizes = replace(sizes, w_centre=choose_centre(*result.window))
+        confirm_mismatch(result.mismatch, sizes, equations.v_swing, folder / "mismatch")
+    except (DesignError, mismatch.MismatchError) as error:
+        result.sizes = sizes
         raise _refuse(result, error) from None
     result.sizes = sizes
     result.predictions = [predict(fits[corner.name], sizes, equations.v_swing) for corner in kit.CORNERS]
@@ -620,11 +616,54 @@ def design(fits, i_ss=20e-6, noise_margin=0.10, gain=2.0, kit_name=kit.KIT, fold
         output = spice.run(load_deck(corner, sizes, level), folder / corner.name, name="load")
         values = spice.figures(output, ["current", "saturation"])
         result.loads.append(LoadCheck(corner.name, values["current"], values["saturation"]))
-    try:
-        result.load_shortfalls = check_load(result.loads)
-    except DesignError as error:
-        raise _refuse(result, error) from None
+    result.load_shortfalls = check_load(result.loads)
     return result
+
+
+def bound_centre(sizes, v_swing, folder):
+    """M3 bounds at every corner, one ngspice process per corner, and their window."""
+    def run(corner):
+        print(f"bounding the centre transistor at {corner.name}", flush=True)
+        level = levels(corner, v_swing)
+        output = spice.run(window_deck(corner, sizes, level), Path(folder) / corner.name, name="window")
+        return read_bounds(corner.name, output)
+
+    with ThreadPoolExecutor(len(kit.CORNERS)) as pool:
+        bounds = list(pool.map(run, kit.CORNERS))
+    return bounds, combine_window(bounds)
+
+
+def size_for_mismatch(sizes, v_swing, folder):
+    """Least ladder step of loads and tail that holds the output 0 three sigma under the highest 0."""
+    def judge(name, candidate):
+        corner = kit.corner(name)
+        step = f"{candidate.w_p:.3f}_{candidate.w_tail:.3f}"
+        return mismatch.spread(corner, candidate, levels(corner, v_swing), Path(folder) / "search" / step / name)
+
+    step, scaled, tried = mismatch.search(sizes, judge)
+    return mismatch.MismatchStep(base=sizes, step=step, sizes=scaled, tried=tried)
+
+
+def confirm_mismatch(step, sizes, v_swing, folder):
+    """The final sizes at every corner on other seeds, the split by device group, and the delay cost."""
+    folder = Path(folder)
+    step.sizes = sizes
+    for corner in kit.CORNERS:
+        print(f"mismatch at the final sizes at {corner.name}", flush=True)
+        level = levels(corner, v_swing)
+        step.final.append(mismatch.spread(corner, sizes, level, folder / "final" / corner.name,
+                                          seed=mismatch.FINAL_SEED))
+        step.groups[corner.name] = mismatch.split(corner, sizes, level, folder / "split" / corner.name)
+    typical = levels(kit.TYPICAL, v_swing)
+    step.delay_base = mismatch.delay(kit.TYPICAL, step.base, typical, folder / "delay_base")
+    step.delay_final = mismatch.delay(kit.TYPICAL, sizes, typical, folder / "delay_final")
+    failing = [spread for spread in step.final if not spread.passes]
+    if failing:
+        worst = min(failing, key=lambda spread: spread.sigmas)
+        raise mismatch.MismatchError(
+            f"at the final sizes the output 0 at {worst.corner} is {worst.sigmas:.2f} sigma under the highest 0, "
+            f"short of {mismatch.SIGMAS} (mean {worst.mean:.4f} V, sigma bound {worst.bound * 1e3:.1f} mV)")
+    return step
 
 
 # Schematic measurement for the report
@@ -692,9 +731,7 @@ def measure(sizes, v_swing, folder):
 # Report
 
 def _load_result(check):
-    if check.ratio >= LOAD_HEADROOM:
-        return "pass"
-    return "refused" if check.corner == kit.TYPICAL.name else "unmet, pending"
+    return "met" if check.ratio >= LOAD_HEADROOM else "unmet, pending"
 
 
 def _table(rows):
@@ -851,17 +888,93 @@ def report(design, measurements):
                          f"M3 = {sizes.w_centre:.3f} um" if sizes is not None else "-"))
         lines += [_table(rows), ""]
 
+    # mismatch
+    step = design.mismatch
+    if step is not None and step.tried:
+        lines += [
+            "Mismatch",
+            "--------",
+            "",
+            "Every corner of the kit is global, so a corner run gives the bias replica and every gate the same "
+            "devices. Mismatch moves the output 0 of a gate apart from the replica, and the 0 must stay "
+            f"{mismatch.SIGMAS} sigma under the highest 0 (VDD - 0.85 x V_SWING) at every corner. "
+            "The step scales the loads, the tail and the replica devices of the bias in W and L together, so "
+            "their current density holds, along a ladder in which the tail scales by b and the loads by b squared. "
+            "Load area is cheap over the NMOS band, while every tail finger widens the cell. "
+            "The least step that passes at every corner is kept, and a ladder that ends without a pass refuses "
+            "the design.",
+            "",
+            f"Each judgement takes {mismatch.SAMPLES} samples of pfscl_buf_1 with its input at the highest 0, "
+            "each with a stand-in bias of its own, from the kit's mismatch models. "
+            f"The samples run {mismatch.BATCH} to an ngspice process with fixed seeds. "
+            "A corner passes when the highest 0 less the mean output 0 is at least "
+            f"{mismatch.SIGMAS} times the upper end of the 95% confidence interval of sigma "
+            f"({mismatch.sigma_bound(1.0, mismatch.SAMPLES):.3f} times the sample sigma at {mismatch.SAMPLES} "
+            "samples). The corners are taken hardest first, and a step stops at its first failing corner.",
+            "",
+        ]
+        rows = [("loads", "tail", "corner", "mean 0 (V)", "sigma (mV)", "bound (mV)", "headroom (sigma)", "result")]
+        for (load, tail), spreads in step.tried:
+            for spread in spreads:
+                rows.append((f"x{load:g}", f"x{tail:g}", spread.corner, f"{spread.mean:.4f}",
+                             f"{spread.sigma * 1e3:.1f}", f"{spread.bound * 1e3:.1f}", f"{spread.sigmas:.2f}",
+                             "pass" if spread.passes else "fail"))
+        lines += [_table(rows), ""]
+        if step.final:
+            base, final = step.base, step.sizes
+            lines += [
+                f"The step keeps loads x{step.step[0]:g} and tail x{step.step[1]:g}: loads "
+                f"{base.w_p:.3f}/{base.l_p:.3f} um become {final.w_p:.3f}/{final.l_p:.3f} um, and the tail "
+                f"{base.w_tail:.3f}/{base.l_tail:.3f} um becomes {final.w_tail:.3f}/{final.l_tail:.3f} um. "
+                "The centre transistor is bounded again at these sizes, and the final sizes are sampled once "
+                f"more at every corner on other seeds (from {mismatch.FINAL_SEED}).",
+                "",
+            ]
+            rows = [("corner", "highest 0 (V)", "mean 0 (V)", "sigma (mV)", "bound (mV)", "headroom (sigma)")]
+            for spread in step.final:
+                rows.append((spread.corner, f"{spread.limit:.4f}", f"{spread.mean:.4f}", f"{spread.sigma * 1e3:.1f}",
+                             f"{spread.bound * 1e3:.1f}", f"{spread.sigmas:.2f}"))
+            lines += [_table(rows), ""]
+        if len(step.groups) == len(step.final) == len(kit.CORNERS):
+            names = [name for name, _ in mismatch.GROUPS]
+            lines += [
+                "The split below switches mismatch on for one device group at a time "
+                f"({mismatch.SPLIT_SAMPLES} samples each, seeds from {mismatch.SPLIT_SEED}). "
+                "The groups add in quadrature to about the total sigma where the stage is near linear.",
+                "",
+            ]
+            rows = [("group", *[spread.corner for spread in step.final])]
+            for index, name in enumerate(names):
+                rows.append((name, *[f"{step.groups[spread.corner][index][1] * 1e3:.1f}" for spread in step.final]))
+            rows.append(("root sum of squares", *[
+                f"{math.sqrt(sum(sigma ** 2 for _, sigma in step.groups[spread.corner])) * 1e3:.1f}"
+                for spread in step.final]))
+            lines += [_table(rows), ""]
+        if step.delay_base and step.delay_final:
+            lines += [
+                "The delay cost is the mean of the rising and falling delay of a buffer driven by a buffer and "
+                "loaded by four, at the typical corner on the schematic, from the middle of the swing at its "
+                f"input to the middle at its output: {step.delay_base * 1e12:.0f} ps at the sizes of the "
+                f"equations and {step.delay_final * 1e12:.0f} ps at the final sizes "
+                f"({(step.delay_final / step.delay_base - 1) * 100:+.0f}%).",
+                "",
+            ]
+
     # load headroom
     if design.loads:
         lines += [
             "Load headroom",
             "-------------",
             "",
-            "The bias sets I_SS at each corner to the current of a replica load at a drop of one swing, "
-            f"so the load must carry at least {LOAD_HEADROOM:g} times that current with its drain on VSS. "
-            "The procedure refuses a load that misses this at the typical corner, where I_SS is specified. "
-            "A shortfall at another corner is an unmet figure, which stands in the pending list "
-            "(signoff/pending) until the load is changed.",
+            "The bias sets I_SS at each corner to the current of the replica load at a drop of one swing. "
+            f"The load should carry {LOAD_HEADROOM:g} times that current with its drain on VSS, so that it "
+            "stays clear of saturation. "
+            "With its gate on VSS, the ratio of the two currents is set by VDD - abs(V_TP) against the swing, "
+            "and scaling W and L together does not move it, so no load size meets it at the slow corners. "
+            "The ratio is reported here, and a corner short of it stands as an unmet figure in the pending list "
+            "(signoff/pending). "
+            "What the nearness to saturation costs is the spread of the 0 level, which the mismatch step "
+            "judges at every corner.",
             "",
         ]
         rows = [("corner", "I_SS set by the bias (uA)", "I_sat (uA)", "I_sat / I_SS", "result")]
@@ -925,10 +1038,9 @@ def report(design, measurements):
             _table(rows),
             "",
             "The tail current is the supply current of the cell with the input at the highest 0. "
-            "The replica column is the current of the replica load that the mirror copies. "
-            "The two differ because the tail and the diode of the mirror sit at different drain voltages. "
-            "The bias cell will close a loop around a replica stack instead, so its tail currents are "
-            "expected to follow the replica more closely than this stand-in.",
+            "The replica column is the current of the replica stack in the stand-in bias. "
+            "The two differ because the cell's tail has one switch above it and the replica's has two, "
+            "so the cell's tail sits at a higher drain voltage.",
             "",
         ]
 
@@ -939,12 +1051,13 @@ def report(design, measurements):
         "",
         "Every simulation uses the kit's models at the four corners of the library "
         "(tt 1.20 V 25 C, ss 1.08 V 125 C, ff 1.32 V -40 C and ss 1.08 V -40 C) and the same bias. "
-        "Until the bias cell exists, VBN comes from a current mirror whose reference is the current "
-        "of a replica load (the cell's load size, gate on VSS) held one swing below VDD, copied by an "
-        "ideal current-controlled source into a diode-connected NMOS of the tail's size. "
-        "The tail step is one ngspice process, the centre window one per corner, the load headroom "
-        "one operating point per corner, and the measurement above one process per corner with a rising "
-        "and a falling DC sweep. "
+        "Until the bias cell exists, VBN comes from a stand-in (benches/bias_standin.spice): a replica "
+        "of the two-level stack (the cell's load, two switches with their gates on VDD and the cell's tail) "
+        "whose output an ideal loop holds one swing below VDD. The sign-off fixture and benches take VBN "
+        "from the same subcircuit. "
+        "The tail step is one ngspice process, the centre window one per corner, the mismatch samples "
+        f"{mismatch.BATCH} to a process, the load headroom one operating point per corner, and the "
+        "measurement above one process per corner with a rising and a falling DC sweep. "
         "Nothing here was run on an extracted netlist.",
         "",
     ]

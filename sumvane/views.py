@@ -13,6 +13,7 @@ GENERATED = (
     "lef/sumvane_pfscl.lef",
     "doc/devices.rst",
     "doc/design.rst",
+    "benches/bias_standin.spice",
 )
 
 

@@ -154,22 +154,19 @@ def test_garbled_search_output_fails():
 def test_load_headroom_just_past_limit():
     print("load headroom 0.1% either side of 1.3 x I_SS")
     current = 20e-6
-    typical_pass = LoadCheck("typ_1p20V_25C", current, 1.3 * current * 1.001)
-    typical_fail = LoadCheck("typ_1p20V_25C", current, 1.3 * current * 0.999)
-    cold_pass = LoadCheck("slow_1p08V_m40C", current, 1.3 * current * 1.001)
-    cold_fail = LoadCheck("slow_1p08V_m40C", current, 1.3 * current * 0.999)
-    assert design.check_load([typical_pass, cold_pass]) == []
-    for order in ([typical_fail, cold_pass], [cold_pass, typical_fail]):
-        with pytest.raises(DesignError, match="typ_1p20V_25C") as error:
-            design.check_load(order)
-        assert "slow_1p08V_m40C" not in str(error.value)
-    for order in ([typical_pass, cold_fail], [cold_fail, typical_pass]):
-        assert design.check_load(order) == [cold_fail]
+    passing = [LoadCheck(corner.name, current, 1.3 * current * 1.001) for corner in kit.CORNERS]
+    assert design.check_load(passing) == []
+    for index in (0, 3):
+        failing = LoadCheck(passing[index].corner, current, 1.3 * current * 0.999)
+        checks = passing[:index] + [failing] + passing[index + 1:]
+        for order in (checks, checks[::-1]):
+            assert design.check_load(order) == [failing]
 
 
-def test_load_headroom_needs_typical():
-    with pytest.raises(DesignError, match="no load headroom measured"):
-        design.check_load([LoadCheck("slow_1p08V_m40C", 20e-6, 30e-6)])
+def test_load_headroom_needs_every_corner():
+    checks = [LoadCheck(corner.name, 20e-6, 30e-6) for corner in kit.CORNERS[:3]]
+    with pytest.raises(DesignError, match="no load headroom measured at slow_1p08V_m40C"):
+        design.check_load(checks)
 
 
 # Refused inputs
