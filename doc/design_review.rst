@@ -1,65 +1,115 @@
 Design review
 =============
 
-The library plan was reviewed before design work began. Each finding below is a case that failed in ngspice on the kit's models, the change made to the plan because of it, and the test or run that now covers it. A finding whose test or run is not built yet is marked pending, and the same gap stands as a row in the project's pending list (signoff/pending), which CI prints on every run.
+The library plan was reviewed before design work began, and again after it changed. Each finding below is a failing case, the way it was shown, the change made to the plan because of it, and the test or run that now covers it. Most findings failed in ngspice on the kit's models. Findings 3, 6 and 8 were shown by reading the flow, the CI budget and OpenSTA, and were not simulated. A finding whose test or run is not built yet is marked pending, and the same gap stands as a row in the project's pending list (signoff/pending), which CI prints on every run.
 
 Findings of the first review
 ----------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 34 8 27 27
+   :widths: 4 28 12 8 24 24
 
    * - #
      - Failing case
+     - Shown by
      - Severity
      - Fix
      - Covered by
    * - 1
      - A large centre transistor M3 moves the rising trip point of the input towards VDD. At tt with W_N = 0.9 um, M3 at four times W_N leaves 0.026 V of high-side margin, and at eight times W_N an input at 1.15 V does not switch the cell.
+     - Simulated in ngspice on the kit's models.
      - high
      - M3 is sized by a design step of its own, between the least width that holds the low-input state and the greatest width that keeps the noise margin at every corner.
-     - Unit tests of the M3 step (tests/test_design.py), and the bound at slow_1p08V_m40C against two independent operating points (tests/test_design_sims.py). The M3 window of the design report, simulated at all four corners on the schematic (0.890 um to 1.440 um, M3 = 1.130 um). The noise-margin row margin.nm_pct is pending (no margin bench yet).
+     - Unit tests of the M3 step (tests/test_design.py), and the lower bound at slow_1p08V_125C against DC sweeps read in Python (tests/test_design_sims.py). The M3 window of the design report at all four corners on the schematic. The noise_margin row (margin.nm_pct, at least 20% of the swing) on the extracted netlist at every corner in the core sign-off run, with the margin bench (benches/margin.sp).
    * - 2
      - A single-ended buffer driving four PFSCL inputs swings its supply current by 50% to 62% of its mean, so a 20% ripple limit cannot be met.
+     - Simulated in ngspice on the kit's models, in three independent runs.
      - high
      - The binding row compares the peak-to-peak supply current with the kit cell of the same function under the same load and edges (at most 0.10). The 20% figure stays as a stretch row.
      - Pending: rows supply.ripple_ratio and supply.ripple_pct have no supply bench yet.
    * - 3
      - The block flow puts kit buffers on PFSCL nets during clock-tree synthesis and repair. A kit buffer reads both PFSCL levels as 1, so the clock stops, while DRC and LVS of the routed block still pass.
+     - Read from the flow's clock-tree synthesis and repair steps, which insert sg13g2_buf_1, and the switching point of that cell; not simulated.
      - high
      - Every PFSCL net and VBN is dont_touch, no tree or repair buffering is done on them, the PFSCL clock is built from pfscl_buf cells, and a project check reads the routed netlist for level domains.
      - Pending: the routed block and its level-domain check are not built yet.
    * - 4
      - Three steering levels lose their levels at ss, 1.08 V and 125 C (a 0 at VDD - 0.275 V and a 1 at VDD - 0.052 V).
+     - Simulated in ngspice on the kit's models.
      - high
      - No cell stacks more than two steering levels above its tail. Set and reset steer at an existing level, and the bias replica copies the two-level stack.
      - The tail of pfscl_buf_1 is sized for 0.1 V above saturation in a two-level stack at ss, 1.08 V and -40 C (design report, tail step). Pending: bias.swing_error_pct and the flip-flops' logic at the slow corner.
    * - 5
      - Checks drove inputs with the full swing while outputs were held to looser windows, so a two-level stage passed at full drive and failed at the worst accepted levels.
+     - Simulated in ngspice on the kit's models.
      - high
      - V_SWING = VDD / 3. Outputs must reach VDD - 0.85 x VDD / 3 (highest 0) and VDD - 0.05 x VDD / 3 (lowest 1), and every input is driven at exactly those levels.
      - The levels of the core sign-off configuration. The design report drives the M3 bounds at these levels. Logic of pfscl_buf_1 at slow_1p08V_m40C passes in the core sign-off run on the extracted netlist with these levels. Pending: logic and arcs at the corners that need the Liberty files, and every other cell.
    * - 6
      - The CI budget came to 79 minutes on 2 cores before the critical-charge search and the constraints were counted.
+     - Added up from the plan's CI budget table; not simulated.
      - high
      - The model load is paid once per cell, corner and arc family, constraint tables are 3 by 3, critical charge runs in CI at the typical corner with searches of at most 8 steps, and each step is measured on 2 cores.
      - The CI budget report (doc/ci_budget.rst) with the figures of the first landing.
    * - 7
      - At 20 uA a latch in hold flips at 3.1 fC and 4.2 fC against 8.7 fC and 12.5 fC for sg13g2_dlhq_1.
+     - Simulated in ngspice on the kit's models.
      - medium
      - Storage stages get a larger tail or added storage-node capacitance, chosen by the hardening study. The binding row covers storage nodes against the kit cell.
      - Pending: the latch, the flip-flop and the critical-charge bench are not built yet.
    * - 8
      - OpenSTA keeps one slew threshold pair per library, so a converter cannot mix the CMOS and PFSCL pairs.
+     - Read from OpenSTA, which keeps one slew threshold pair per library; not simulated.
      - medium
      - Each converter has a Liberty file of its own with the PFSCL slew pair on both sides.
      - Pending: the converters are later cells.
    * - 9
      - The PMOS loads sit near saturation at a drop of V_SWING. Equation 36 fitted in deep triode gives L_P = 0.30 um, which carries only 13.6 uA at 0.4 V.
+     - Simulated in ngspice on the kit's models.
      - medium
      - R_P is fitted as the large-signal resistance at a drop of V_SWING, the load must carry 1.3 x I_SS in saturation, and the tail current is reported at every corner.
-     - The fit report (doc/devices.rst), its unit test against an ngspice operating point, and the refusal test of the design procedure (tests/test_design.py).
+     - The fit report (doc/devices.rst) and its unit test against an ngspice operating point. The load headroom table of the design report at every corner, whose unit test (tests/test_design.py) takes a case 0.1% either side of 1.3 x I_SS. With its gate on VSS the load misses 1.3 x I_SS at the typical and both slow corners whatever its size, so the figure stands in the pending list (design:load_headroom), and its cost to the 0 level is judged by the mismatch step and the zero_level_mismatch row.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+One reviewer with no part in the change read the requirements and the whole plan after the mismatch step, storage hardening and the routed block were added, and ran the mismatch cases in ngspice on the kit's models. The routed-block changes, a strike on VBN and the stability of the bias loop were not reached in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 8 24 24
+
+   * - #
+     - Failing case
+     - Shown by
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Area alone cannot hold the 0 level at slow_1p08V_m40C. With loads of 0.45/0.585 um and a tail of 2.05/1.41 um the mean 0 is 0.748 V against a highest 0 of 0.774 V (1.20 sigma over 30 seeds, 1.28 over 90), and aiming the swing 5% or 10% high made it worse.
+     - Simulated in ngspice on the kit's models, with the earlier stand-in bias (a mirror of the replica load's current).
+     - high
+     - The mismatch step runs at every corner, and the mean is moved at the cold slow corner, not only the sigma. A corner that still misses is listed with its figure.
+     - The stand-in bias is now a replica of the two-level stack held one swing below VDD by a loop, which moves the mean 0 at slow_1p08V_m40C to 0.702 V (design report, Mismatch). The mismatch step of the design report then passes at every corner with loads of 0.760/0.985 um and a tail of 3.995/2.250 um, 3.56 bounds of sigma under the highest 0 at slow_1p08V_m40C and 5.12 or more at the others (200 samples a corner on the schematic). The zero_level_mismatch row judges the extracted netlist at every corner in the core sign-off run.
+   * - 11
+     - Thirty fixed seeds cannot resolve 3 sigma. Three sets of 30 seeds at one size gave 3.41, 4.30 and 3.97 sigma of headroom, and the upper end of the 95% interval of sigma from 30 samples is 1.34 times the estimate.
+     - Simulated in ngspice on the kit's models.
+     - medium
+     - The design step judges the upper end of the 95% interval of sigma from at least 200 seeds.
+     - The mismatch step (sumvane/mismatch.py) and its unit tests (tests/test_mismatch.py): the bound against chi-square tables at 30 and 200 samples, a sample set whose plain sigma passes while its bound fails, a headroom 0.1% either side of three bounds, and 199 samples refused. The batched samples of the step against 100 one-sample ngspice runs on other seeds.
+   * - 12
+     - The mismatch bench left out the real bias loop. Its stand-in forced the replica with a source and copied it through an ideal mirror, so the amplifier's offset and the divider's mismatch, which move every gate on one VBN together, were not in the sigma.
+     - Worked out from the kit's mismatch parameters for an assumed 1/0.5 um input pair (about 7.8 mV of offset, 3 sigma of 23 mV); not simulated with a built amplifier.
+     - medium
+     - The margin bench takes VBN from the library's fixture, which becomes pfscl_bias.
+     - The margin bench (benches/margin.sp) and the mismatch step take VBN from the stand-in subcircuit that the sign-off fixture instantiates (benches/bias_standin.spice), so its replica devices are in every sample. Pending: the amplifier's offset and the divider's mismatch enter once pfscl_bias replaces the stand-in, which has an ideal loop.
+   * - 13
+     - The critical-charge search could not score the hardening candidates. Eight halvings of a 22 fC bracket do not reach 0.05 fC, interlocked storage never flips on one node, and a single-node strike carries no geometry.
+     - The step count worked out (22 fC over 2 to the 8th is 0.086 fC). The review does not record how the other two parts were shown.
+     - medium
+     - Bracket by doubling to a stated ceiling, bisect to a tolerance, report a bound where nothing flips, and strike close node pairs together.
+     - Pending: the critical-charge bench is not built yet.
 
 Cases of the second review
 --------------------------

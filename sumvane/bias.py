@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from .cells.topology import NMOS, PMOS, tail_fingers
+from .cells.topology import NMOS, PMOS, load_fingers, tail_fingers
 
 NAME = "sumvane_bias_standin"
 PATH = Path("benches") / "bias_standin.spice"
@@ -19,7 +19,7 @@ def subckt(sizes, fingers=None):
     fingers = fingers or tail_fingers(sizes.w_tail)
     return "\n".join([
         f".subckt {NAME} VBN VDD VSS",
-        f"XLOAD R VSS VDD VDD {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u ng=1",
+        f"XLOAD R VSS VDD VDD {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u ng={load_fingers(sizes.w_p)}",
         f"XUPPER R VDD M VSS {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u ng=1",
         f"XLOWER M VDD T VSS {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u ng=1",
         f"XTAIL T VBN VSS VSS {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u ng={fingers}",

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import bias, cells, devices, kit, mismatch, spice
-from .cells.topology import NMOS, PMOS, StageSizes, snap, tail_fingers
+from .cells.topology import NMOS, PMOS, StageSizes, load_fingers, snap, tail_fingers
 
 P = 2
 L_MIN = devices.L_MIN
@@ -207,9 +207,9 @@ def load_deck(corner, sizes, level):
         f"* load headroom at {corner.name}",
         spice.header(corner).rstrip(),
         f"VDD vdd 0 {corner.vdd:g}",
-        f"XDROP d 0 vdd vdd {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u",
+        f"XDROP d 0 vdd vdd {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u ng={load_fingers(sizes.w_p)}",
         f"VDROP d 0 {level.vdd - level.swing:.6g}",
-        f"XSAT s 0 vdd vdd {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u",
+        f"XSAT s 0 vdd vdd {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u ng={load_fingers(sizes.w_p)}",
         "VSAT s 0 0",
         ".control",
         "op",
@@ -265,7 +265,7 @@ def tail_deck(corner, sizes, level):
         "* load, two switches fully on, tail",
         f"VDD vdd 0 {corner.vdd:g}",
         f"VON on 0 {level.low_one:.6g}",
-        f"XLOAD out 0 vdd vdd {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u",
+        f"XLOAD out 0 vdd vdd {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u ng={load_fingers(sizes.w_p)}",
         f"XUPPER out on mid 0 {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u",
         f"XLOWER mid on tail 0 {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u",
         f"XTAIL tail vbn 0 0 {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u ng={TAIL_SEARCH_FINGERS}",
@@ -557,6 +557,7 @@ class Design:
     bounds: list = field(default_factory=list)
     window: tuple = None
     loads: list = field(default_factory=list)
+    loads_equations: list = field(default_factory=list)
     predictions: list = field(default_factory=list)
     refusal: str = ""
     load_shortfalls: list = field(default_factory=list)
@@ -610,14 +611,21 @@ def design(fits, i_ss=20e-6, noise_margin=0.10, gain=2.0, kit_name=kit.KIT, fold
     result.sizes = sizes
     result.predictions = [predict(fits[corner.name], sizes, equations.v_swing) for corner in kit.CORNERS]
 
-    # load headroom at every corner
-    for corner in kit.CORNERS:
-        level = levels(corner, equations.v_swing)
-        output = spice.run(load_deck(corner, sizes, level), folder / corner.name, name="load")
-        values = spice.figures(output, ["current", "saturation"])
-        result.loads.append(LoadCheck(corner.name, values["current"], values["saturation"]))
+    # load headroom at every corner, at the final sizes and at those of the equations
+    result.loads = measure_loads(sizes, equations.v_swing, folder, "load")
+    result.loads_equations = measure_loads(result.mismatch.base, equations.v_swing, folder, "load_equations")
     result.load_shortfalls = check_load(result.loads)
     return result
+
+
+def measure_loads(sizes, v_swing, folder, name):
+    checks = []
+    for corner in kit.CORNERS:
+        level = levels(corner, v_swing)
+        output = spice.run(load_deck(corner, sizes, level), Path(folder) / corner.name, name=name)
+        values = spice.figures(output, ["current", "saturation"])
+        checks.append(LoadCheck(corner.name, values["current"], values["saturation"]))
+    return checks
 
 
 def bound_centre(sizes, v_swing, folder):
@@ -969,18 +977,21 @@ def report(design, measurements):
             "The bias sets I_SS at each corner to the current of the replica load at a drop of one swing. "
             f"The load should carry {LOAD_HEADROOM:g} times that current with its drain on VSS, so that it "
             "stays clear of saturation. "
-            "With its gate on VSS, the ratio of the two currents is set by VDD - abs(V_TP) against the swing, "
-            "and scaling W and L together does not move it, so no load size meets it at the slow corners. "
+            "With its gate on VSS, the ratio of the two currents is set by VDD - abs(V_TP) against the swing "
+            "far more than by the load's size. The table gives it at the final load and at the load of the "
+            "equations, which the mismatch step scaled in W and L together. "
             "The ratio is reported here, and a corner short of it stands as an unmet figure in the pending list "
             "(signoff/pending). "
             "What the nearness to saturation costs is the spread of the 0 level, which the mismatch step "
             "judges at every corner.",
             "",
         ]
-        rows = [("corner", "I_SS set by the bias (uA)", "I_sat (uA)", "I_sat / I_SS", "result")]
+        rows = [("corner", "I_SS set by the bias (uA)", "I_sat (uA)", "I_sat / I_SS", "result",
+                 "I_sat / I_SS, load of the equations")]
+        base = {check.corner: f"{check.ratio:.2f}" for check in design.loads_equations}
         for check in design.loads:
             rows.append((check.corner, f"{check.current * 1e6:.2f}", f"{check.saturation * 1e6:.2f}",
-                         f"{check.ratio:.2f}", _load_result(check)))
+                         f"{check.ratio:.2f}", _load_result(check), base.get(check.corner, "-")))
         lines += [_table(rows), ""]
 
     # predicted against measured

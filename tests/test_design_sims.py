@@ -1,47 +1,82 @@
 # Design figures against independent ngspice runs
 
+import dataclasses
+
+import numpy
 import pytest
 
-from sumvane import cells, design, kit, spice
+from sumvane import bias, cells, design, kit, spice
 
-SIZES = cells.StageSizes(w_n=1.045, l_n=0.13, w_centre=1.13, l_centre=0.13,
-                         w_p=0.15, l_p=0.195, w_tail=1.455, l_tail=1.0)
+SIZES = cells.StageSizes(w_n=1.045, l_n=0.13, w_centre=1.21, l_centre=0.13,
+                         w_p=0.76, l_p=0.985, w_tail=3.995, l_tail=2.25)
 COLD_SLOW = kit.corner("slow_1p08V_m40C")
+HOT_SLOW = kit.corner("slow_1p08V_125C")
+
+
+def buffer_lines(corner, sizes, levels):
+    return [
+        cells.build("pfscl_buf_1", sizes).spice(),
+        bias.subckt(sizes),
+        f"VSUPPLY VDD 0 {corner.vdd}",
+        f"XBIAS VBN VDD 0 {bias.NAME}",
+        f"VIN A 0 {levels.high_zero}",
+        "XCELL A X VBN VDD 0 pfscl_buf_1",
+        spice.header(corner),
+    ]
 
 
 def output_zero(corner, sizes, folder):
     """X with the input at the highest 0, from a plain operating point."""
     levels = kit.Levels(corner.vdd)
-    deck = "\n".join([
-        "output zero by operating point",
-        cells.build("pfscl_buf_1", sizes).spice(),
-        f"VSUPPLY VDD 0 {corner.vdd}",
-        f"XREF R 0 VDD VDD sg13_lv_pmos w={sizes.w_p}u l={sizes.l_p}u",
-        f"VREF RS 0 {corner.vdd - levels.swing}",
-        "VMEASURE R RS 0",
-        "FCOPY VDD VBN VMEASURE 1",
-        f"XDIODE VBN VBN 0 0 sg13_lv_nmos w={sizes.w_tail}u l={sizes.l_tail}u ng={cells.tail_fingers(sizes.w_tail)}",
-        f"VIN A 0 {levels.high_zero}",
-        "XCELL A X VBN VDD 0 pfscl_buf_1",
-        spice.header(corner),
-        ".control", "op", "let zero = v(x)", "print zero", ".endc", ".end", "",
-    ])
+    deck = "\n".join(["output zero by operating point", *buffer_lines(corner, sizes, levels),
+                      ".control", "op", "let zero = v(x)", "print zero", ".endc", ".end", ""])
     return spice.figures(spice.run(deck, folder), ["zero"])["zero"]
 
 
-def test_centre_lower_bound_against_operating_points(tmp_path):
-    print("centre lower bound at slow_1p08V_m40C, bisection against two operating points")
-    level = design.levels(COLD_SLOW, kit.TYPICAL.vdd / 3)
-    output = spice.run(design.window_deck(COLD_SLOW, SIZES, level), tmp_path / "window", name="window")
-    lower = design.read_bounds(COLD_SLOW.name, output).lower
+def low_side(corner, sizes, folder):
+    """Output 0 at the highest 0 and the low half of the noise margin, read in Python from two DC sweeps."""
+    levels = kit.Levels(corner.vdd)
+    step = levels.swing / design.SWEEP_POINTS_PER_SWING
+    start = levels.vdd - 2 * levels.swing
+    deck = "\n".join([
+        "low side by DC sweeps", *buffer_lines(corner, sizes, levels),
+        ".control",
+        f"dc VIN {start:.6g} {levels.vdd:g} {step:.6g}",
+        "wrdata rise.txt v(x)",
+        f"dc VIN {levels.vdd:g} {start:.6g} {-step:.6g}",
+        "wrdata fall.txt v(x)",
+        ".endc", ".end", ""])
+    spice.run(deck, folder)
+    margins = []
+    for name in ("rise", "fall"):
+        data = numpy.loadtxt(folder / f"{name}.txt")
+        vin, vout = data[:, 0], data[:, 1]
+        order = numpy.argsort(vin)
+        vin, vout = vin[order], vout[order]
+        steep = numpy.nonzero(numpy.gradient(vout, vin) >= 1)[0]
+        first = steep[0]
+        margins.append(vin[first] - vout[first])
+        if name == "rise":
+            hold = vout[numpy.argmin(abs(vin - levels.high_zero))]
+    return hold, min(margins)
+
+
+def test_centre_lower_bound_against_sweeps(tmp_path):
+    print("centre lower bound at slow_1p08V_125C, bisection against sweeps read in Python")
+    level = design.levels(HOT_SLOW, kit.TYPICAL.vdd / 3)
+    output = spice.run(design.window_deck(HOT_SLOW, SIZES, level), tmp_path / "window", name="window")
+    lower = design.read_bounds(HOT_SLOW.name, output).lower
     print(f"lower bound {lower:.3f} um")
 
-    # The hold test binds at this corner, so the output 0 crosses the highest 0 at the bound
-    below = output_zero(COLD_SLOW, cells.StageSizes(**{**SIZES.__dict__, "w_centre": round(lower * 0.97, 3)}), tmp_path / "below")
-    above = output_zero(COLD_SLOW, cells.StageSizes(**{**SIZES.__dict__, "w_centre": round(lower * 1.03, 3)}), tmp_path / "above")
-    limit = kit.Levels(COLD_SLOW.vdd).high_zero
-    print(f"X at 0.97 x bound {below:.4f} V, at 1.03 x bound {above:.4f} V, limit {limit:.4f} V")
-    assert below > limit >= above
+    # Either the 0 level or the low half of the margin fails just under the bound, and both hold just over it
+    verdicts = []
+    for factor in (0.97, 1.03):
+        sizes = dataclasses.replace(SIZES, w_centre=round(lower * factor, 3))
+        hold, margin = low_side(HOT_SLOW, sizes, tmp_path / f"sweep{factor}")
+        print(f"  M3 {sizes.w_centre:.3f} um: 0 level {hold:.4f} V against {level.high_zero:.4f} V, "
+              f"low margin {margin * 1e3:.1f} mV against {level.margin_limit * 1e3:.1f} mV")
+        verdicts.append(hold <= level.high_zero and margin >= level.margin_limit)
+    assert verdicts == [False, True]
 
 
 def test_reported_zero_level_against_operating_point(tmp_path):

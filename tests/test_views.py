@@ -88,6 +88,25 @@ def test_tail_fingers():
         cells.tail_fingers(0.0)
 
 
+def test_load_fingers():
+    print("load finger counts either side of 0.5 um per finger")
+    assert cells.load_fingers(0.15) == 1
+    assert cells.load_fingers(0.5) == 1
+    assert cells.load_fingers(0.505) == 2
+    assert cells.load_fingers(1.0) == 2
+    with pytest.raises(ValueError, match="more than 2 fingers"):
+        cells.load_fingers(1.005)
+    with pytest.raises(ValueError):
+        cells.load_fingers(0.0)
+
+
+def test_loads_carry_their_fingers():
+    wide = dataclasses.replace(SIZES, w_p=0.76, l_p=0.985)
+    text = cells.build("pfscl_buf_1", wide).spice()
+    assert "XMR2 X VSS VDD VDD sg13_lv_pmos w=0.760u l=0.985u ng=2" in text
+    assert "XLOAD R VSS VDD VDD sg13_lv_pmos w=0.760u l=0.985u ng=2" in bias.subckt(wide)
+
+
 def fake_draw(cell, build_dir):
     folder = Path(build_dir) / "lef"
     folder.mkdir(parents=True, exist_ok=True)

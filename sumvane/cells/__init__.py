@@ -1,6 +1,6 @@
 # Cell topologies
 
-from .topology import Cell, Device, StageSizes, tail_fingers, write_schematic
+from .topology import Cell, Device, StageSizes, load_fingers, tail_fingers, write_schematic
 from .buf import pfscl_buf
 
 CELLS = ("pfscl_buf_1",)

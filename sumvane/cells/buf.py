@@ -1,6 +1,6 @@
 # pfscl_buf_1, the fundamental cell with one input
 
-from .topology import NMOS, PMOS, Cell, Device, tail_fingers
+from .topology import NMOS, PMOS, Cell, Device, load_fingers, tail_fingers
 
 
 def pfscl_buf(sizes, name="pfscl_buf_1"):
@@ -15,6 +15,7 @@ def pfscl_buf(sizes, name="pfscl_buf_1"):
     cell.devices.append(Device("M3", NMOS, "X", "YN", "S", "VSS", sizes.w_centre, sizes.l_centre))
 
     # PMOS loads with their gates on VSS
-    cell.devices.append(Device("MR1", PMOS, "YN", "VSS", "VDD", "VDD", sizes.w_p, sizes.l_p))
-    cell.devices.append(Device("MR2", PMOS, "X", "VSS", "VDD", "VDD", sizes.w_p, sizes.l_p))
+    loads = load_fingers(sizes.w_p)
+    cell.devices.append(Device("MR1", PMOS, "YN", "VSS", "VDD", "VDD", sizes.w_p, sizes.l_p, loads))
+    cell.devices.append(Device("MR2", PMOS, "X", "VSS", "VDD", "VDD", sizes.w_p, sizes.l_p, loads))
     return cell

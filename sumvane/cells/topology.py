@@ -13,6 +13,12 @@ GRID_UM = 0.005
 # fingers carry measurably less current per um.
 TAIL_FINGER_UM = 0.75
 
+# A load wider than this is drawn in two fingers, which the schematic and the
+# bias replica must also carry, because a finger of half the width carries
+# measurably less current per um
+LOAD_FINGER_UM = 0.5
+LOAD_FINGERS_DRAWN = 2
+
 
 def snap(value_um):
     """Round a size to the 5 nm grid."""
@@ -26,6 +32,17 @@ def tail_fingers(width_um):
     count = 2
     while width_um / count > TAIL_FINGER_UM + 1e-9:
         count += 2
+    return count
+
+
+def load_fingers(width_um):
+    """One finger up to LOAD_FINGER_UM, two beyond it."""
+    if not width_um > 0:
+        raise ValueError(f"load width must be positive, not {width_um}")
+    count = 1 if width_um <= LOAD_FINGER_UM + 1e-9 else 2
+    if width_um / count > LOAD_FINGER_UM + 1e-9:
+        raise ValueError(f"a load of {width_um} um needs more than {LOAD_FINGERS_DRAWN} fingers of "
+                         f"{LOAD_FINGER_UM} um, which the layout does not draw")
     return count
 
 

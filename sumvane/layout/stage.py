@@ -148,14 +148,15 @@ def draw_stage(cell, stage, top, extra=0):
     centre_parts = fingers(nm(stage.centre, stage.centre.w, "w"), top - SWITCH_FLOOR, odd)
     if not (tail_parts and switch_parts and centre_parts):
         raise LayoutError("the NMOS fingers do not fit under the loads")
+    # the topology sets the load fingers, which the bias replica copies
     load_w = max(nm(load, load.w, "w") for load in (stage.yn_load, stage.out_load))
-    for load_count in (1, 2):
-        last = T3 if load_count == 2 else T2
-        load_row = max(top + last + t.CONTACT + t.METAL1_SPACE, top + PMOS_FLOOR + t.CONTACT_IN_ACTIVE)
-        if PMOS_TOP - max(split(load_w, load_count)) >= top + PMOS_FLOOR \
-                and load_row + t.CONTACT + t.CONTACT_IN_ACTIVE <= PDIFF_CEILING:
-            break
-    else:
+    load_count = stage.out_load.fingers
+    if stage.yn_load.fingers != load_count or load_count not in (1, 2):
+        raise LayoutError(f"no layout plan for loads of {stage.yn_load.fingers} and {load_count} fingers")
+    last = T3 if load_count == 2 else T2
+    load_row = max(top + last + t.CONTACT + t.METAL1_SPACE, top + PMOS_FLOOR + t.CONTACT_IN_ACTIVE)
+    if PMOS_TOP - max(split(load_w, load_count)) < top + PMOS_FLOOR \
+            or load_row + t.CONTACT + t.CONTACT_IN_ACTIVE > PDIFF_CEILING:
         raise LayoutError("the loads do not fit over the NMOS")
     drawing.notes.update(top=top, tail_fingers=len(tail_parts), switch_fingers=len(switch_parts),
                          centre_fingers=len(centre_parts), load_fingers=load_count,

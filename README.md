@@ -34,6 +34,16 @@ PFSCL cells are placed only in rows of PfsclSite, which carry the VBN rail, and 
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic, ngspice with the kit's OSDI models, Python 3.11 or later, and `signoff`, the sign-off command that judges the library. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
+## Benches
+
+Every bench and every sign-off check takes VBN from a stand-in for pfscl_bias until the bias cell is built. The stand-in (benches/bias_standin.spice, written by the design step) is a replica of the two-level stack, with the cell's load and tail and two switches whose gates are on VDD, and an ideal loop holds the replica's output one swing below VDD.
+
+| bench | figures | specification rows |
+| --- | --- | --- |
+| margin (benches/margin.sp) | margin.nm_pct, margin.zero_headroom_mv, margin.one_headroom_mv | noise_margin, zero_level_mismatch |
+
+The margin bench drives one buffer at the highest 0 and one at the lowest 1, each loaded by a buffer, and sweeps a third buffer up and down across two swings below VDD. The noise margin is the lesser of V_IL less the driven 0 and the driven 1 less V_IH, from the unity-gain points of both sweeps. The 0 headroom is the highest 0 less the driven 0. Run it while you design with `signoff sim signoff/core.toml margin`.
+
 ## Use
 
 On a fresh machine, build the library (installs the package in build/venv, fits the devices, sizes the stages, writes schematics, Verilog, layouts and LEF):
@@ -52,6 +62,7 @@ The build (`make views`, which runs `python -m sumvane all`) writes every genera
 | verilog/CELL.v | build/views/verilog/CELL.v |
 | lef/sumvane_pfscl.lef | build/views/lef/sumvane_pfscl.lef |
 | doc/devices.rst, doc/design.rst | build/views/doc/devices.rst, build/views/doc/design.rst |
+| benches/bias_standin.spice | build/views/benches/bias_standin.spice |
 
 After a change that moves a view, refresh the committed views and commit them with the change:
 
@@ -65,7 +76,8 @@ A new generated view is one line in `GENERATED` (sumvane/views.py), and it needs
 
 | folder | content |
 | --- | --- |
-| sumvane/ | the package: device fit, design procedure, cells, layout, Verilog |
+| sumvane/ | the package: device fit, design procedure with its mismatch step, stand-in bias, cells, layout, Verilog |
+| benches/ | sign-off benches (margin.sp) and the stand-in bias that every bench and check takes VBN from |
 | cells/ | schematics, written from the topology |
 | lef/, verilog/ | committed views |
 | signoff/ | sign-off configuration, limits and the pending list |
