@@ -1,32 +1,34 @@
 * pfscl_buf_1 static noise margin and 0-level headroom
+
+* Give Newton more iterations at each sweep point, because the buffer's transfer
+* jumps at its trip points, where the default count falls back to gmin stepping
+.options itl2=400
 VDD VDD 0 {vdd}
 XBIAS VBN VDD 0 sumvane_bias_standin
 
-* output levels of a buffer driven at the highest 0 and the lowest 1, each loaded by a buffer
-VZERO in0 0 {vdd - 0.85*vdd/3}
-VONE in1 0 {vdd - 0.05*vdd/3}
-XD0 in0 a0 VBN VDD 0 pfscl_buf_1
-XR0 a0 x0 VBN VDD 0 pfscl_buf_1
-XD1 in1 a1 VBN VDD 0 pfscl_buf_1
-XR1 a1 x1 VBN VDD 0 pfscl_buf_1
+* driving buffer, its input at the highest 0 and then at the lowest 1
+VDRIVE in 0 {vdd - 0.85*vdd/3}
+XDRIVE in a VBN VDD 0 pfscl_buf_1
 
-* transfer of a buffer swept over two swings below VDD, loaded by a buffer
-VSWEEP in 0 {vdd}
-XDUT in out VBN VDD 0 pfscl_buf_1
-XLOAD out y VBN VDD 0 pfscl_buf_1
+* buffer under test, swept over one and a half swings below VDD
+VSWEEP sweep 0 {vdd}
+XDUT sweep out VBN VDD 0 pfscl_buf_1
 
 .control
-* levels from the operating point, kept in const for the sweeps
+* levels that the driving buffer delivers, kept in const for the sweeps
 op
 let vsupply = v(VDD)
-let zero_level = v(a0)
-let one_level = v(a1)
+let zero_level = v(a)
+let one_drive = vsupply - 0.05 * vsupply / 3
+alter VDRIVE dc = $&one_drive
+op
+let one_level = v(a)
 setplot const
 let vsupply = op1.vsupply
 let swing = vsupply / 3
 let vol = op1.zero_level
-let voh = op1.one_level
-let low = vsupply - 2 * swing
+let voh = op2.one_level
+let low = vsupply - 1.5 * swing
 let step = swing / 400
 let vil = vsupply
 let vih = 0
@@ -36,14 +38,14 @@ let peak = 0
 dc VSWEEP $&low $&vsupply $&step
 let slope = deriv(v(out))
 let steep = slope ge 1
-let const.vil = min(const.vil, vecmin(v(in) + 10 * (1 - steep)))
-let const.vih = max(const.vih, vecmax(v(in) - 10 * (1 - steep)))
+let const.vil = min(const.vil, vecmin(v(sweep) + 10 * (1 - steep)))
+let const.vih = max(const.vih, vecmax(v(sweep) - 10 * (1 - steep)))
 let const.peak = max(const.peak, vecmax(slope))
 dc VSWEEP $&vsupply $&low -$&step
 let slope = deriv(v(out))
 let steep = slope ge 1
-let const.vil = min(const.vil, vecmin(v(in) + 10 * (1 - steep)))
-let const.vih = max(const.vih, vecmax(v(in) - 10 * (1 - steep)))
+let const.vil = min(const.vil, vecmin(v(sweep) + 10 * (1 - steep)))
+let const.vih = max(const.vih, vecmax(v(sweep) - 10 * (1 - steep)))
 
 * figures
 setplot const

@@ -126,8 +126,8 @@ A second review read the plan and the specification without simulating. Each cas
      - State
    * - 1
      - Every corner is global, so the bias replica and each gate are identical in simulation, and the 0 level has little room for mismatch. The swing row alone reads only the replica.
-     - Thirty fixed-seed mismatch samples of pfscl_buf_1 at the typical corner with the design's sizes and its stand-in bias devices apart from the cell's, input at the highest 0 (benches/zero_level_mismatch.py, seeds 1 to 30). The output 0 level has a mean of 0.786 V and a sigma of 47.7 mV against a limit of 0.860 V, so the mean is 1.55 sigma inside the window, and 2 of the 30 samples miss it (0.863 V at worst). The 1 level holds in every sample (1.197 V at worst).
-     - Still open. The project row zero_level_mismatch (three sigma of headroom under the highest 0, 30 samples) is pending until the margin bench exists and the loads, tails and switches are sized to a stated sigma.
+     - Thirty fixed-seed mismatch samples of pfscl_buf_1 at the typical corner with the design's sizes of that time (loads 0.150/0.195 um, tail 1.455/1.0 um) and a stand-in bias apart from the cell's, input at the highest 0. The output 0 level had a mean of 0.786 V and a sigma of 47.7 mV against a limit of 0.860 V, so the mean was 1.55 sigma inside the window, and 2 of the 30 samples missed it.
+     - Met. The mismatch step of the design report sizes the loads, the tail and the bias replica (loads 0.760/0.985 um, tail 3.995/2.250 um) on 200 samples a corner. The zero_level_mismatch row runs the margin bench (benches/margin.sp) on the extracted netlist with 50 samples at each corner. In `signoff sim signoff/core.toml margin` on the layout of this change, the 0 headroom had a mean of 72.9, 64.3, 79.9 and 74.6 mV and a sigma of 13.4, 13.3, 12.8 and 21.5 mV at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, so the least mean less 3 sigma was 10.1 mV at slow_1p08V_m40C. The sign-off run of CI judges the same row.
    * - 2
      - A strike on VBN or in the bias amplifier takes the tail current from every gate of a row segment, and each latch then settles at random. No row judges a strike in pfscl_bias.
      - Not run, because pfscl_bias is not built yet.

@@ -3,6 +3,7 @@
 import math
 import statistics
 
+import numpy
 import pytest
 
 from sumvane import bias, cells, design, kit, mismatch, spice
@@ -201,3 +202,33 @@ def test_groups_add_in_quadrature(tmp_path):
     # each variance estimate from n samples has a relative spread of sqrt(2 / (n - 1))
     spread_of_difference = math.sqrt(2 / (count - 1)) * math.sqrt(sum(sigma ** 4 for _, sigma in groups) + total ** 4)
     assert abs(squares - total ** 2) <= 3 * spread_of_difference
+
+
+def test_delay_against_waveform(tmp_path):
+    print("fan-out-4 delay of the step against crossings read in Python from a second run")
+    corner = kit.TYPICAL
+    level = design.levels(corner, 0.4)
+    reported = mismatch.delay(corner, SIZES, level, tmp_path / "measured")
+
+    # rerun the deck at a finer step, writing the waveforms instead of measuring
+    deck = mismatch.delay_deck(corner, SIZES, level)
+    control = deck.index(".control")
+    deck = deck[:control] + "\n".join([".control", "tran 0.5p 7n", "wrdata wave.txt v(a) v(x)", ".endc", ".end", ""])
+    spice.run(deck, tmp_path / "waveform", name="waveform")
+    data = numpy.loadtxt(tmp_path / "waveform" / "wave.txt")
+    time, driven, output = data[:, 0], data[:, 1], data[:, 3]
+    middle = level.vdd - level.swing / 2
+
+    def crossing(wave, rising):
+        after = time > 0.5e-9
+        above = wave > middle
+        edges = numpy.nonzero(after[1:] & (above[1:] != above[:-1]) & (above[1:] == rising))[0]
+        index = edges[0]
+        return numpy.interp(middle, *((wave[index:index + 2], time[index:index + 2]) if rising
+                                      else (wave[index:index + 2][::-1], time[index:index + 2][::-1])))
+
+    rise = crossing(output, True) - crossing(driven, True)
+    fall = crossing(output, False) - crossing(driven, False)
+    print(f"reported {reported * 1e12:.1f} ps, from the waveform rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps")
+    assert rise > 0 and fall > 0
+    assert reported == pytest.approx((rise + fall) / 2, abs=2e-12)

@@ -10,7 +10,7 @@ The package sizes each stage with the design procedure of "Impact of multi thres
 
 | cell | function | state |
 | --- | --- | --- |
-| pfscl_buf_1 | X = A | drawn, 5.76 um by 3.78 um |
+| pfscl_buf_1 | X = A | drawn, 18.72 um by 3.78 um |
 | pfscl_bias | VBN for a row segment | open |
 | pfscl_xor2_1 | X = A ^ B | open |
 | pfscl_dlhq_1 | D latch, transparent while GATE is 1 | open |
@@ -42,7 +42,7 @@ Every bench and every sign-off check takes VBN from a stand-in for pfscl_bias un
 | --- | --- | --- |
 | margin (benches/margin.sp) | margin.nm_pct, margin.zero_headroom_mv, margin.one_headroom_mv | noise_margin, zero_level_mismatch |
 
-The margin bench drives one buffer at the highest 0 and one at the lowest 1, each loaded by a buffer, and sweeps a third buffer up and down across two swings below VDD. The noise margin is the lesser of V_IL less the driven 0 and the driven 1 less V_IH, from the unity-gain points of both sweeps. The 0 headroom is the highest 0 less the driven 0. Run it while you design with `signoff sim signoff/core.toml margin`.
+The margin bench drives one buffer at the highest 0 and then at the lowest 1, and sweeps a second buffer up and down across one and a half swings below VDD. The noise margin is the lesser of V_IL less the 0 that the driven buffer delivers and that 1 less V_IH, from the unity-gain points of both sweeps, so the levels close on a real buffer's output. The 0 headroom is the highest 0 less the delivered 0. A DC level does not depend on the PFSCL inputs that a buffer drives, so the bench loads neither buffer. Run it while you design with `signoff sim signoff/core.toml margin`.
 
 ## Use
 
