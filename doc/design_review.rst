@@ -91,7 +91,7 @@ One reviewer with no part in the change read the requirements and the whole plan
      - Simulated in ngspice on the kit's models, with the earlier stand-in bias (a mirror of the replica load's current).
      - high
      - The mismatch step runs at every corner, and the mean is moved at the cold slow corner, not only the sigma. A corner that still misses is listed with its figure.
-     - The stand-in bias is now a replica of the two-level stack held one swing below VDD by a loop, which moves the mean 0 at slow_1p08V_m40C to 0.702 V (design report, Mismatch). The mismatch step of the design report then passes at every corner with loads of 0.760/0.985 um and a tail of 3.995/2.250 um, 3.56 bounds of sigma under the highest 0 at slow_1p08V_m40C and 5.12 or more at the others (200 samples a corner on the schematic). The zero_level_mismatch row judges the extracted netlist at every corner in the core sign-off run.
+     - The stand-in bias is now a replica of the two-level stack held one swing below VDD by a loop, which moves the mean 0 at slow_1p08V_m40C to 0.698 V (design report, Mismatch). The mismatch step of the design report then passes at every corner with loads of 0.600/0.780 um and a tail of 4.615/2.000 um, 3.05 bounds of sigma under the highest 0 at slow_1p08V_m40C and 4.39 or more at the others (200 samples a corner on the schematic). The zero_level_mismatch row judges the extracted netlist at every corner in the core sign-off run.
    * - 11
      - Thirty fixed seeds cannot resolve 3 sigma. Three sets of 30 seeds at one size gave 3.41, 4.30 and 3.97 sigma of headroom, and the upper end of the 95% interval of sigma from 30 samples is 1.34 times the estimate.
      - Simulated in ngspice on the kit's models.
@@ -127,7 +127,7 @@ A second review read the plan and the specification without simulating. Each cas
    * - 1
      - Every corner is global, so the bias replica and each gate are identical in simulation, and the 0 level has little room for mismatch. The swing row alone reads only the replica.
      - Thirty fixed-seed mismatch samples of pfscl_buf_1 at the typical corner with the design's sizes of that time (loads 0.150/0.195 um, tail 1.455/1.0 um) and a stand-in bias apart from the cell's, input at the highest 0. The output 0 level had a mean of 0.786 V and a sigma of 47.7 mV against a limit of 0.860 V, so the mean was 1.55 sigma inside the window, and 2 of the 30 samples missed it.
-     - Met. The mismatch step of the design report sizes the loads, the tail and the bias replica (loads 0.760/0.985 um, tail 3.995/2.250 um) on 200 samples a corner. The zero_level_mismatch row runs the margin bench (benches/margin.sp) on the extracted netlist with 50 samples at each corner. In `signoff sim signoff/core.toml margin` on the layout of this change, the 0 headroom had a mean of 72.9, 64.3, 79.9 and 74.6 mV and a sigma of 13.4, 13.3, 12.8 and 21.5 mV at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, so the least mean less 3 sigma was 10.1 mV at slow_1p08V_m40C. The sign-off run of CI judges the same row.
+     - Met. The mismatch step of the design report sizes the loads, the tail and the bias replica (loads 0.600/0.780 um, tail 4.615/2.000 um) on 200 samples a corner. The zero_level_mismatch row runs the margin bench (benches/margin.sp) on the extracted netlist with 50 samples at each corner. In `signoff run signoff/core.toml` on the layout of this change, the 0 headroom had a mean of 75.8, 67.3, 82.4 and 79.7 mV and a sigma of 12.5, 12.8, 11.6 and 21.8 mV at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, so the least mean less 3 sigma was 14.3 mV at slow_1p08V_m40C. The sign-off run of CI judges the same row.
    * - 2
      - A strike on VBN or in the bias amplifier takes the tail current from every gate of a row segment, and each latch then settles at random. No row judges a strike in pfscl_bias.
      - Not run, because pfscl_bias is not built yet.

@@ -226,10 +226,10 @@ def check_load(checks, headroom=LOAD_HEADROOM):
     """Corners whose load saturates below headroom x I_SS.
 
     With its gate on VSS, the load's saturation current over its current at a
-    drop of one swing is set by VDD - |V_TP| against the swing, not by W and L
-    scaled together, so the shortfalls are returned as unmet figures for the
-    report and the pending list. What the nearness to saturation costs the 0
-    level is judged by the mismatch step at every corner.
+    drop of one swing is set mainly by VDD - |V_TP| against the swing, so the
+    shortfalls are returned as unmet figures for the report and the pending
+    list. What the nearness to saturation costs the 0 level is judged by the
+    mismatch step at every corner.
     """
     measured = {check.corner for check in checks}
     missing = [corner.name for corner in kit.CORNERS if corner.name not in measured]
@@ -255,20 +255,20 @@ class TailStep:
 TAIL_SEARCH_FINGERS = 2
 
 
-def tail_deck(corner, sizes, level):
+def tail_deck(corner, sizes, level, fingers=TAIL_SEARCH_FINGERS):
     limit = TAIL_MARGIN
     lines = [
         f"* tail headroom of a two-level stack at {corner.name}",
         spice.header(corner).rstrip(),
-        # The search alters w only, so it keeps the least finger count the layout draws
-        bias_lines(sizes, level, fingers=TAIL_SEARCH_FINGERS),
+        # The search alters w only, so it keeps the finger count the layout will draw
+        bias_lines(sizes, level, fingers=fingers),
         "* load, two switches fully on, tail",
         f"VDD vdd 0 {corner.vdd:g}",
         f"VON on 0 {level.low_one:.6g}",
         f"XLOAD out 0 vdd vdd {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u ng={load_fingers(sizes.w_p)}",
         f"XUPPER out on mid 0 {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u",
         f"XLOWER mid on tail 0 {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u",
-        f"XTAIL tail vbn 0 0 {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u ng={TAIL_SEARCH_FINGERS}",
+        f"XTAIL tail vbn 0 0 {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u ng={fingers}",
         ".control",
         "setplot const",
         f"let lo = ln({TAIL_RANGE[0]:g})",
@@ -310,12 +310,12 @@ def tail_deck(corner, sizes, level):
     return "\n".join(lines)
 
 
-def size_tail(sizes, v_swing, folder):
+def size_tail(sizes, v_swing, folder, length=TAIL_LENGTH, fingers=TAIL_SEARCH_FINGERS):
     """Least tail width that keeps TAIL_MARGIN above saturation in a two-level stack."""
     corner = kit.corner(TAIL_CORNER)
     level = levels(corner, v_swing)
-    start = replace(sizes, w_tail=TAIL_RANGE[1], l_tail=TAIL_LENGTH)
-    output = spice.run(tail_deck(corner, start, level), folder, name="tail")
+    start = replace(sizes, w_tail=TAIL_RANGE[1], l_tail=length)
+    output = spice.run(tail_deck(corner, start, level, fingers), folder, name="tail")
     values = spice.figures(output, ["tail_width", "tail_drain", "tail_vdss", "switch_vgs", "tail_current"])
     if values["tail_drain"] - values["tail_vdss"] < TAIL_MARGIN:
         raise DesignError(
@@ -326,12 +326,27 @@ def size_tail(sizes, v_swing, folder):
     # round up, so the margin holds on the grid
     width = max(W_MIN, math.ceil(values["tail_width"] / 0.005 - 1e-6) * 0.005)
     return TailStep(
-        corner=corner.name, w=round(width, 3), l=TAIL_LENGTH,
+        corner=corner.name, w=round(width, 3), l=length,
         drain=values["tail_drain"], saturation_voltage=values["tail_vdss"],
         switch_vgs=values["switch_vgs"],
         estimate=level.vdd - level.swing - 2.0 * values["switch_vgs"],
         current=values["tail_current"],
     )
+
+
+def fit_tail(sizes, v_swing, folder):
+    """The tail step again at the scaled tail's length, with the fingers its width will be drawn in."""
+    fingers = tail_fingers(sizes.w_tail)
+    step = size_tail(sizes, v_swing, folder, length=sizes.l_tail, fingers=fingers)
+
+    # one more pass where the width moved to another finger count
+    if tail_fingers(step.w) != fingers:
+        fingers = tail_fingers(step.w)
+        step = size_tail(sizes, v_swing, folder, length=sizes.l_tail, fingers=fingers)
+        if tail_fingers(step.w) != fingers:
+            raise DesignError(f"the tail at L = {sizes.l_tail:g} um settles on no finger count: "
+                              f"{step.w:.3f} um needs {tail_fingers(step.w)} fingers, searched with {fingers}")
+    return step
 
 
 # Centre transistor window (review finding 1)
@@ -643,13 +658,25 @@ def bound_centre(sizes, v_swing, folder):
 
 def size_for_mismatch(sizes, v_swing, folder):
     """Least ladder step of loads and tail that holds the output 0 three sigma under the highest 0."""
+    tails = {}
+
+    # Scale the loads and the tail's length, then let the tail step set the width at that length
+    # with the scaled loads, because they carry a little more current than the small ones
+    def make(base, step):
+        scaled = mismatch.scale(base, step)
+        print(f"sizing the tail at L = {scaled.l_tail:g} um", flush=True)
+        tail = fit_tail(scaled, v_swing, Path(folder) / "tail" / f"{scaled.l_tail:.3f}")
+        candidate = replace(scaled, w_tail=tail.w)
+        tails[candidate] = tail
+        return candidate
+
     def judge(name, candidate):
         corner = kit.corner(name)
         step = f"{candidate.w_p:.3f}_{candidate.w_tail:.3f}"
         return mismatch.spread(corner, candidate, levels(corner, v_swing), Path(folder) / "search" / step / name)
 
-    step, scaled, tried = mismatch.search(sizes, judge)
-    return mismatch.MismatchStep(base=sizes, step=step, sizes=scaled, tried=tried)
+    step, scaled, tried = mismatch.search(sizes, judge, make=make)
+    return mismatch.MismatchStep(base=sizes, step=step, sizes=scaled, tried=tried, tail=tails[scaled])
 
 
 def confirm_mismatch(step, sizes, v_swing, folder):
@@ -836,23 +863,28 @@ def report(design, measurements):
             "---------------",
             "",
             "The paper's equations do not size the tail. "
-            f"It is given L = {tail.l:g} um, for output resistance and so that it matches the diode of "
-            f"the bias, and the least width that keeps its drain {TAIL_MARGIN:g} V above the model's "
-            "saturation voltage (vdss) in a two-level stack at the corner with the least headroom. "
+            f"It is first given L = {tail.l:g} um, for output resistance, and the least width that keeps its "
+            f"drain {TAIL_MARGIN:g} V above the model's saturation voltage (vdss) in a two-level stack at the "
+            "corner with the least headroom. "
             "The stack is a load, two switches whose gates are both at the lowest 1, and the tail, "
-            "with VBN from the bias below. "
+            "with VBN from the stand-in bias, whose replica tail takes the same size. "
             "The width is found by a bisection of "
-            f"{SEARCH_STEPS} steps between {TAIL_RANGE[0]:g} um and {TAIL_RANGE[1]:g} um and rounded up.",
+            f"{SEARCH_STEPS} steps between {TAIL_RANGE[0]:g} um and {TAIL_RANGE[1]:g} um and rounded up. "
+            "The mismatch step below scales the tail's length, and the same search then sets the width at "
+            "that length with the scaled loads and the finger count that the width is drawn in.",
             "",
         ]
-        rows = [("quantity", "value")]
+        final = design.mismatch.tail if design.mismatch is not None and design.mismatch.tail else None
+        steps = [tail] + ([final] if final else [])
+        rows = [("quantity", "sizes of the equations", *(["final sizes"] if final else []))]
         rows += [
-            ("corner", tail.corner),
-            ("tail drain in the stack", f"{tail.drain:.3f} V"),
-            ("tail vdss", f"{tail.saturation_voltage:.3f} V"),
-            ("V_GS of the upper switch", f"{tail.switch_vgs:.3f} V"),
-            ("VDD - V_SWING - 2 V_GS", f"{tail.estimate:.3f} V"),
-            ("tail current in the stack", f"{tail.current * 1e6:.2f} uA"),
+            ("corner", *[step.corner for step in steps]),
+            ("tail W/L", *[f"{step.w:.3f}/{step.l:.3f} um" for step in steps]),
+            ("tail drain in the stack", *[f"{step.drain:.3f} V" for step in steps]),
+            ("tail vdss", *[f"{step.saturation_voltage:.3f} V" for step in steps]),
+            ("V_GS of the upper switch", *[f"{step.switch_vgs:.3f} V" for step in steps]),
+            ("VDD - V_SWING - 2 V_GS", *[f"{step.estimate:.3f} V" for step in steps]),
+            ("tail current in the stack", *[f"{step.current * 1e6:.2f} uA" for step in steps]),
         ]
         lines += [
             _table(rows),
@@ -906,8 +938,10 @@ def report(design, measurements):
             "Every corner of the kit is global, so a corner run gives the bias replica and every gate the same "
             "devices. Mismatch moves the output 0 of a gate apart from the replica, and the 0 must stay "
             f"{mismatch.SIGMAS} sigma under the highest 0 (VDD - 0.85 x V_SWING) at every corner. "
-            "The step scales the loads, the tail and the replica devices of the bias in W and L together, so "
-            "their current density holds, along a ladder in which the tail scales by b and the loads by b squared. "
+            "The step scales the loads and the replica load of the bias in W and L together, so their current "
+            "density holds, and the tail's length, along a ladder in which the loads scale by b squared and the "
+            "tail's length by b. At each step the tail step sets the tail's width again, with the scaled loads "
+            "and at the scaled length, and the replica tail of the bias takes the same size. "
             "Load area is cheap over the NMOS band, while every tail finger widens the cell. "
             "The least step that passes at every corner is kept, and a ladder that ends without a pass refuses "
             "the design.",
@@ -931,7 +965,7 @@ def report(design, measurements):
         if step.final:
             base, final = step.base, step.sizes
             lines += [
-                f"The step keeps loads x{step.step[0]:g} and tail x{step.step[1]:g}: loads "
+                f"The step keeps loads x{step.step[0]:g} and a tail x{step.step[1]:g} as long: loads "
                 f"{base.w_p:.3f}/{base.l_p:.3f} um become {final.w_p:.3f}/{final.l_p:.3f} um, and the tail "
                 f"{base.w_tail:.3f}/{base.l_tail:.3f} um becomes {final.w_tail:.3f}/{final.l_tail:.3f} um. "
                 "The centre transistor is bounded again at these sizes, and the final sizes are sampled once "

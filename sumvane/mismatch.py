@@ -101,11 +101,11 @@ def scale(sizes, step):
                    w_tail=snap(sizes.w_tail * tail), l_tail=snap(sizes.l_tail * tail))
 
 
-def search(sizes, judge, ladder=LADDER, corners=CORNER_ORDER):
+def search(sizes, judge, ladder=LADDER, corners=CORNER_ORDER, make=scale):
     """Least ladder step whose spread passes at every corner; judge(corner, sizes) gives a Spread."""
     tried = []
     for step in ladder:
-        candidate = scale(sizes, step)
+        candidate = make(sizes, step)
         spreads = []
         for corner in corners:
             print(f"mismatch step: loads x{step[0]:g}, tail x{step[1]:g} at {corner}", flush=True)
@@ -241,6 +241,7 @@ class MismatchStep:
     base: cells.StageSizes
     step: tuple = None
     sizes: cells.StageSizes = None
+    tail: object = None
     tried: list = field(default_factory=list)
     final: list = field(default_factory=list)
     groups: dict = field(default_factory=dict)

@@ -213,3 +213,31 @@ def test_worse_sweep_counts(tmp_path):
     assert values["nmh"] == pytest.approx(values["nmh_rise"])
     assert values["nml"] == pytest.approx(min(values["nml_rise"], values["nml_fall"]))
     assert values["hold"] <= level.high_zero and values["reach"] >= level.low_one
+
+
+# Tail at a scaled length
+
+def tail_widths(monkeypatch, widths):
+    """Stand in for the tail search: each pass returns the next width and records its finger count."""
+    passes = []
+
+    def search(sizes, v_swing, folder, length, fingers):
+        passes.append((length, fingers))
+        return design.TailStep("slow_1p08V_m40C", widths[len(passes) - 1], length, 0.3, 0.2, 0.7, -0.7, 15e-6)
+
+    monkeypatch.setattr(design, "size_tail", search)
+    return passes
+
+
+def test_tail_searched_with_its_drawn_fingers(monkeypatch):
+    print("scaled tail of 2.9 um: one pass at 4 fingers, or a second at 6")
+    sizes = StageSizes(w_n=1.045, l_n=0.13, w_centre=1.2, l_centre=0.13, w_p=0.6, l_p=0.78, w_tail=2.9, l_tail=2.0)
+    passes = tail_widths(monkeypatch, [3.15])
+    assert design.fit_tail(sizes, 0.4, "unused").w == 3.15
+    assert passes == [(2.0, 4)]
+    passes = tail_widths(monkeypatch, [3.25, 3.3])
+    assert design.fit_tail(sizes, 0.4, "unused").w == 3.3
+    assert passes == [(2.0, 4), (2.0, 6)]
+    tail_widths(monkeypatch, [3.25, 3.15])
+    with pytest.raises(DesignError, match="settles on no finger count"):
+        design.fit_tail(sizes, 0.4, "unused")

@@ -7,8 +7,8 @@ import pytest
 
 from sumvane import bias, cells, design, kit, spice
 
-SIZES = cells.StageSizes(w_n=1.045, l_n=0.13, w_centre=1.21, l_centre=0.13,
-                         w_p=0.76, l_p=0.985, w_tail=3.995, l_tail=2.25)
+SIZES = cells.StageSizes(w_n=1.045, l_n=0.13, w_centre=1.2, l_centre=0.13,
+                         w_p=0.6, l_p=0.78, w_tail=4.615, l_tail=2.0)
 COLD_SLOW = kit.corner("slow_1p08V_m40C")
 HOT_SLOW = kit.corner("slow_1p08V_125C")
 

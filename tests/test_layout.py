@@ -27,7 +27,7 @@ CORNERS = [
     dict(w_n=4.0, w_centre=4.0, l_n=1.0, l_centre=1.0, w_p=1.0, l_p=0.13, w_tail=0.3, l_tail=0.13),
     dict(w_n=0.9, w_centre=1.35, w_p=0.15, l_p=1.0, w_tail=4.0, l_tail=0.13),
     dict(w_n=1.045, w_centre=1.13, w_p=0.15, l_p=0.195, w_tail=1.395, l_tail=1.0),
-    dict(w_n=1.045, w_centre=1.21, w_p=0.76, l_p=0.985, w_tail=3.995, l_tail=2.25),
+    dict(w_n=1.045, w_centre=1.2, w_p=0.6, l_p=0.78, w_tail=4.615, l_tail=2.0),
     dict(w_n=1.045, w_centre=1.13, w_p=0.5, l_p=0.65, w_tail=2.91, l_tail=2.0),
     dict(w_n=1.045, w_centre=1.13, w_p=0.505, l_p=0.65, w_tail=2.91, l_tail=2.0),
     dict(w_n=1.045, w_centre=1.13, w_p=0.94, l_p=1.22, w_tail=4.44, l_tail=2.5),

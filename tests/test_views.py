@@ -78,12 +78,12 @@ def test_fixture_takes_the_stand_in():
 
 
 def test_tail_fingers():
-    print("tail finger counts either side of 0.75 um per finger")
+    print("tail finger counts either side of 0.8 um per finger")
     assert cells.tail_fingers(0.5) == 2
-    assert cells.tail_fingers(1.5) == 2
-    assert cells.tail_fingers(1.505) == 4
-    assert cells.tail_fingers(3.0) == 4
-    assert cells.tail_fingers(3.005) == 6
+    assert cells.tail_fingers(1.6) == 2
+    assert cells.tail_fingers(1.605) == 4
+    assert cells.tail_fingers(3.2) == 4
+    assert cells.tail_fingers(3.205) == 6
     with pytest.raises(ValueError):
         cells.tail_fingers(0.0)
 

@@ -11,7 +11,7 @@ GRID_UM = 0.005
 # rail, and no finger wider than this, which still fits the NMOS band under
 # 1 um loads. Its bias replica must copy the same fingers, because narrow
 # fingers carry measurably less current per um.
-TAIL_FINGER_UM = 0.75
+TAIL_FINGER_UM = 0.8
 
 # A load wider than this is drawn in two fingers, which the schematic and the
 # bias replica must also carry, because a finger of half the width carries

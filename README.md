@@ -10,7 +10,7 @@ The package sizes each stage with the design procedure of "Impact of multi thres
 
 | cell | function | state |
 | --- | --- | --- |
-| pfscl_buf_1 | X = A | drawn, 18.72 um by 3.78 um |
+| pfscl_buf_1 | X = A | drawn, 17.28 um by 3.78 um |
 | pfscl_bias | VBN for a row segment | open |
 | pfscl_xor2_1 | X = A ^ B | open |
 | pfscl_dlhq_1 | D latch, transparent while GATE is 1 | open |
