@@ -7,8 +7,9 @@ from .cells.topology import NMOS, PMOS, load_fingers, tail_fingers
 NAME = "sumvane_bias_standin"
 PATH = Path("benches") / "bias_standin.spice"
 
-# Gain of the ideal loop in V of VBN per V of replica error; the replica then
-# settles within about 1 mV of its target at every corner
+# Gain of the ideal loop in V of VBN per V of replica error. The replica's drop
+# then settles 0.7 mV to 3.0 mV above one swing over the four corners (under 1%
+# of the swing), which lowers the 0 level of a gate by about as much.
 LOOP_GAIN = 100
 LOOP_RESISTANCE = "100k"
 LOOP_CAPACITANCE = "10p"

@@ -955,7 +955,7 @@ def report(design, measurements):
             "samples). The corners are taken hardest first, and a step stops at its first failing corner.",
             "",
         ]
-        rows = [("loads", "tail", "corner", "mean 0 (V)", "sigma (mV)", "bound (mV)", "headroom (sigma)", "result")]
+        rows = [("loads", "tail", "corner", "mean 0 (V)", "sigma (mV)", "bound (mV)", "headroom / bound", "result")]
         for (load, tail), spreads in step.tried:
             for spread in spreads:
                 rows.append((f"x{load:g}", f"x{tail:g}", spread.corner, f"{spread.mean:.4f}",
@@ -972,7 +972,7 @@ def report(design, measurements):
                 f"more at every corner on other seeds (from {mismatch.FINAL_SEED}).",
                 "",
             ]
-            rows = [("corner", "highest 0 (V)", "mean 0 (V)", "sigma (mV)", "bound (mV)", "headroom (sigma)")]
+            rows = [("corner", "highest 0 (V)", "mean 0 (V)", "sigma (mV)", "bound (mV)", "headroom / bound")]
             for spread in step.final:
                 rows.append((spread.corner, f"{spread.limit:.4f}", f"{spread.mean:.4f}", f"{spread.sigma * 1e3:.1f}",
                              f"{spread.bound * 1e3:.1f}", f"{spread.sigmas:.2f}"))

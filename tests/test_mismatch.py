@@ -163,6 +163,21 @@ def test_output_without_its_figures_fails():
     assert mismatch.read_zeros("zero0 = 7.9e-01\nzero1 = 0.80\n", 2) == [0.79, 0.80]
 
 
+def test_delay_refuses_a_crossing_before_its_trigger(monkeypatch):
+    print("a fall delay of -1 ps and one of +1 ps")
+    level = design.levels(kit.TYPICAL, 0.4)
+    for fall, passes in (("-1e-12", False), ("1e-12", True)):
+        monkeypatch.setattr(spice, "run", lambda *arguments, **keywords: f"rise_delay = 1.5e-10\nfall_delay = {fall}\n")
+        if passes:
+            assert mismatch.delay(kit.TYPICAL, SIZES, level, "unused") == pytest.approx((1.5e-10 + 1e-12) / 2)
+        else:
+            with pytest.raises(MismatchError, match="fall delay"):
+                mismatch.delay(kit.TYPICAL, SIZES, level, "unused")
+    monkeypatch.setattr(spice, "run", lambda *arguments, **keywords: "rise_delay = 1.5e-10\n")
+    with pytest.raises(spice.SpiceError, match="fall_delay"):
+        mismatch.delay(kit.TYPICAL, SIZES, level, "unused")
+
+
 # Against a second simulation
 
 def single_sample(corner, sizes, level, seed, folder):

@@ -1,0 +1,115 @@
+# Margin bench against independent runs
+
+from pathlib import Path
+
+import numpy
+import pytest
+
+from sumvane import bias, cells, design, kit, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "margin.sp"
+SCHEMATIC = ROOT / "cells" / "pfscl_buf_1.spice"
+FIGURES = ["nm_pct", "zero_headroom_mv", "one_headroom_mv", "vil", "vih", "vol", "voh"]
+DRIVEN_ZERO = "VDRIVE in 0 {vdd - 0.85*vdd/3}"
+
+
+def run_bench(corner, folder, replace=None):
+    """The bench as sign-off runs it, on the committed schematic and stand-in, with the supply as a parameter."""
+    text = BENCH.read_text()
+    if replace:
+        assert replace[0] in text
+        text = text.replace(*replace)
+    deck = "\n".join([
+        f"margin bench at {corner.name}",
+        spice.header(corner).rstrip(),
+        f".param vdd={corner.vdd:g}",
+        f".include {ROOT / bias.PATH}",
+        f".include {SCHEMATIC}",
+        text,
+    ])
+    return spice.figures(spice.run(deck, folder, name="margin"), FIGURES)
+
+
+def sweeps(corner, folder):
+    """Unity-gain points of the buffer read in Python from a rising and a falling DC sweep."""
+    levels = kit.Levels(corner.vdd)
+    step = levels.swing / 400
+    low = levels.vdd - 1.5 * levels.swing
+    deck = "\n".join([
+        "transfer by DC sweeps",
+        spice.header(corner).rstrip(),
+        SCHEMATIC.read_text(),
+        (ROOT / bias.PATH).read_text(),
+        f"VDD VDD 0 {corner.vdd:g}",
+        f"XBIAS VBN VDD 0 {bias.NAME}",
+        f"VIN A 0 {corner.vdd:g}",
+        "XCELL A X VBN VDD 0 pfscl_buf_1",
+        ".options itl2=400",
+        ".control",
+        f"dc VIN {low:.6g} {levels.vdd:g} {step:.6g}",
+        "wrdata rise.txt v(x)",
+        f"dc VIN {levels.vdd:g} {low:.6g} {-step:.6g}",
+        "wrdata fall.txt v(x)",
+        ".endc", ".end", ""])
+    spice.run(deck, folder, name="sweeps")
+    lows, highs = [], []
+    for name in ("rise", "fall"):
+        data = numpy.loadtxt(Path(folder) / f"{name}.txt")
+        vin, vout = data[:, 0], data[:, 1]
+        order = numpy.argsort(vin)
+        vin, vout = vin[order], vout[order]
+        steep = numpy.nonzero(numpy.gradient(vout, vin) >= 1)[0]
+        lows.append(vin[steep[0]])
+        highs.append(vin[steep[-1]])
+    return min(lows), max(highs)
+
+
+def test_levels_and_unity_points_against_sweeps(tmp_path):
+    print("margin bench at slow_1p08V_125C against an operating point and sweeps read in Python")
+    corner = kit.corner("slow_1p08V_125C")
+    levels = kit.Levels(corner.vdd)
+    figures = run_bench(corner, tmp_path / "bench")
+    print(f"  bench: {figures}")
+
+    # the driven 0 against an operating point of the design's own measurement deck
+    level = design.levels(corner, 0.4)
+    sizes = cells.StageSizes(*schematic_sizes())
+    hold = spice.figures(spice.run(design.measure_deck(corner, sizes, level), tmp_path / "measure", name="measure"),
+                         ["hold"])["hold"]
+    print(f"  driven 0 {figures['vol']:.4f} V, design sweep {hold:.4f} V")
+    assert figures["vol"] == pytest.approx(hold, abs=2e-3)
+    assert figures["zero_headroom_mv"] == pytest.approx((levels.high_zero - figures["vol"]) * 1e3, abs=0.01)
+    assert figures["one_headroom_mv"] == pytest.approx((figures["voh"] - levels.low_one) * 1e3, abs=0.01)
+
+    # unity-gain points within one sweep step, and the margin as the lesser side
+    vil, vih = sweeps(corner, tmp_path / "sweeps")
+    print(f"  V_IL {figures['vil']:.4f} V against {vil:.4f} V, V_IH {figures['vih']:.4f} V against {vih:.4f} V")
+    step = levels.swing / 400
+    assert figures["vil"] == pytest.approx(vil, abs=1.5 * step)
+    assert figures["vih"] == pytest.approx(vih, abs=1.5 * step)
+    low, high = figures["vil"] - figures["vol"], figures["voh"] - figures["vih"]
+    assert figures["nm_pct"] == pytest.approx(100 * min(low, high) / levels.swing, abs=0.01)
+
+
+@pytest.mark.parametrize("drive, binding", [(None, "high"), ("VDRIVE in 0 {vdd - 0.45*vdd/3}", "low")])
+def test_margin_takes_the_lesser_side_in_both_orders(tmp_path, drive, binding):
+    print(f"margin bench at the typical corner, the {binding} side binding")
+    corner = kit.TYPICAL
+    levels = kit.Levels(corner.vdd)
+    figures = run_bench(corner, tmp_path, (DRIVEN_ZERO, drive) if drive else None)
+    low, high = figures["vil"] - figures["vol"], figures["voh"] - figures["vih"]
+    print(f"  low side {low * 1e3:.1f} mV, high side {high * 1e3:.1f} mV, nm_pct {figures['nm_pct']:.2f}")
+    assert (low < high) == (binding == "low")
+    assert figures["nm_pct"] == pytest.approx(100 * min(low, high) / levels.swing, abs=0.01)
+
+
+def schematic_sizes():
+    """Stage sizes read back from the committed schematic."""
+    sizes = {}
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("XM1", "XM3", "XMR2", "XMT"):
+            values = dict(word.split("=") for word in words[6:])
+            sizes[words[0]] = (float(values["w"].rstrip("u")), float(values["l"].rstrip("u")))
+    return (*sizes["XM1"], *sizes["XM3"], *sizes["XMR2"], *sizes["XMT"])
