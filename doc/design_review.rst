@@ -127,7 +127,7 @@ A second review read the plan and the specification without simulating. Each cas
    * - 1
      - Every corner is global, so the bias replica and each gate are identical in simulation, and the 0 level has little room for mismatch. The swing row alone reads only the replica.
      - Thirty fixed-seed mismatch samples of pfscl_buf_1 at the typical corner with the design's sizes of that time (loads 0.150/0.195 um, tail 1.455/1.0 um) and a stand-in bias apart from the cell's, input at the highest 0. The output 0 level had a mean of 0.786 V and a sigma of 47.7 mV against a limit of 0.860 V, so the mean was 1.55 sigma inside the window, and 2 of the 30 samples missed it.
-     - Met. The mismatch step of the design report sizes the loads, the tail and the bias replica (loads 0.600/0.780 um, tail 4.615/2.000 um) on 200 samples a corner. The zero_level_mismatch row runs the margin bench (benches/margin.sp) on the extracted netlist with 50 samples at each corner. In `signoff run signoff/core.toml` on the layout of this change, the 0 headroom had a mean of 75.8, 67.3, 82.4 and 79.7 mV and a sigma of 12.5, 12.8, 11.6 and 21.8 mV at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, so the least mean less 3 sigma was 14.3 mV at slow_1p08V_m40C. The sign-off run of CI judges the same row.
+     - Met. The mismatch step of the design report sizes the loads, the tail and the bias replica (loads 0.600/0.780 um, tail 4.615/2.000 um) on 200 samples a corner. The zero_level_mismatch row runs the margin bench (benches/margin.sp) on the extracted netlist with 50 samples at each corner. In the sign-off of the 2-core CI run of commit 5146512 (CI budget report), the 0 headroom had a mean of 75.8, 67.3, 82.4 and 79.7 mV and a sigma of 12.5, 12.8, 11.6 and 21.8 mV at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, so the least mean less 3 sigma was 14.3 mV at slow_1p08V_m40C, and the row passed. The noise_margin row passed in the same run, at 33.3% of the swing at slow_1p08V_125C and more at the other corners.
    * - 2
      - A strike on VBN or in the bias amplifier takes the tail current from every gate of a row segment, and each latch then settles at random. No row judges a strike in pfscl_bias.
      - Not run, because pfscl_bias is not built yet.
