@@ -23,8 +23,9 @@ SPLIT_SEED = 5000
 # z of the two-sided 95% interval; its upper end is the bound that is judged
 CONFIDENCE_Z = 1.959964
 
-# Ladder of the search: the tail scales by b in W and L, the loads by b squared,
-# because load area is cheap over the NMOS band while every tail finger widens the cell
+# Ladder of the search: the loads scale by b squared in W and L and the tail by b,
+# because load area is cheap over the NMOS band while every tail finger widens the
+# cell. The design step keeps the tail's scaled length and sets its width again.
 TAIL_SCALES = (1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5)
 LADDER = tuple((round(scale * scale, 4), scale) for scale in TAIL_SCALES)
 
