@@ -1,13 +1,28 @@
-# Cell topologies
+# Cell topologies and their registry
 
-from .topology import Cell, Device, StageSizes, load_fingers, tail_fingers, write_schematic
-from .buf import pfscl_buf
+from . import buf
+from .topology import Cell, Device, Join, Stage, StageSizes, Strip, load_fingers, tail_fingers, write_schematic
 
-CELLS = ("pfscl_buf_1",)
+# library cell name to the module that gives its devices, layout plan and sizing
+TOPOLOGIES = {name: module for module in (buf,) for name in module.NAMES}
+CELLS = tuple(TOPOLOGIES)
+
+# the cell that the design procedure sizes the fundamental stage on
+REFERENCE = "pfscl_buf_1"
+
+
+class UnknownCell(KeyError):
+    def __str__(self):
+        return self.args[0]
+
+
+def lookup(name):
+    """The module of a library cell."""
+    if name not in TOPOLOGIES:
+        raise UnknownCell(f"no cell {name!r} in the library; known cells: {', '.join(CELLS)}")
+    return TOPOLOGIES[name]
 
 
 def build(name, sizes):
     """The topology of one library cell at the given stage sizes."""
-    if name == "pfscl_buf_1":
-        return pfscl_buf(sizes, name)
-    raise KeyError(f"no topology for cell {name!r}")
+    return lookup(name).cell(sizes, name)

@@ -1,21 +1,26 @@
 # pfscl_buf_1, the fundamental cell with one input
+#
+# Sizing: the design procedure (sumvane.design) sizes the fundamental stage on
+# this cell, and the cell takes those sizes unchanged.
 
-from .topology import NMOS, PMOS, Cell, Device, load_fingers, tail_fingers
+from .topology import Cell, Stage
+from .stages import FUNDAMENTAL, build
+
+NAMES = ("pfscl_buf_1",)
+
+# layout plan: one stage, drawn as the fundamental stage's two strips
+STAGES = (Stage("stage", FUNDAMENTAL, inputs=("A",), output="X"),)
+JOINS = ()
 
 
-def pfscl_buf(sizes, name="pfscl_buf_1"):
-    cell = Cell(name=name, inputs=("A",), outputs=("X",), function={"X": "A"})
+def stage_sizes(sizes):
+    return {stage.name: sizes for stage in STAGES}
 
-    # tail on VBN
-    cell.devices.append(Device("MT", NMOS, "S", "VBN", "VSS", "VSS", sizes.w_tail, sizes.l_tail,
-                               tail_fingers(sizes.w_tail)))
 
-    # input branch pulls YN, centre branch pulls X
-    cell.devices.append(Device("M1", NMOS, "YN", "A", "S", "VSS", sizes.w_n, sizes.l_n))
-    cell.devices.append(Device("M3", NMOS, "X", "YN", "S", "VSS", sizes.w_centre, sizes.l_centre))
-
-    # PMOS loads with their gates on VSS
-    loads = load_fingers(sizes.w_p)
-    cell.devices.append(Device("MR1", PMOS, "YN", "VSS", "VDD", "VDD", sizes.w_p, sizes.l_p, loads))
-    cell.devices.append(Device("MR2", PMOS, "X", "VSS", "VDD", "VDD", sizes.w_p, sizes.l_p, loads))
-    return cell
+def cell(sizes, name="pfscl_buf_1"):
+    result = Cell(name=name, inputs=("A",), outputs=("X",), function={"X": "A"},
+                  stages=list(STAGES), joins=list(JOINS))
+    per_stage = stage_sizes(sizes)
+    for stage in STAGES:
+        result.devices += build(stage, per_stage[stage.name])
+    return result

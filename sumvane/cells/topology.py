@@ -71,10 +71,47 @@ class Device:
     w: float
     l: float
     fingers: int = 1
+    stage: str = ""
+    role: str = ""
 
     def spice(self):
         return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} "
                 f"w={self.w:.3f}u l={self.l:.3f}u ng={self.fingers}")
+
+
+@dataclass(frozen=True)
+class Strip:
+    """Devices of one diffusion strip by role, left to right, and the net each joint shares."""
+
+    roles: tuple
+    shared: tuple
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One stage of a cell: its kind, its signal nets, and the suffix of its device and node names."""
+
+    name: str
+    kind: str
+    inputs: tuple
+    output: str
+    suffix: str = ""
+
+    def net(self, node):
+        """A node inside the stage, named apart from the other stages' nodes."""
+        return f"{node}_{self.suffix}" if self.suffix else node
+
+    def device(self, name):
+        return f"{name}_{self.suffix}" if self.suffix else name
+
+
+@dataclass(frozen=True)
+class Join:
+    """A net that one stage drives and the next takes as its input."""
+
+    net: str
+    source: str
+    target: str
 
 
 @dataclass
@@ -85,6 +122,21 @@ class Cell:
     devices: list = field(default_factory=list)
     function: dict = field(default_factory=dict)
     note: str = ""
+    stages: list = field(default_factory=list)
+    joins: list = field(default_factory=list)
+
+    def stage(self, name):
+        for stage in self.stages:
+            if stage.name == name:
+                return stage
+        raise KeyError(f"{self.name} has no stage {name!r}")
+
+    def device(self, stage, role):
+        """The one device of a role in a stage."""
+        found = [device for device in self.devices if device.stage == stage and device.role == role]
+        if len(found) != 1:
+            raise KeyError(f"{self.name} has {len(found)} devices of role {role!r} in stage {stage!r}")
+        return found[0]
 
     @property
     def ports(self):
