@@ -10,7 +10,7 @@ ifneq ($(wildcard $(VENV)/bin/python),)
 PYTHON := $(VENV)/bin/python
 endif
 
-.PHONY: library install design views commit-views layout test signoff pending check clean
+.PHONY: library install design views commit-views layout stages test signoff pending check clean
 
 # main job: install the package and build every cell
 library: install
@@ -35,8 +35,14 @@ design:
 layout:
 	$(PYTHON) -m sumvane layout
 
+# one line per test, and the slowest listed at the end, so a slow CI step can be found in its log
 test:
-	time $(PYTHON) -m pytest -q tests
+	time $(PYTHON) -m pytest -v --durations=15 tests
+
+# the two-stage test cell, drawn from its description and judged by the kit's DRC and LVS
+stages:
+	$(PYTHON) -m sumvane describe tests/cases/two_buffers.toml
+	time $(SIGNOFF) run signoff/two_buffers.toml --only drc,lvs
 
 signoff:
 	time $(SIGNOFF) run $(CORE)
@@ -45,9 +51,11 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# tests, then the views from source, the open items, and sign-off on what was just built
+# tests, then the views from source, the test cell of stages, the open items, and sign-off
+# on what was just built
 check: install
-	$(MAKE) test views pending signoff
+	$(MAKE) test views stages pending signoff
 
 clean:
-	rm -rf build/views build/design build/fit build/magic build/gds build/mag build/lef build/extracted build/signoff
+	rm -rf build/views build/design build/fit build/magic build/gds build/mag build/lef build/extracted build/signoff \
+		build/described

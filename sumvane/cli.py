@@ -89,6 +89,24 @@ def step_commit(arguments):
         log(f"refreshed {path}")
 
 
+def step_describe(arguments):
+    """Build a cell from a description: schematic, Verilog, layout and LEF under build/described."""
+    from . import layout, verilog
+    from .cells import description
+
+    folder = BUILD / "described"
+    sizes = load_sizes()
+    for path in arguments.cells:
+        cell = description.cell(description.load(path), sizes)
+        log(f"wrote {cells.write_schematic(cell, folder / 'cells')}")
+        log(f"wrote {verilog.write(cell, folder / 'verilog')}")
+        started = time.monotonic()
+        paths = layout.draw(cell, folder)
+        log(f"drew {cell.name} from {path} in {time.monotonic() - started:.1f} s: {paths['gds']}, "
+            f"{paths['width_um']:.2f} um wide")
+        log(f"wrote {layout.write_library_lef([cell.name], folder, folder / 'lef' / 'described.lef')}")
+
+
 STEPS = {
     "design": step_design,
     "schematic": step_schematic,
@@ -96,17 +114,26 @@ STEPS = {
     "layout": step_layout,
     "all": step_all,
     "commit": step_commit,
+    "describe": step_describe,
 }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sumvane", description="Build the Sumvane PFSCL library.")
     parser.add_argument("step", choices=sorted(STEPS))
-    parser.add_argument("cells", nargs="*", default=list(cells.CELLS))
+    parser.add_argument("cells", nargs="*", default=None,
+                        help="library cells (every cell if none), or cell descriptions for describe")
     arguments = parser.parse_args(argv)
-    unknown = [name for name in arguments.cells if name not in cells.CELLS]
-    if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(cells.CELLS)}")
+    if arguments.step == "describe":
+        if not arguments.cells:
+            parser.error("describe needs one or more cell descriptions (TOML)")
+    else:
+        arguments.cells = arguments.cells or list(cells.CELLS)
+        for name in arguments.cells:
+            try:
+                cells.lookup(name)
+            except cells.UnknownCell as error:
+                parser.error(str(error))
     try:
         STEPS[arguments.step](arguments)
     except (kit.KitError, RuntimeError, ValueError) as error:

@@ -120,16 +120,29 @@ def test_sizes_off_grid_or_under_the_kit_are_refused():
 
 
 def test_other_topology_is_refused():
+    print("a device outside the plan, a load on the wrong gate, an NMOS on the wrong bulk, no stages")
     cell = buffer()
     cell.devices.append(Device("M2", NMOS, "YN", "B", "S", "VSS", 0.9, 0.13))
-    with pytest.raises(LayoutError, match="no layout plan"):
+    with pytest.raises(LayoutError, match="no layout plan for M2"):
         layout.plan(cell)
     cell = buffer()
     cell.devices[3] = dataclasses.replace(cell.devices[3], gate="YN")
     with pytest.raises(LayoutError, match="loads must be two PMOS"):
         layout.plan(cell)
-    cell = Cell("pfscl_odd_1", ("A",), ("X",), [Device("MT", NMOS, "S", "VBN", "VSS", "VDD", 1, 1)])
+    cell = buffer()
+    cell.devices[0] = dataclasses.replace(cell.devices[0], bulk="VDD")
     with pytest.raises(LayoutError, match="bulk on VSS"):
+        layout.plan(cell)
+    cell = Cell("pfscl_odd_1", ("A",), ("X",), [Device("MT", NMOS, "S", "VBN", "VSS", "VSS", 1, 1)])
+    with pytest.raises(LayoutError, match="no stages"):
+        layout.plan(cell)
+
+
+def test_plan_names_its_roles():
+    print("a stage whose centre switch has lost its role")
+    cell = buffer()
+    cell.devices[2] = dataclasses.replace(cell.devices[2], role="")
+    with pytest.raises(LayoutError, match="0 devices of role 'centre'"):
         layout.plan(cell)
 
 
@@ -164,7 +177,7 @@ def test_plan_takes_the_narrowest_height():
     widths = []
     for top in range(stage.TOP_LOW, stage.TOP_HIGH + 1, 40):
         try:
-            widths.append(stage.draw_stage(cell, stage.Stage.of(cell), top).width)
+            widths.append(stage.StageLayout(cell, cell.stages[0], top).draw().width)
         except LayoutError:
             pass
     assert widths and chosen.width <= min(widths)

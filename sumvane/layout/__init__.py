@@ -3,7 +3,7 @@
 from . import magic
 from .drawing import Box, Drawing, script
 from .lef import write_library_lef
-from .stage import plan
+from .cell import plan
 from .template import SITE_NAME, SITE_WIDTH, ROW_HEIGHT, LayoutError, cell_width, check_width
 
 __all__ = ["LayoutError", "draw", "plan", "script", "write_library_lef", "check_width",

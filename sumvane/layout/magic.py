@@ -40,7 +40,7 @@ def outputs(name, build_dir):
 def run(drawing, build_dir="build", timeout=300):
     """Run Magic on one drawing in build/magic/CELL and return the view paths."""
     program = binary()
-    rc = magicrc()
+    startup = magicrc()
     views = outputs(drawing.name, build_dir)
     folder = Path(build_dir).resolve() / "magic" / drawing.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -53,7 +53,7 @@ def run(drawing, build_dir="build", timeout=300):
     tcl.write_text(script(drawing))
     for key in views:
         (folder / f"{drawing.name}.{key}").unlink(missing_ok=True)
-    command = [program, "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name]
+    command = [program, "-dnull", "-noconsole", "-rcfile", str(startup), tcl.name]
     start = time.monotonic()
     try:
         result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,

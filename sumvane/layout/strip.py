@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from . import template as t
+from . import template
 from .template import LayoutError
 
 
@@ -47,34 +47,34 @@ class Gate:
         # Past the ends of the poly the columns on both sides face each
         # other across the gate, so each keeps half of Act.b from the gate line
         low, high = self.reach()
-        if y1 + t.POLY_TO_ACTIVE <= low or high + t.POLY_TO_ACTIVE <= y0:
-            return max(0, t.snap_up(-(-(t.ACTIVE_SPACE - self.length) // 2)))
-        need = t.POLY_TO_ACTIVE
+        if y1 + template.POLY_TO_ACTIVE <= low or high + template.POLY_TO_ACTIVE <= y0:
+            return max(0, template.snap_up(-(-(template.ACTIVE_SPACE - self.length) // 2)))
+        need = template.POLY_TO_ACTIVE
         for dx0, dx1, py0, py1 in self.pads:
-            if py0 < y1 + t.POLY_TO_ACTIVE and y0 - t.POLY_TO_ACTIVE < py1:
+            if py0 < y1 + template.POLY_TO_ACTIVE and y0 - template.POLY_TO_ACTIVE < py1:
                 reach = dx1 - self.length if side == "right" else -dx0
-                need = max(need, reach + t.POLY_TO_ACTIVE)
+                need = max(need, reach + template.POLY_TO_ACTIVE)
         for dx0, dx1, cy0, cy1 in self.contacts:
-            if cy0 < y1 + t.POLY_CONTACT_TO_ACTIVE and y0 - t.POLY_CONTACT_TO_ACTIVE < cy1:
+            if cy0 < y1 + template.POLY_CONTACT_TO_ACTIVE and y0 - template.POLY_CONTACT_TO_ACTIVE < cy1:
                 reach = dx1 - self.length if side == "right" else -dx0
-                need = max(need, reach + t.POLY_CONTACT_TO_ACTIVE)
+                need = max(need, reach + template.POLY_CONTACT_TO_ACTIVE)
         return need
 
     def contact_clearance(self, side, row):
-        band = (row - t.CONTACT_IN_ACTIVE, row + t.CONTACT + t.CONTACT_IN_ACTIVE)
+        band = (row - template.CONTACT_IN_ACTIVE, row + template.CONTACT + template.CONTACT_IN_ACTIVE)
         low, high = self.reach()
-        near = t.CONTACT_TO_GATE
-        if row + t.CONTACT + t.CONTACT_TO_GATE <= low or high + t.CONTACT_TO_GATE <= row:
+        near = template.CONTACT_TO_GATE
+        if row + template.CONTACT + template.CONTACT_TO_GATE <= low or high + template.CONTACT_TO_GATE <= row:
             near = 0
-        return max(near, self.clearance(side, *band) + t.CONTACT_IN_ACTIVE)
+        return max(near, self.clearance(side, *band) + template.CONTACT_IN_ACTIVE)
 
     def breakpoints(self):
         low, high = self.reach()
-        points = {self.bottom, self.top, low - t.POLY_TO_ACTIVE, high + t.POLY_TO_ACTIVE}
+        points = {self.bottom, self.top, low - template.POLY_TO_ACTIVE, high + template.POLY_TO_ACTIVE}
         for _, _, y0, y1 in self.pads:
-            points |= {y0 - t.POLY_TO_ACTIVE, y1 + t.POLY_TO_ACTIVE}
+            points |= {y0 - template.POLY_TO_ACTIVE, y1 + template.POLY_TO_ACTIVE}
         for _, _, y0, y1 in self.contacts:
-            points |= {y0 - t.POLY_CONTACT_TO_ACTIVE, y1 + t.POLY_CONTACT_TO_ACTIVE}
+            points |= {y0 - template.POLY_CONTACT_TO_ACTIVE, y1 + template.POLY_CONTACT_TO_ACTIVE}
         return points
 
     def draw(self, drawing, layer):
@@ -109,10 +109,10 @@ class Column:
     def span(self):
         low = [gate.bottom for gate in (self.left, self.right) if gate]
         high = [gate.top for gate in (self.left, self.right) if gate]
-        low += [row - t.CONTACT_IN_ACTIVE for row in self.rows]
-        high += [row + t.CONTACT + t.CONTACT_IN_ACTIVE for row in self.rows]
+        low += [row - template.CONTACT_IN_ACTIVE for row in self.rows]
+        high += [row + template.CONTACT + template.CONTACT_IN_ACTIVE for row in self.rows]
         if self.butt:
-            low.append(t.PTAP[1])
+            low.append(template.PTAP[1])
         return min(low), max(high)
 
     def profile(self, gate, side):
@@ -137,11 +137,11 @@ class Column:
             changed = False
             for index, (low, high, need, fixed) in enumerate(steps):
                 around = [steps[i] for i in (index - 1, index + 1) if 0 <= i < len(steps)]
-                if not fixed and high - low < t.ACTIVE_WIDTH and around \
+                if not fixed and high - low < template.ACTIVE_WIDTH and around \
                         and all(need < step[2] for step in around):
                     steps[index][2] = min(step[2] for step in around)
                     changed = True
-                elif len(around) == 2 and high - low < t.ACTIVE_SPACE \
+                elif len(around) == 2 and high - low < template.ACTIVE_SPACE \
                         and all(need > step[2] for step in around):
                     if any(step[3] for step in around):
                         raise LayoutError(f"a {self.net} column would have a notch beside a channel")
@@ -175,45 +175,45 @@ class Column:
         return result
 
     def margins(self, row):
-        band = (row - t.CONTACT_IN_ACTIVE, row + t.CONTACT + t.CONTACT_IN_ACTIVE)
-        left = self.left.contact_clearance("right", row) if self.left else t.CONTACT_IN_ACTIVE
-        right = self.right.contact_clearance("left", row) if self.right else t.CONTACT_IN_ACTIVE
+        band = (row - template.CONTACT_IN_ACTIVE, row + template.CONTACT + template.CONTACT_IN_ACTIVE)
+        left = self.left.contact_clearance("right", row) if self.left else template.CONTACT_IN_ACTIVE
+        right = self.right.contact_clearance("left", row) if self.right else template.CONTACT_IN_ACTIVE
         for low, high, near_left, near_right, _, _ in self.bands():
             if low < band[1] and band[0] < high:
-                left = max(left, near_left + t.CONTACT_IN_ACTIVE)
-                right = max(right, near_right + t.CONTACT_IN_ACTIVE)
+                left = max(left, near_left + template.CONTACT_IN_ACTIVE)
+                right = max(right, near_right + template.CONTACT_IN_ACTIVE)
         return left, right
 
     def size(self):
         need = 0
         for row in self.rows:
             left, right = self.margins(row)
-            need = max(need, left + t.CONTACT + right)
+            need = max(need, left + template.CONTACT + right)
         for _, _, left, right, on_left, on_right in self.bands():
-            need = max(need, left + right + t.ACTIVE_WIDTH)
+            need = max(need, left + right + template.ACTIVE_WIDTH)
             # keep Act.c past a channel edge whatever the far side does
             if on_left:
-                need = max(need, right + t.ACTIVE_EXTENSION)
+                need = max(need, right + template.ACTIVE_EXTENSION)
             if on_right:
-                need = max(need, left + t.ACTIVE_EXTENSION)
-        self.width = t.snap_up(need) + self.extra
+                need = max(need, left + template.ACTIVE_EXTENSION)
+        self.width = template.snap_up(need) + self.extra
         return self.width
 
     def place(self, x0):
         self.x0 = x0
         for row in self.rows:
             left, right = self.margins(row)
-            low, high = x0 + left, x0 + self.width - right - t.CONTACT
-            self.contacts[row] = t.snap_down((low + high) // 2)
+            low, high = x0 + left, x0 + self.width - right - template.CONTACT
+            self.contacts[row] = template.snap_down((low + high) // 2)
         if self.butt:
             contact = self.contacts[self.butt]
-            self.tab = (contact - t.CONTACT_IN_ACTIVE, contact + t.CONTACT + t.CONTACT_IN_ACTIVE)
+            self.tab = (contact - template.CONTACT_IN_ACTIVE, contact + template.CONTACT + template.CONTACT_IN_ACTIVE)
 
     def draw(self, drawing, layer, contact_layer):
         floor = None
         if self.butt:
             floor = min([gate.bottom for gate in (self.left, self.right) if gate]
-                        + [row - t.CONTACT_IN_ACTIVE for row in self.rows if row != self.butt])
+                        + [row - template.CONTACT_IN_ACTIVE for row in self.rows if row != self.butt])
         pieces = []
         for low, high, left, right, _, _ in self.bands():
             box = (self.x0 + left, self.x0 + self.width - right)
@@ -226,11 +226,11 @@ class Column:
         for low, high, x0, x1 in pieces:
             drawing.add(layer, x0, low, x1, high)
         for row, x in self.contacts.items():
-            drawing.add(contact_layer, x, row, x + t.CONTACT, row + t.CONTACT)
+            drawing.add(contact_layer, x, row, x + template.CONTACT, row + template.CONTACT)
 
     def contact_box(self, row):
         x = self.contacts[row]
-        return x, x + t.CONTACT
+        return x, x + template.CONTACT
 
 
 def link(items):
@@ -256,15 +256,15 @@ def place(items, x):
 
 def split(width, count):
     """Finger widths on the grid that add up to exactly the device width."""
-    base = t.snap_down(width // count)
-    extra = (width - base * count) // t.GRID
-    return [base + t.GRID if index < extra else base for index in range(count)]
+    base = template.snap_down(width // count)
+    extra = (width - base * count) // template.GRID
+    return [base + template.GRID if index < extra else base for index in range(count)]
 
 
 def fingers(width, limit, counts):
     """The first finger count whose fingers fit under a limit."""
     for count in counts:
         parts = split(width, count)
-        if max(parts) <= limit and min(parts) >= t.ACTIVE_WIDTH:
+        if max(parts) <= limit and min(parts) >= template.ACTIVE_WIDTH:
             return parts
     return None

@@ -5,6 +5,72 @@ class LayoutError(RuntimeError):
     pass
 
 
+# Kit rules in nm, by their codes in the SG13G2 layout rules
+RULES = {
+    "Act.a": 150,   # Activ width
+    "Act.b": 210,   # Activ space or notch
+    "Act.c": 230,   # Activ extension past a gate (source and drain)
+    "Gat.a": 130,   # GatPoly width
+    "Gat.b": 180,   # GatPoly space or notch
+    "Gat.c": 180,   # GatPoly end cap over Activ
+    "Gat.d": 70,    # GatPoly space to Activ
+    "Cnt.a": 160,   # Cont width
+    "Cnt.c": 70,    # Activ enclosure of Cont
+    "Cnt.d": 70,    # GatPoly enclosure of Cont
+    "Cnt.e": 140,   # Cont on GatPoly space to Activ
+    "Cnt.f": 110,   # Cont on Activ space to GatPoly
+    "Cnt.g1": 90,   # pSD space to Cont on nSD-Activ
+    "M1.b": 180,    # Metal1 space or notch
+    "M1.c1": 50,    # Metal1 end cap over Cont
+    "M1.d": 90000,  # Metal1 area in nm2
+    "NW.b": 620,    # NWell space or notch
+    "NW.c": 310,    # NWell enclosure of P+Activ
+    "NW.e": 240,    # NWell enclosure of N+Activ
+    "pSD.j": 300,   # pSD space to an NFET gate
+    "pSD.d1": 30,   # pSD space to N+Activ in NWell
+    "V1.a": 190,    # Via1 width
+    "V1.c": 10,     # Metal1 enclosure of Via1
+    "V1.c1": 50,    # Metal1 end cap over Via1
+    "M2.a": 200,    # Metal2 width
+    "M2.c": 5,      # Metal2 enclosure of Via1
+    "M2.c1": 50,    # Metal2 end cap over Via1
+    "M2.d": 144000,  # Metal2 area in nm2
+}
+
+GRID = 5
+ACTIVE_WIDTH = RULES["Act.a"]
+ACTIVE_SPACE = RULES["Act.b"]
+ACTIVE_EXTENSION = RULES["Act.c"]
+POLY_WIDTH = RULES["Gat.a"]
+POLY_SPACE = RULES["Gat.b"]
+POLY_ENDCAP = RULES["Gat.c"]
+POLY_TO_ACTIVE = RULES["Gat.d"]
+CONTACT = RULES["Cnt.a"]
+CONTACT_IN_ACTIVE = RULES["Cnt.c"]
+CONTACT_TO_GATE = RULES["Cnt.f"]
+CONTACT_IN_POLY = RULES["Cnt.d"]
+POLY_CONTACT_TO_ACTIVE = RULES["Cnt.e"]
+PSD_TO_NDIFF_CONTACT = RULES["Cnt.g1"]
+METAL1_SPACE = RULES["M1.b"]
+METAL1_ENDCAP = RULES["M1.c1"]
+METAL1_AREA = RULES["M1.d"]
+NWELL_OVER_PDIFF = RULES["NW.c"]
+PAD = CONTACT + 2 * CONTACT_IN_POLY
+
+# Magic grows pSD 30 nm past a ptap, so an NFET gate keeps pSD.j from that
+# grown edge; a PFET gate keeps pSD.i (0.30 um, enclosure) plus pSD.d1 from an
+# ntap, which comes to the same 0.33 um
+PSD_GROWTH = 30
+GATE_TO_TAP = RULES["pSD.j"] + PSD_GROWTH
+
+# Via1 as Magic draws it: the via1 box is the cut plus M2.c on every side, and
+# Metal1 and Metal2 cover the box by 5 nm, or by 45 nm on the end-cap sides
+VIA1 = RULES["V1.a"] + 2 * RULES["M2.c"]
+VIA1_IN_METAL = RULES["V1.c"] - RULES["M2.c"]
+VIA1_ENDCAP = RULES["V1.c1"] - RULES["M2.c"]
+METAL2_WIDTH = RULES["M2.a"]
+METAL2_AREA = RULES["M2.d"]
+
 # Row template. Every coordinate of the layout package is a whole number of
 # nanometres on the kit's 5 nm grid, from the cell's lower left corner.
 ROW_HEIGHT = 3780
@@ -27,17 +93,17 @@ TAP_CONTACT_X = 160
 # A neighbour's NWell, of a kit cell (sg13g2_stdcell starts it at 1.74 um) or
 # of a PFSCL cell, may overhang the shared edge by 0.24 um
 NEIGHBOUR_NWELL_BOTTOM = 1740
-NEIGHBOUR_NWELL_OVERHANG = 240
+NEIGHBOUR_NWELL_OVERHANG = RULES["NW.e"]
 
 # The NWell band over the ntap overhangs both cell edges to enclose the tap and
 # merge with the neighbours. The body over the PMOS keeps NW.b from a
 # neighbour's overhang. A body drawn out to the edge would merge with a kit
 # cell's well instead, but with a kit cell in the flipped row above, the deck
 # then generates nBuLay pieces closer than NBL.b.
-NWELL_TOP = NTAP[1] + 240
-NWELL_BAND_BOTTOM = NTAP[0] - 240
-NWELL_OVERHANG = 240
-NWELL_SPACE = 620
+NWELL_OVERHANG = RULES["NW.e"]
+NWELL_TOP = NTAP[1] + NWELL_OVERHANG
+NWELL_BAND_BOTTOM = NTAP[0] - NWELL_OVERHANG
+NWELL_SPACE = RULES["NW.b"]
 NWELL_EDGE_CLEARANCE = NEIGHBOUR_NWELL_OVERHANG + NWELL_SPACE
 
 # Hardening rules of the project
@@ -48,28 +114,6 @@ NMOS_TO_NWELL = 600
 # 0.6 um (H5) from a neighbour's overhanging well
 EDGE_ZONE = NEIGHBOUR_NWELL_OVERHANG + NMOS_TO_NWELL
 EDGE_ZONE_CEILING = NEIGHBOUR_NWELL_BOTTOM - NMOS_TO_NWELL
-
-# Kit rules (SG13G2 layout rules, KLayout deck and Magic tech)
-GRID = 5
-ACTIVE_WIDTH = 150
-ACTIVE_SPACE = 210
-ACTIVE_EXTENSION = 230
-POLY_WIDTH = 130
-POLY_SPACE = 180
-POLY_ENDCAP = 180
-POLY_TO_ACTIVE = 70
-CONTACT = 160
-CONTACT_IN_ACTIVE = 70
-CONTACT_TO_GATE = 110
-CONTACT_IN_POLY = 70
-POLY_CONTACT_TO_ACTIVE = 140
-PSD_TO_NDIFF_CONTACT = 90
-METAL1_SPACE = 180
-METAL1_ENDCAP = 50
-METAL1_AREA = 90000
-NWELL_OVER_PDIFF = 310
-GATE_TO_TAP = 330
-PAD = CONTACT + 2 * CONTACT_IN_POLY
 
 # Half of each spacing rule, kept from the cell edges so that any neighbour fits
 EDGE_POLY = POLY_SPACE // 2
