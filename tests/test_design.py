@@ -1,10 +1,15 @@
 # Design procedure tests
 
+import re
+from importlib import resources
+
 import pytest
 
-from sumvane import design, kit
+from sumvane import design, kit, spice
 from sumvane.cells import StageSizes
-from sumvane.design import CornerBounds, DesignError, LoadCheck
+from sumvane.design import DesignError, centre, equations, loads, report, tail, transfer
+from sumvane.design.centre import CornerBounds
+from sumvane.design.loads import LoadCheck
 from sumvane.devices import DeviceFit
 
 
@@ -20,46 +25,46 @@ def hand_fit(r_pmin=20e3, k_n=125e-6):
 
 def test_equation_32():
     print("equation 32: 2 x 0.10 / (1 - 1/2) = 0.40 V")
-    assert design.swing(0.10, 2.0) == pytest.approx(0.40)
+    assert equations.swing(0.10, 2.0) == pytest.approx(0.40)
 
 
 def test_equation_33():
     # 2 x 0.4 / (2 x 20 uA) = 20 kOhm
-    assert design.load_resistance(0.4, 20e-6, 2) == pytest.approx(20e3)
+    assert equations.load_resistance(0.4, 20e-6, 2) == pytest.approx(20e3)
 
 
 def test_equation_34():
     # 2 x 0.4 / (2 x 11.49 kOhm) = 34.81 uA
-    assert design.high_current(0.4, 11.49e3, 2) == pytest.approx(34.813e-6, rel=1e-4)
+    assert equations.high_current(0.4, 11.49e3, 2) == pytest.approx(34.813e-6, rel=1e-4)
 
 
 def test_equation_35():
     # 2 x 50 uA / 0.8 V x (0.13 um / (100 uA/V^2 x 0.7 V) + 500e-6 Ohm m) = 0.29464 um
-    width = design.load_width(50e-6, 0.4, 100e-6, 0.7, 500.0, l_min=0.13e-6, p=2)
+    width = equations.load_width(50e-6, 0.4, 100e-6, 0.7, 500.0, l_min=0.13e-6, p=2)
     assert width == pytest.approx(0.294643e-6, rel=1e-5)
 
 
 def test_equation_36():
     # 100 uA/V^2 x 0.15 um x 0.7 V x (20 kOhm - 500e-6 / 0.15e-6 Ohm) = 0.175 um
-    length = design.load_length(20e-6, 0.4, 100e-6, 0.7, 500.0, w_min=0.15e-6, p=2)
+    length = equations.load_length(20e-6, 0.4, 100e-6, 0.7, 500.0, w_min=0.15e-6, p=2)
     assert length == pytest.approx(0.175e-6, rel=1e-6)
 
 
 def test_equation_37():
     # 4 x 4 x 0.13 um x 20 uA / (2 x 125 uA/V^2 x 0.16 V^2) = 1.04 um
-    width = design.pulldown_width(20e-6, 0.4, 2.0, 125e-6, l_min=0.13e-6, p=2)
+    width = equations.pulldown_width(20e-6, 0.4, 2.0, 125e-6, l_min=0.13e-6, p=2)
     assert width == pytest.approx(1.04e-6, rel=1e-6)
 
 
 def test_low_current():
     # 0.15 um x 2 x 125 uA/V^2 x 0.16 V^2 / (4 x 4 x 0.13 um) = 2.8846 uA
-    current = design.low_current(0.4, 2.0, 125e-6, w_min=0.15e-6, l_min=0.13e-6, p=2)
+    current = equations.low_current(0.4, 2.0, 125e-6, w_min=0.15e-6, l_min=0.13e-6, p=2)
     assert current == pytest.approx(2.88462e-6, rel=1e-5)
 
 
 def test_stage_at_plan_values():
     print("sizing the stage from the hand fit")
-    stage = design.size_stage(hand_fit(), 20e-6, 0.10, 2.0)
+    stage = equations.size_stage(hand_fit(), 20e-6, 0.10, 2.0)
     assert stage.load_branch == "36" and stage.pulldown_branch == "37"
     assert (stage.w_p, stage.l_p, stage.w_n, stage.l_n) == (0.15, 0.175, 1.04, 0.13)
 
@@ -69,36 +74,36 @@ def test_stage_at_plan_values():
 def test_load_branch_around_high_current():
     # R_Pmin from the model itself, (0.13 / (100e-6 x 0.7) + 500) / 0.15 = 15.714 kOhm, so the branches meet
     fit = hand_fit(r_pmin=15714.29)
-    i_high = design.high_current(0.4, fit.r_pmin)
+    i_high = equations.high_current(0.4, fit.r_pmin)
     assert i_high == pytest.approx(25.455e-6, rel=1e-4)
     print(f"I_HIGH = {i_high * 1e6:.2f} uA")
 
-    below = design.size_stage(fit, i_high * 0.99, 0.10, 2.0)
+    below = equations.size_stage(fit, i_high * 0.99, 0.10, 2.0)
     assert below.load_branch == "36"
     assert below.w_p_raw == 0.15 and below.l_p_raw == pytest.approx(0.13167, rel=1e-3)
 
-    above = design.size_stage(fit, i_high * 1.01, 0.10, 2.0)
+    above = equations.size_stage(fit, i_high * 1.01, 0.10, 2.0)
     assert above.load_branch == "35"
     assert above.l_p_raw == 0.13 and above.w_p_raw == pytest.approx(0.1515, rel=1e-3)
 
 
 def test_pulldown_branch_around_low_current():
     fit = hand_fit()
-    i_low = design.low_current(0.4, 2.0, fit.k_n)
+    i_low = equations.low_current(0.4, 2.0, fit.k_n)
     print(f"I_LOW = {i_low * 1e6:.3f} uA")
 
-    below = design.size_stage(fit, i_low * 0.99, 0.10, 2.0)
+    below = equations.size_stage(fit, i_low * 0.99, 0.10, 2.0)
     assert below.pulldown_branch == "W_Nmin" and below.w_n == 0.15
 
-    above = design.size_stage(fit, i_low * 1.01, 0.10, 2.0)
+    above = equations.size_stage(fit, i_low * 1.01, 0.10, 2.0)
     assert above.pulldown_branch == "37"
     assert above.w_n_raw == pytest.approx(0.1515, rel=1e-3)
 
 
 def test_sizes_on_grid_and_limits():
-    assert design.round_size(0.1234, 0.13) == 0.13
-    assert design.round_size(1.0435, 0.15) == 1.045
-    assert design.round_size(0.1951, 0.13) == 0.195
+    assert equations.round_size(0.1234, 0.13) == 0.13
+    assert equations.round_size(1.0435, 0.15) == 1.045
+    assert equations.round_size(0.1951, 0.13) == 0.195
 
 
 # Centre transistor window
@@ -108,7 +113,7 @@ def test_window_takes_greatest_lower_and_least_upper():
     second = CornerBounds("slow_1p08V_m40C", 0.890, 1.500)
     third = CornerBounds("fast_1p32V_m40C", 0.688, 2.167)
     for order in ([first, second, third], [third, second, first], [second, first, third]):
-        assert design.combine_window(order) == (0.89, 1.5)
+        assert centre.combine_window(order) == (0.89, 1.5)
 
 
 def test_window_refused_when_empty():
@@ -116,37 +121,37 @@ def test_window_refused_when_empty():
     second = CornerBounds("slow_1p08V_m40C", 1.20, 2.00)
     for order in ([first, second], [second, first]):
         with pytest.raises(DesignError, match="window is empty"):
-            design.combine_window(order)
+            centre.combine_window(order)
 
 
 def test_centre_just_past_each_bound():
     lower, upper = 0.89, 1.435
-    assert design.choose_centre(lower, upper) == 1.13
-    assert design.check_centre(lower, lower, upper) == lower
-    assert design.check_centre(upper, lower, upper) == upper
+    assert centre.choose_centre(lower, upper) == 1.13
+    assert centre.check_centre(lower, lower, upper) == lower
+    assert centre.check_centre(upper, lower, upper) == upper
     with pytest.raises(DesignError, match="below the lower bound"):
-        design.check_centre(lower - 0.005, lower, upper)
+        centre.check_centre(lower - 0.005, lower, upper)
     with pytest.raises(DesignError, match="above the upper bound"):
-        design.check_centre(upper + 0.005, lower, upper)
+        centre.check_centre(upper + 0.005, lower, upper)
 
 
 def test_bounds_from_search_ends():
     inside = "lower_at_least = 0\nupper_at_least = 1\nlower_at_most = 1\nupper_at_most = 0\nlower = 0.8\nupper = 1.6\n"
-    assert design.read_bounds("typ_1p20V_25C", inside) == CornerBounds("typ_1p20V_25C", 0.8, 1.6)
+    assert centre.read_bounds("typ_1p20V_25C", inside) == CornerBounds("typ_1p20V_25C", 0.8, 1.6)
 
     never_holds = inside.replace("lower_at_most = 1", "lower_at_most = 0")
     with pytest.raises(DesignError, match="loses its low state"):
-        design.read_bounds("typ_1p20V_25C", never_holds)
+        centre.read_bounds("typ_1p20V_25C", never_holds)
 
     never_margin = inside.replace("upper_at_least = 1", "upper_at_least = 0")
     with pytest.raises(DesignError, match="keeps the high level"):
-        design.read_bounds("typ_1p20V_25C", never_margin)
+        centre.read_bounds("typ_1p20V_25C", never_margin)
 
 
 def test_garbled_search_output_fails():
     garbled = "lower_at_least = 0\nupper_at_least = 1\nlower_at_most = #\nupper_at_most = 0\nlower = 0.8\n"
-    with pytest.raises(design.spice.SpiceError, match="lower_at_most, upper"):
-        design.read_bounds("typ_1p20V_25C", garbled)
+    with pytest.raises(spice.SpiceError, match="lower_at_most, upper"):
+        centre.read_bounds("typ_1p20V_25C", garbled)
 
 
 # Load headroom
@@ -155,18 +160,18 @@ def test_load_headroom_just_past_limit():
     print("load headroom 0.1% either side of 1.3 x I_SS")
     current = 20e-6
     passing = [LoadCheck(corner.name, current, 1.3 * current * 1.001) for corner in kit.CORNERS]
-    assert design.check_load(passing) == []
+    assert loads.check_load(passing) == []
     for index in (0, 3):
         failing = LoadCheck(passing[index].corner, current, 1.3 * current * 0.999)
         checks = passing[:index] + [failing] + passing[index + 1:]
         for order in (checks, checks[::-1]):
-            assert design.check_load(order) == [failing]
+            assert loads.check_load(order) == [failing]
 
 
 def test_load_headroom_needs_every_corner():
     checks = [LoadCheck(corner.name, 20e-6, 30e-6) for corner in kit.CORNERS[:3]]
     with pytest.raises(DesignError, match="no load headroom measured at slow_1p08V_m40C"):
-        design.check_load(checks)
+        loads.check_load(checks)
 
 
 # Refused inputs
@@ -174,7 +179,7 @@ def test_load_headroom_needs_every_corner():
 @pytest.mark.parametrize("gain", [1.0, 0.5, -2.0])
 def test_gain_at_or_below_one_refused(gain):
     with pytest.raises(DesignError, match="must exceed 1"):
-        design.swing(0.10, gain)
+        equations.swing(0.10, gain)
     with pytest.raises(DesignError, match="must exceed 1"):
         design.design({}, gain=gain)
 
@@ -203,8 +208,8 @@ def test_worse_sweep_counts(tmp_path):
                        w_p=0.15, l_p=0.195, w_tail=1.395, l_tail=1.0)
     corner = kit.TYPICAL
     level = design.levels(corner, 0.4)
-    output = design.spice.run(design.measure_deck(corner, sizes, level), tmp_path)
-    values = design.spice.figures(output, design.MEASURED)
+    output = spice.run(transfer.measure_deck(corner, sizes, level), tmp_path)
+    values = spice.figures(output, transfer.MEASURED)
     print({name: round(value, 4) for name, value in values.items()})
 
     # the rising sweep trips later, so its high-side margin is the lesser
@@ -223,9 +228,9 @@ def tail_widths(monkeypatch, widths):
 
     def search(sizes, v_swing, folder, length, fingers):
         passes.append((length, fingers))
-        return design.TailStep("slow_1p08V_m40C", widths[len(passes) - 1], length, 0.3, 0.2, 0.7, -0.7, 15e-6)
+        return tail.TailStep("slow_1p08V_m40C", widths[len(passes) - 1], length, 0.3, 0.2, 0.7, -0.7, 15e-6)
 
-    monkeypatch.setattr(design, "size_tail", search)
+    monkeypatch.setattr(tail, "size_tail", search)
     return passes
 
 
@@ -233,11 +238,34 @@ def test_tail_searched_with_its_drawn_fingers(monkeypatch):
     print("scaled tail of 2.9 um: one pass at 4 fingers, or a second at 6")
     sizes = StageSizes(w_n=1.045, l_n=0.13, w_centre=1.2, l_centre=0.13, w_p=0.6, l_p=0.78, w_tail=2.9, l_tail=2.0)
     passes = tail_widths(monkeypatch, [3.15])
-    assert design.fit_tail(sizes, 0.4, "unused").w == 3.15
+    assert tail.fit_tail(sizes, 0.4, "unused").w == 3.15
     assert passes == [(2.0, 4)]
     passes = tail_widths(monkeypatch, [3.25, 3.3])
-    assert design.fit_tail(sizes, 0.4, "unused").w == 3.3
+    assert tail.fit_tail(sizes, 0.4, "unused").w == 3.3
     assert passes == [(2.0, 4), (2.0, 6)]
     tail_widths(monkeypatch, [3.25, 3.15])
     with pytest.raises(DesignError, match="settles on no finger count"):
-        design.fit_tail(sizes, 0.4, "unused")
+        tail.fit_tail(sizes, 0.4, "unused")
+
+
+# Report
+
+def test_report_templates_are_package_data():
+    print("every report template in the package, and no other")
+    folder = resources.files("sumvane.design") / "templates"
+    for name in report.TEMPLATES:
+        assert (folder / f"{name}.rst").is_file(), name
+    assert sorted(item.name for item in folder.iterdir()) == sorted(f"{name}.rst" for name in report.TEMPLATES)
+
+
+def test_refusal_report_without_sizes():
+    print("report of a design refused before any size was chosen")
+    refused = design.Design(
+        equations=equations.size_stage(hand_fit(), 20e-6, 0.10, 2.0),
+        refusal="at slow_1p08V_125C no centre width down to 0.15 um keeps the high level and the high-side margin",
+    )
+    text = report.render(refused, [])
+    assert refused.refusal in text
+    assert "No sizes were chosen" in text
+    assert "Refusal\n-------" in text
+    assert not re.search(r"[{}]|\$\w", text)

@@ -6,6 +6,7 @@ import numpy
 import pytest
 
 from sumvane import bias, cells, design, kit, spice
+from sumvane.design import centre, transfer
 
 SIZES = cells.StageSizes(w_n=1.045, l_n=0.13, w_centre=1.2, l_centre=0.13,
                          w_p=0.6, l_p=0.78, w_tail=4.615, l_tail=2.0)
@@ -36,7 +37,7 @@ def output_zero(corner, sizes, folder):
 def low_side(corner, sizes, folder):
     """Output 0 at the highest 0 and the low half of the noise margin, read in Python from two DC sweeps."""
     levels = kit.Levels(corner.vdd)
-    step = levels.swing / design.SWEEP_POINTS_PER_SWING
+    step = levels.swing / transfer.SWEEP_POINTS_PER_SWING
     start = levels.vdd - 2 * levels.swing
     deck = "\n".join([
         "low side by DC sweeps", *buffer_lines(corner, sizes, levels),
@@ -64,8 +65,8 @@ def low_side(corner, sizes, folder):
 def test_centre_lower_bound_against_sweeps(tmp_path):
     print("centre lower bound at slow_1p08V_125C, bisection against sweeps read in Python")
     level = design.levels(HOT_SLOW, kit.TYPICAL.vdd / 3)
-    output = spice.run(design.window_deck(HOT_SLOW, SIZES, level), tmp_path / "window", name="window")
-    lower = design.read_bounds(HOT_SLOW.name, output).lower
+    output = spice.run(centre.window_deck(HOT_SLOW, SIZES, level), tmp_path / "window", name="window")
+    lower = centre.read_bounds(HOT_SLOW.name, output).lower
     print(f"lower bound {lower:.3f} um")
 
     # Either the 0 level or the low half of the margin fails just under the bound, and both hold just over it
@@ -82,7 +83,7 @@ def test_centre_lower_bound_against_sweeps(tmp_path):
 def test_reported_zero_level_against_operating_point(tmp_path):
     print("V_OL of the design report at slow_1p08V_m40C against an operating point")
     level = design.levels(COLD_SLOW, kit.TYPICAL.vdd / 3)
-    output = spice.run(design.measure_deck(COLD_SLOW, SIZES, level), tmp_path / "measure", name="measure")
+    output = spice.run(transfer.measure_deck(COLD_SLOW, SIZES, level), tmp_path / "measure", name="measure")
     reported = spice.figures(output, ["hold"])["hold"]
     direct = output_zero(COLD_SLOW, SIZES, tmp_path / "direct")
     print(f"sweep {reported:.4f} V, operating point {direct:.4f} V")

@@ -6,6 +6,7 @@ import numpy
 import pytest
 
 from sumvane import bias, cells, design, kit, spice
+from sumvane.design import transfer
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "margin.sp"
@@ -75,7 +76,7 @@ def test_levels_and_unity_points_against_sweeps(tmp_path):
     # the driven 0 against an operating point of the design's own measurement deck
     level = design.levels(corner, 0.4)
     sizes = cells.StageSizes(*schematic_sizes())
-    hold = spice.figures(spice.run(design.measure_deck(corner, sizes, level), tmp_path / "measure", name="measure"),
+    hold = spice.figures(spice.run(transfer.measure_deck(corner, sizes, level), tmp_path / "measure", name="measure"),
                          ["hold"])["hold"]
     print(f"  driven 0 {figures['vol']:.4f} V, design sweep {hold:.4f} V")
     assert figures["vol"] == pytest.approx(hold, abs=2e-3)

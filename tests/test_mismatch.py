@@ -6,8 +6,9 @@ import statistics
 import numpy
 import pytest
 
-from sumvane import bias, cells, design, kit, mismatch, spice
-from sumvane.mismatch import MismatchError, Spread
+from sumvane import bias, cells, design, kit, spice
+from sumvane.design import mismatch
+from sumvane.design.mismatch import MismatchError, Spread
 
 SIZES = cells.StageSizes(w_n=1.045, l_n=0.13, w_centre=1.13, l_centre=0.13,
                          w_p=0.15, l_p=0.195, w_tail=1.455, l_tail=1.0)
@@ -132,7 +133,7 @@ def test_final_check_names_the_worst_corner_in_both_orders(monkeypatch):
         monkeypatch.setattr(mismatch, "delay", lambda *arguments, **keywords: 1e-10)
         step = mismatch.MismatchStep(base=SIZES)
         with pytest.raises(MismatchError, match="slow_1p08V_m40C is 2.10 sigma"):
-            design.confirm_mismatch(step, SIZES, 0.4, "unused")
+            mismatch.confirm_mismatch(step, SIZES, 0.4, "unused")
 
 
 # Decks and their output
@@ -148,9 +149,9 @@ def test_mask_keeps_the_named_devices():
 
 
 def test_every_group_names_a_device():
-    names = {line.split()[0] for line in (cells.build("pfscl_buf_1", SIZES).spice() + bias.subckt(SIZES)).splitlines()
-             if line.startswith("X")}
-    grouped = [name for _, keep in mismatch.GROUPS for name in keep]
+    cell = cells.build("pfscl_buf_1", SIZES)
+    names = {line.split()[0] for line in (cell.spice() + bias.subckt(SIZES)).splitlines() if line.startswith("X")}
+    grouped = [name for _, keep in mismatch.groups(cell) for name in keep]
     assert sorted(grouped) == sorted(names)
 
 

@@ -7,8 +7,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import bias, cells, kit, spice
-from .cells.topology import snap
+from .. import bias, cells, kit, spice
+from ..cells.topology import snap
+from .common import instance, levels, reference, stage_device
+from .tail import fit_tail
 
 SIGMAS = 3
 SAMPLES = 200
@@ -32,21 +34,28 @@ LADDER = tuple((round(scale * scale, 4), scale) for scale in TAIL_SCALES)
 # The cold slow corner has the least load headroom, so it fails first
 CORNER_ORDER = ("slow_1p08V_m40C", "slow_1p08V_125C", "typ_1p20V_25C", "fast_1p32V_m40C")
 
-# Device groups of the split, by their lines in the cell and in the stand-in bias
-GROUPS = (
-    ("output load MR2", ("XMR2",)),
-    ("tail MT", ("XMT",)),
-    ("switches M1, M3 and input load MR1", ("XM1", "XM3", "XMR1")),
+# Device groups of the split in the stand-in bias, by their lines
+REPLICA_GROUPS = (
     ("replica load", ("XLOAD",)),
     ("replica tail", ("XTAIL",)),
     ("replica switches", ("XUPPER", "XLOWER")),
 )
 
-CELL = "pfscl_buf_1"
-
 
 class MismatchError(ValueError):
     pass
+
+
+def groups(cell):
+    """Device groups of the split, by their lines in the cell and in the stand-in bias."""
+    names = {role: stage_device(cell, role).name for role in ("tail", "input", "centre", "input_load", "output_load")}
+    return (
+        (f"output load {names['output_load']}", (f"X{names['output_load']}",)),
+        (f"tail {names['tail']}", (f"X{names['tail']}",)),
+        (f"switches {names['input']}, {names['centre']} and input load {names['input_load']}",
+         tuple(f"X{names[role]}" for role in ("input", "centre", "input_load"))),
+        *REPLICA_GROUPS,
+    )
 
 
 def sigma_bound(sigma, count, z=CONFIDENCE_Z):
@@ -142,9 +151,9 @@ def masked(subckt, keep):
 
 def sample_deck(corner, sizes, level, count, seed, keep=None):
     """count buffers with their input at the highest 0, each with a stand-in bias of its own."""
-    cell = cells.build(CELL, sizes)
+    cell = reference(sizes)
     lines = [
-        f"* output 0 of {CELL} under mismatch at {corner.name}, seed {seed}",
+        f"* output 0 of {cell.name} under mismatch at {corner.name}, seed {seed}",
         f".options seed={seed}",
         spice.header(corner, mismatch=True).rstrip(),
         masked(cell.spice(), keep).rstrip(),
@@ -154,7 +163,7 @@ def sample_deck(corner, sizes, level, count, seed, keep=None):
     ]
     for index in range(count):
         lines += [f"XBIAS{index} vbn{index} vdd 0 {bias.NAME}",
-                  f"XDUT{index} a x{index} vbn{index} vdd 0 {CELL}"]
+                  instance(cell, f"XDUT{index}", {"X": f"x{index}", "VBN": f"vbn{index}", "VSS": "0"})]
     lines += [
         ".control",
         "op",
@@ -198,20 +207,20 @@ def spread(corner, sizes, level, folder, count=SAMPLES, seed=SEARCH_SEED, keep=N
 
 def delay_deck(corner, sizes, level):
     """A buffer between a driving buffer and four loads, on a ramp between the drive levels."""
-    cell = cells.build(CELL, sizes)
+    cell = reference(sizes)
     middle = level.vdd - level.swing / 2
     low, high = level.high_zero, level.low_one
     lines = [
-        f"* fan-out-4 delay of {CELL} at {corner.name}",
+        f"* fan-out-4 delay of {cell.name} at {corner.name}",
         spice.header(corner).rstrip(),
         cell.spice().rstrip(),
         bias.subckt(sizes).rstrip(),
         f"VDD vdd 0 {level.vdd:g}",
         f"XBIAS vbn vdd 0 {bias.NAME}",
         f"VIN in 0 PWL(0 {low:.6g} 1n {low:.6g} 1.1n {high:.6g} 4n {high:.6g} 4.1n {low:.6g})",
-        f"XDRIVE in a vbn vdd 0 {CELL}",
-        f"XDUT a x vbn vdd 0 {CELL}",
-        *[f"XLOAD{index} x y{index} vbn vdd 0 {CELL}" for index in range(4)],
+        instance(cell, "XDRIVE", {"A": "in", "X": "a", "VSS": "0"}),
+        instance(cell, "XDUT", {"VSS": "0"}),
+        *[instance(cell, f"XLOAD{index}", {"A": "x", "X": f"y{index}", "VSS": "0"}) for index in range(4)],
         ".control",
         "tran 1p 7n",
         # skip the first half nanosecond, where the operating point settles
@@ -227,11 +236,12 @@ def delay_deck(corner, sizes, level):
 
 def delay(corner, sizes, level, folder):
     """Mean of the rising and falling fan-out-4 delay in seconds."""
+    cell_name = reference(sizes).name
     output = spice.run(delay_deck(corner, sizes, level), folder, name="delay")
     values = spice.figures(output, ["rise_delay", "fall_delay"])
     for name, value in values.items():
         if not value > 0:
-            raise MismatchError(f"{CELL} {name.replace('_', ' ')} at {corner.name} is {value:g} s")
+            raise MismatchError(f"{cell_name} {name.replace('_', ' ')} at {corner.name} is {value:g} s")
     return (values["rise_delay"] + values["fall_delay"]) / 2.0
 
 
@@ -253,4 +263,50 @@ class MismatchStep:
 def split(corner, sizes, level, folder, count=SPLIT_SAMPLES, seed=SPLIT_SEED):
     """Sigma of the output 0 with mismatch on one device group at a time."""
     return [(name, spread(corner, sizes, level, Path(folder) / f"group{index}", count, seed, set(keep)).sigma)
-            for index, (name, keep) in enumerate(GROUPS)]
+            for index, (name, keep) in enumerate(groups(reference(sizes)))]
+
+
+# Sizing against mismatch
+
+def size_for_mismatch(sizes, v_swing, folder):
+    """Least ladder step of loads and tail that holds the output 0 three sigma under the highest 0."""
+    tails = {}
+
+    # Scale the loads and the tail's length, then let the tail step set the width at that length
+    # with the scaled loads, because they carry a little more current than the small ones
+    def make(base, step):
+        scaled = scale(base, step)
+        print(f"sizing the tail at L = {scaled.l_tail:g} um", flush=True)
+        tail = fit_tail(scaled, v_swing, Path(folder) / "tail" / f"{scaled.l_tail:.3f}")
+        candidate = replace(scaled, w_tail=tail.w)
+        tails[candidate] = tail
+        return candidate
+
+    def judge(name, candidate):
+        corner = kit.corner(name)
+        step = f"{candidate.w_p:.3f}_{candidate.w_tail:.3f}"
+        return spread(corner, candidate, levels(corner, v_swing), Path(folder) / "search" / step / name)
+
+    step, scaled, tried = search(sizes, judge, make=make)
+    return MismatchStep(base=sizes, step=step, sizes=scaled, tried=tried, tail=tails[scaled])
+
+
+def confirm_mismatch(step, sizes, v_swing, folder):
+    """The final sizes at every corner on other seeds, the split by device group, and the delay cost."""
+    folder = Path(folder)
+    step.sizes = sizes
+    for corner in kit.CORNERS:
+        print(f"mismatch at the final sizes at {corner.name}", flush=True)
+        level = levels(corner, v_swing)
+        step.final.append(spread(corner, sizes, level, folder / "final" / corner.name, seed=FINAL_SEED))
+        step.groups[corner.name] = split(corner, sizes, level, folder / "split" / corner.name)
+    typical = levels(kit.TYPICAL, v_swing)
+    step.delay_base = delay(kit.TYPICAL, step.base, typical, folder / "delay_base")
+    step.delay_final = delay(kit.TYPICAL, sizes, typical, folder / "delay_final")
+    failing = [item for item in step.final if not item.passes]
+    if failing:
+        worst = min(failing, key=lambda item: item.sigmas)
+        raise MismatchError(
+            f"at the final sizes the output 0 at {worst.corner} is {worst.sigmas:.2f} sigma under the highest 0, "
+            f"short of {SIGMAS} (mean {worst.mean:.4f} V, sigma bound {worst.bound * 1e3:.1f} mV)")
+    return step

@@ -1,0 +1,102 @@
+# The design procedure
+
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from .. import kit
+from ..cells.topology import StageSizes
+from . import mismatch
+from .centre import bound_centre, choose_centre
+from .common import DesignError, levels
+from .equations import L_MIN, Equations, check_inputs, predicted_gain, predicted_margin, size_stage
+from .loads import check_load, measure_loads
+from .tail import TAIL_CORNER, TAIL_LENGTH, TAIL_RANGE, TailStep, size_tail
+
+
+@dataclass(frozen=True)
+class Prediction:
+    corner: str
+    swing: float
+    i_ss: float
+    gain: float
+    margin: float
+
+
+def predict(fit, sizes, v_swing):
+    """Swing, I_SS, gain and noise margin that the fit and the equations give at one corner."""
+    level = levels(kit.corner(fit.corner), v_swing)
+    i_ss = level.swing / fit.load_resistance(sizes.w_p, sizes.l_p)
+    gain = predicted_gain(fit.k_n, sizes.w_n * 1e-6, sizes.l_n * 1e-6, i_ss, level.swing)
+    margin = predicted_margin(level.swing, gain) if gain is not None else None
+    return Prediction(fit.corner, level.swing, i_ss, gain, margin)
+
+
+@dataclass
+class Design:
+    """The procedure's result; sizes stays None when it stops before M3 is chosen."""
+
+    equations: Equations
+    sizes: StageSizes = None
+    tail: TailStep = None
+    bounds: list = field(default_factory=list)
+    window: tuple = None
+    loads: list = field(default_factory=list)
+    loads_equations: list = field(default_factory=list)
+    predictions: list = field(default_factory=list)
+    refusal: str = ""
+    load_shortfalls: list = field(default_factory=list)
+    mismatch: object = None
+
+
+def refuse(result, error):
+    result.refusal = str(error)
+    return DesignError(str(error), result)
+
+
+def design(fits, i_ss=20e-6, noise_margin=0.10, gain=2.0, kit_name=kit.KIT, folder="build/design"):
+    kit.kit_dir(kit_name)
+    check_inputs(noise_margin, gain)
+    missing = [corner.name for corner in kit.CORNERS if corner.name not in fits]
+    if missing:
+        raise DesignError(f"no device fit for {', '.join(missing)}")
+    folder = Path(folder)
+
+    # size from the equations at the typical corner
+    print("sizing from equations 32 to 37", flush=True)
+    equations = size_stage(fits[kit.TYPICAL.name], i_ss, noise_margin, gain)
+    sizes = StageSizes(
+        w_n=equations.w_n, l_n=equations.l_n, w_centre=equations.w_n, l_centre=L_MIN,
+        w_p=equations.w_p, l_p=equations.l_p, w_tail=TAIL_RANGE[1], l_tail=TAIL_LENGTH,
+    )
+    result = Design(equations=equations)
+
+    # size the tail
+    print(f"sizing the tail at {TAIL_CORNER}", flush=True)
+    result.tail = size_tail(sizes, equations.v_swing, folder / "tail")
+    sizes = replace(sizes, w_tail=result.tail.w)
+
+    # bound the centre transistor at the sizes of the equations
+    try:
+        result.bounds, result.window = bound_centre(sizes, equations.v_swing, folder)
+        sizes = replace(sizes, w_centre=choose_centre(*result.window))
+    except DesignError as error:
+        raise refuse(result, error) from None
+
+    # scale loads and tail against mismatch, then bound the centre transistor again at their sizes
+    try:
+        result.mismatch = mismatch.size_for_mismatch(sizes, equations.v_swing, folder / "mismatch")
+        sizes = result.mismatch.sizes
+        result.bounds, result.window = bound_centre(sizes, equations.v_swing, folder)
+        sizes = replace(sizes, w_centre=choose_centre(*result.window))
+        mismatch.confirm_mismatch(result.mismatch, sizes, equations.v_swing, folder / "mismatch")
+    except (DesignError, mismatch.MismatchError) as error:
+        result.sizes = sizes
+        raise refuse(result, error) from None
+    result.sizes = sizes
+    result.predictions = [predict(fits[corner.name], sizes, equations.v_swing) for corner in kit.CORNERS]
+
+    # check load headroom at every corner, at the final sizes and at those of the equations
+    result.loads = measure_loads(sizes, equations.v_swing, folder, "load")
+    result.loads_equations = measure_loads(result.mismatch.base, equations.v_swing, folder, "load_equations")
+    result.load_shortfalls = check_load(result.loads)
+    return result
