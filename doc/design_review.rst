@@ -97,7 +97,7 @@ One reviewer with no part in the change read the requirements and the whole plan
      - Simulated in ngspice on the kit's models.
      - medium
      - The design step judges the upper end of the 95% interval of sigma from at least 200 seeds.
-     - The mismatch step (sumvane/mismatch.py) and its unit tests (tests/test_mismatch.py): the bound against chi-square tables at 30 and 200 samples, a sample set whose plain sigma passes while its bound fails, a headroom 0.1% either side of three bounds, and 199 samples refused. The batched samples of the step against 100 one-sample ngspice runs on other seeds.
+     - The mismatch step (sumvane/design/mismatch.py) and its unit tests (tests/test_mismatch.py): the bound against chi-square tables at 30 and 200 samples, a sample set whose plain sigma passes while its bound fails, a headroom 0.1% either side of three bounds, and 199 samples refused. The batched samples of the step against 100 one-sample ngspice runs on other seeds.
    * - 12
      - The mismatch bench left out the real bias loop. Its stand-in forced the replica with a source and copied it through an ideal mirror, so the amplifier's offset and the divider's mismatch, which move every gate on one VBN together, were not in the sigma.
      - Worked out from the kit's mismatch parameters for an assumed 1/0.5 um input pair (about 7.8 mV of offset, 3 sigma of 23 mV); not simulated with a built amplifier.

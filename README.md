@@ -8,13 +8,13 @@ The package sizes each stage with the design procedure of "Impact of multi thres
 
 ## Cells
 
-| cell | function | state |
-| --- | --- | --- |
-| pfscl_buf_1 | X = A | drawn, 17.28 um by 3.78 um |
-| pfscl_bias | VBN for a row segment | open |
-| pfscl_xor2_1 | X = A ^ B | open |
-| pfscl_dlhq_1 | D latch, transparent while GATE is 1 | open |
-| pfscl_dfrq_1 | D flip-flop, rising CLK, RESET_B low clears Q | open |
+| cell | function | state | module |
+| --- | --- | --- | --- |
+| pfscl_buf_1 | X = A | drawn, 17.28 um by 3.78 um | sumvane/cells/buf.py |
+| pfscl_bias | VBN for a row segment | open | |
+| pfscl_xor2_1 | X = A ^ B | open | |
+| pfscl_dlhq_1 | D latch, transparent while GATE is 1 | open | |
+| pfscl_dfrq_1 | D flip-flop, rising CLK, RESET_B low clears Q | open | |
 
 Every cell has the ports VDD, VSS and VBN besides its signals. The open items of the library are listed in signoff/pending, which CI prints on every run.
 
@@ -29,6 +29,23 @@ Every cell has the ports VDD, VSS and VBN besides its signals. The open items of
 | taps | continuous ptap under VSS and ntap under VDD in every cell |
 
 PFSCL cells are placed only in rows of PfsclSite, which carry the VBN rail, and never in the kit's CoreSite rows.
+
+## Cells and stages
+
+Every cell is one module under sumvane/cells, named in the cells table above. The module lists the cell's stages from left to right, the joins between them, and the sizes each stage takes from the design procedure. The devices of a stage come from its kind in sumvane/cells/stages.py, and each device carries its stage and its role (tail, input, centre, input_load, output_load). A stage kind also fixes its strips: the fundamental stage has the input switch, the tail and the centre switch in one NMOS strip that shares S, and the two loads in one PMOS strip that shares VDD. The registry in `sumvane/cells/__init__.py` maps each cell name to its module. The schematic and Verilog writers, the layout generator and the design procedure all take a cell from it, and an unknown name fails with the list of known cells.
+
+The layout generator (sumvane/layout/cell.py) draws a cell in six steps:
+
+1. place the columns, each stage at the narrowest height of its NMOS band, side by side;
+2. draw the diffusion and poly;
+3. wire each stage;
+4. wire between stages, with a Via1 on the driving stage's output strap and on the taking stage's input pin and Metal2 between them;
+5. draw the wells, taps and rails;
+6. label the pins in the schematic's order.
+
+The kit's rule values are in sumvane/layout/template.py under their codes in the SG13G2 layout rules (Gat.b for the GatPoly space, for example), and a test compares each with the rule tables of the kit's KLayout deck.
+
+A cell can also be described in TOML, with its ports, stages and joins. tests/cases/two_buffers.toml describes two buffers in series as one cell. `make stages` draws it under build/described (`python -m sumvane describe tests/cases/two_buffers.toml`) and judges it with the kit's DRC and LVS (`signoff run signoff/two_buffers.toml --only drc,lvs`). It is a test of the stage drawing, not a library cell.
 
 ## Tools
 
@@ -50,9 +67,11 @@ On a fresh machine, build the library (installs the package in build/venv, fits 
 
     make library
 
-Run the tests, rebuild every view from source and sign the core stage off:
+Run the tests, rebuild every view from source, draw and check the two-stage test cell, and sign the core stage off:
 
     make check
+
+`make test` prints one line per test and lists the slowest at the end.
 
 The build (`make views`, which runs `python -m sumvane all`) writes every generated view under build/views, at the same path as its committed copy, and leaves the committed copies as they are. Sign-off compares each committed view with its built copy in the rebuilt check, and any difference fails it.
 
@@ -74,12 +93,17 @@ A new generated view is one line in `GENERATED` (sumvane/views.py), and it needs
 
 ## Layout of the repository
 
-| folder | content |
+| path | content |
 | --- | --- |
-| sumvane/ | the package: device fit, design procedure with its mismatch step, stand-in bias, cells, layout, Verilog |
+| sumvane/cells/ | one module per cell topology (buf.py), the stage kinds (stages.py), devices and stages (topology.py), cells described in TOML (description.py), and the registry (`__init__.py`) |
+| sumvane/design/ | the design procedure: equations 32 to 37 (equations.py), one module per sizing step (tail.py, centre.py, mismatch.py, loads.py), the transfer measurement (transfer.py), the procedure (procedure.py), and the report (report.py, with its text in templates/) |
+| sumvane/layout/ | the row template and kit rules (template.py), transistor strips (strip.py), the fundamental stage (stage.py), the steps that draw a cell (cell.py), the Magic script and run (drawing.py, magic.py), LEF (lef.py) |
+| sumvane/devices.py | device fit at every corner |
+| sumvane/bias.py | the stand-in for pfscl_bias |
+| sumvane/verilog.py, sumvane/views.py, sumvane/cli.py | Verilog models, generated views, the command line |
 | benches/ | sign-off benches (margin.sp) and the stand-in bias that every bench and check takes VBN from |
 | cells/ | schematics, written from the topology |
 | lef/, verilog/ | committed views |
-| signoff/ | sign-off configuration, limits and the pending list |
-| tests/ | unit tests; tests/cases holds own inputs, tests/faults planted faults |
+| signoff/ | sign-off configurations (core.toml, and two_buffers.toml for the test cell), limits and the pending list |
+| tests/ | unit tests; tests/cases holds own inputs (the two-buffer description, the reference geometry of pfscl_buf_1 and its writer), tests/faults planted faults |
 | doc/ | device fit, design report, review table and CI budget |
