@@ -139,10 +139,14 @@ def test_other_topology_is_refused():
 
 
 def test_plan_names_its_roles():
-    print("a stage whose centre switch has lost its role")
+    print("a stage whose centre switch has lost its role, and one with a device of no planned role")
     cell = buffer()
     cell.devices[2] = dataclasses.replace(cell.devices[2], role="")
     with pytest.raises(LayoutError, match="0 devices of role 'centre'"):
+        layout.plan(cell)
+    cell = buffer()
+    cell.devices.append(Device("M2", NMOS, "YN", "B", "S", "VSS", 0.9, 0.13, stage="stage", role="spare"))
+    with pytest.raises(LayoutError, match="no layout plan for M2, whose role 'spare'"):
         layout.plan(cell)
 
 

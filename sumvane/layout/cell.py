@@ -30,7 +30,13 @@ def shift(drawing, boxes, offset):
 
 
 def check_devices(cell):
-    """Every device belongs to a stage of the plan and has a size the kit can draw."""
+    """Every device has sizes on the grid that the kit can draw and belongs to a stage of the plan."""
+    for device in cell.devices:
+        for value, what in ((device.w, "w"), (device.l, "l")):
+            try:
+                template.to_nm(value)
+            except LayoutError as error:
+                raise LayoutError(f"{device.name} {what}: {error}") from None
     stages = {stage.name for stage in cell.stages}
     if not stages:
         raise LayoutError(f"{cell.name}: no layout plan, because the cell has no stages")
@@ -59,12 +65,6 @@ class CellLayout:
 
     def place_columns(self):
         """Each stage at its narrowest, left to right in the order of the plan."""
-        for device in self.cell.devices:
-            for value, what in ((device.w, "w"), (device.l, "l")):
-                try:
-                    template.to_nm(value)
-                except LayoutError as error:
-                    raise LayoutError(f"{device.name} {what}: {error}") from None
         check_devices(self.cell)
         targets = {join.target for join in self.cell.joins}
         offset = 0
@@ -84,16 +84,12 @@ class CellLayout:
 
     def draw_devices(self):
         for item in self.placed:
-            local = Drawing(item.stage.name)
-            item.layout.devices(local)
-            shift(self.drawing, local.boxes, item.offset)
+            shift(self.drawing, item.layout.device_boxes, item.offset)
 
     def wire_stages(self):
         self.pins = {}
         for item in self.placed:
-            local = Drawing(item.stage.name)
-            item.layout.wiring(local)
-            shift(self.drawing, local.boxes, item.offset)
+            shift(self.drawing, item.layout.wiring_boxes, item.offset)
             self.pins[(item.stage.name, "input")] = moved(item.layout.input_box, item.offset)
             self.pins[(item.stage.name, "output")] = moved(item.layout.output_box, item.offset)
 
@@ -139,8 +135,8 @@ class CellLayout:
         for site in range(width // template.SITE_WIDTH):
             x = site * template.SITE_WIDTH + template.TAP_CONTACT_X
             # leave out a ptap contact within 90 nm of a butted source (Cnt.g2)
-            if not any(x < tab[1] + template.PSD_TO_NDIFF_CONTACT
-                       and tab[0] - template.PSD_TO_NDIFF_CONTACT < x + template.CONTACT for tab in tabs):
+            if not any(x < tab[1] + template.PSD_OVER_PTAP_CONTACT
+                       and tab[0] - template.PSD_OVER_PTAP_CONTACT < x + template.CONTACT for tab in tabs):
                 drawing.add("psc", x, -template.CONTACT // 2, x + template.CONTACT, template.CONTACT // 2)
             drawing.add("nsc", x, template.ROW_HEIGHT - template.CONTACT // 2, x + template.CONTACT,
                         template.ROW_HEIGHT + template.CONTACT // 2)

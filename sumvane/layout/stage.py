@@ -73,6 +73,10 @@ def stage_devices(cell, stage):
                 roles[role] = cell.device(stage.name, role)
             except KeyError as error:
                 raise LayoutError(f"{cell.name}: no layout plan for stage {stage.name}: {error}") from None
+    for device in cell.devices:
+        if device.stage == stage.name and device.role not in roles:
+            raise LayoutError(f"{cell.name}: no layout plan for {device.name}, whose role {device.role!r} "
+                              f"is in no strip of stage {stage.name}")
     for device in roles.values():
         if device.model not in (NMOS, PMOS):
             raise LayoutError(f"{cell.name}: only {NMOS} and {PMOS} can be drawn, not {device.model}")
@@ -375,7 +379,9 @@ class StageLayout:
         self.place()
         drawing = Drawing(self.stage.name)
         self.devices(drawing)
+        self.device_boxes = list(drawing.boxes)
         self.wiring(drawing)
+        self.wiring_boxes = drawing.boxes[len(self.device_boxes):]
 
         # note the drawn fingers of every device
         drawing.notes.update(self.notes)

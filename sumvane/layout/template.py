@@ -20,6 +20,7 @@ RULES = {
     "Cnt.e": 140,   # Cont on GatPoly space to Activ
     "Cnt.f": 110,   # Cont on Activ space to GatPoly
     "Cnt.g1": 90,   # pSD space to Cont on nSD-Activ
+    "Cnt.g2": 90,   # pSD overlap of Cont on pSD-Activ
     "M1.b": 180,    # Metal1 space or notch
     "M1.c1": 50,    # Metal1 end cap over Cont
     "M1.d": 90000,  # Metal1 area in nm2
@@ -51,6 +52,7 @@ CONTACT_TO_GATE = RULES["Cnt.f"]
 CONTACT_IN_POLY = RULES["Cnt.d"]
 POLY_CONTACT_TO_ACTIVE = RULES["Cnt.e"]
 PSD_TO_NDIFF_CONTACT = RULES["Cnt.g1"]
+PSD_OVER_PTAP_CONTACT = RULES["Cnt.g2"]
 METAL1_SPACE = RULES["M1.b"]
 METAL1_ENDCAP = RULES["M1.c1"]
 METAL1_AREA = RULES["M1.d"]

@@ -2,7 +2,7 @@
 #
 # Writes tests/cases/pfscl_buf_1_geometry.json from the layout generator of
 # the checkout it runs in. The committed file was written at commit f8e4944,
-# before the stage drawing was split into steps, and test_layout compares
+# before the stage drawing was split into steps, and test_stages compares
 # today's drawings with it layer by layer.
 
 import dataclasses
@@ -13,30 +13,18 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
+sys.path.insert(0, str(HERE.parent))
 
 from sumvane import cells, layout  # noqa: E402
+from test_layout import CORNERS, SIZES as BASE  # noqa: E402
 
-BASE = dict(w_n=0.9, l_n=0.13, w_centre=1.35, l_centre=0.13, w_p=0.15, l_p=0.2, w_tail=2.0, l_tail=1.0)
-
-# the size corners of test_layout, the final sizes among them
-SIZES = [
-    dict(w_n=0.15, w_centre=0.15, w_p=0.15, l_p=0.13, w_tail=0.3, l_tail=0.13),
-    dict(w_n=4.0, w_centre=4.0, w_p=1.0, l_p=1.0, w_tail=4.0, l_tail=2.0),
-    dict(w_n=4.0, w_centre=4.0, l_n=1.0, l_centre=1.0, w_p=1.0, l_p=0.13, w_tail=0.3, l_tail=0.13),
-    dict(w_n=0.9, w_centre=1.35, w_p=0.15, l_p=1.0, w_tail=4.0, l_tail=0.13),
-    dict(w_n=1.045, w_centre=1.13, w_p=0.15, l_p=0.195, w_tail=1.395, l_tail=1.0),
-    dict(w_n=1.045, w_centre=1.2, w_p=0.6, l_p=0.78, w_tail=4.615, l_tail=2.0),
-    dict(w_n=1.045, w_centre=1.13, w_p=0.5, l_p=0.65, w_tail=2.91, l_tail=2.0),
-    dict(w_n=1.045, w_centre=1.13, w_p=0.505, l_p=0.65, w_tail=2.91, l_tail=2.0),
-    dict(w_n=1.045, w_centre=1.13, w_p=0.94, l_p=1.22, w_tail=4.44, l_tail=2.5),
-    dict(w_tail=4.0, w_p=1.0),
-    dict(w_p=0.5),
-    dict(w_p=0.15, w_centre=1.135),
-]
+# the size corners of the layout tests, the final sizes among them, and the
+# sizes that the finger and narrowest-height tests draw
+SIZES = CORNERS + [dict(w_tail=4.0, w_p=1.0), dict(w_p=0.5), dict(w_p=0.15, w_centre=1.135)]
 
 
 def record(changes):
-    sizes = {**BASE, **changes}
+    sizes = {**dataclasses.asdict(BASE), **changes}
     drawing = layout.plan(cells.build("pfscl_buf_1", cells.StageSizes(**sizes)))
     return {
         "sizes": sizes,
