@@ -5,6 +5,7 @@ from pathlib import Path
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
+RPPD = "rppd"
 GRID_UM = 0.005
 
 # The tail is drawn in an even number of fingers, each contacted under the VBN
@@ -74,9 +75,35 @@ class Device:
     stage: str = ""
     role: str = ""
 
+    @property
+    def terminals(self):
+        return (self.drain, self.gate, self.source, self.bulk)
+
     def spice(self):
         return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} "
                 f"w={self.w:.3f}u l={self.l:.3f}u ng={self.fingers}")
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """A straight rppd bar from plus to minus over the substrate (bulk)."""
+
+    name: str
+    model: str
+    plus: str
+    minus: str
+    bulk: str
+    w: float
+    l: float
+    stage: str = ""
+    role: str = ""
+
+    @property
+    def terminals(self):
+        return (self.plus, self.minus, self.bulk)
+
+    def spice(self):
+        return f"X{self.name} {self.plus} {self.minus} {self.bulk} {self.model} w={self.w:.3f}u l={self.l:.3f}u b=0"
 
 
 @dataclass(frozen=True)
@@ -124,6 +151,8 @@ class Cell:
     note: str = ""
     stages: list = field(default_factory=list)
     joins: list = field(default_factory=list)
+    # "stages" draws the cell from its stages and joins; a cell of its own kind names its layout
+    layout: str = "stages"
 
     def stage(self, name):
         for stage in self.stages:
@@ -140,13 +169,13 @@ class Cell:
 
     @property
     def ports(self):
-        return (*self.inputs, *self.outputs, "VBN", "VDD", "VSS")
+        return (*self.inputs, *[port for port in self.outputs if port != "VBN"], "VBN", "VDD", "VSS")
 
     @property
     def nets(self):
         names = []
         for device in self.devices:
-            for net in (device.drain, device.gate, device.source, device.bulk):
+            for net in device.terminals:
                 if net not in names:
                     names.append(net)
         return names
