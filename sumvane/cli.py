@@ -107,6 +107,17 @@ def step_describe(arguments):
         log(f"wrote {layout.write_library_lef([cell.name], folder, folder / 'lef' / 'described.lef')}")
 
 
+def step_loop(arguments):
+    from . import loop
+
+    kit.kit_dir()
+    sizes = load_sizes()
+    started = time.monotonic()
+    results = loop.sweep(sizes, BUILD / "loop", log=log)
+    log(f"wrote {loop.write_report(results, sizes, views.built('doc/bias_loop.rst'))} "
+        f"in {time.monotonic() - started:.1f} s")
+
+
 STEPS = {
     "design": step_design,
     "schematic": step_schematic,
@@ -115,6 +126,7 @@ STEPS = {
     "all": step_all,
     "commit": step_commit,
     "describe": step_describe,
+    "loop": step_loop,
 }
 
 
