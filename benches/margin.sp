@@ -4,7 +4,9 @@
 * jumps at its trip points, where the default count falls back to gmin stepping
 .options itl2=400
 VDD VDD 0 {vdd}
-XBIAS VBN VDD 0 sumvane_bias_standin
+* VBN from the bias cell, loaded with the other 30 tails of its fan-out
+XBIAS VBN VDD 0 pfscl_bias
+XTAILS VBN 0 sumvane_tails count=30
 
 * driving buffer, its input at the highest 0 and then at the lowest 1
 VDRIVE in 0 {vdd - 0.85*vdd/3}

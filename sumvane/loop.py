@@ -9,13 +9,13 @@ from pathlib import Path
 import numpy
 
 from . import cells, kit, spice
-from .cells.bias import FANOUT_TAILS
+from .cells.bias import FANOUT_LEAST, FANOUT_TAILS
 from .cells.topology import NMOS, tail_fingers
 
 CELL = "pfscl_bias"
 OPEN = "pfscl_bias_open"
 BREAK = "G"
-LEAST_FANOUT = 8
+LEAST_FANOUT = FANOUT_LEAST
 FANOUTS = (LEAST_FANOUT, FANOUT_TAILS)
 DATA = "loop.txt"
 
