@@ -37,7 +37,7 @@ class BiasSizes:
     l_startup: float = 0.5
     w_cap: float = 8.0
     l_cap: float = 5.0
-    cap_fingers: int = 4
+    cap_fingers: int = 5
 
 
 SIZES = BiasSizes()

@@ -6,7 +6,7 @@ from .template import GRID, ROW_HEIGHT, SITE_NAME, LayoutError, check_width, um
 
 # Paint order matters in Magic: poly over diffusion makes a transistor, and a
 # contact replaces the diffusion or poly under it, so contacts come after both.
-PAINT_ORDER = ("nwell", "psd", "nsd", "ndiff", "pdiff", "poly",
+PAINT_ORDER = ("nwell", "psd", "nsd", "ndiff", "pdiff", "poly", "pres",
                "psc", "nsc", "ndc", "pdc", "pc", "metal1", "via1", "metal2")
 
 
