@@ -36,33 +36,36 @@ CAPACITOR = "vbn_capacitor"
 
 # Metal2 tracks by net, bottom up; a strap takes a Via1 where its net's track crosses it
 TRACKS = ("NM", "DB", "SU", "R", "REF")
-# Nets joined in Metal1 on the low bar over the NMOS band, and in the pad row of their gates
+# Nets joined by a Metal1 bar just over the VBN rail; the other columns of their strips
+# take their contacts one row higher
 LOW_BARS = ("TO", "T", "DA")
-RAIL_NETS = {"VDD": "up", "VBN": "down"}
+RAIL_NETS = ("VDD", "VBN")
 
-# Bands, in nm from the cell's bottom edge
+# Bands, in nm from the cell's bottom edge. NMOS channels start over the VBN rail's gate pads.
 NMOS_BOTTOM = 1100
 NMOS_CEILING = template.PTAP[1] + template.TAP_REACH
 PMOS_TOP = template.NTAP[0] - template.GATE_TO_TAP
 STRAP_FLOOR = template.VBN_RAIL[1] + template.METAL1_SPACE
 LOW_ROW = STRAP_FLOOR + template.METAL1_ENDCAP
 RAISED_ROW = LOW_ROW + template.CONTACT + template.METAL1_SPACE + template.METAL1_ENDCAP
-ROW_PITCH = template.CONTACT + 180
+ROW_PITCH = template.CONTACT + template.RULES["Cnt.b"]
 TRACK_BOTTOM = STRAP_FLOOR + template.VIA1_ENDCAP
-TRACK_PITCH = template.VIA1 + 2 * template.VIA1_IN_METAL + 210
+TRACK_PITCH = template.VIA1 + 2 * template.VIA1_IN_METAL + template.RULES["M2.b"]
 VDD_GATE_ROW = template.NTAP[0] - template.POLY_CONTACT_TO_ACTIVE - template.CONTACT
 
-# Divider bars: rppd is 0.5 um wide, its contacts sit 0.2 um past the body (Rppd.c), and
-# its body keeps 0.4 um from unrelated poly and diffusion (Sal.c + Sal.d)
-RPPD_CONTACT_GAP = 200
+# Divider bars. The contacts sit exactly Rppd.c past the body, and the body keeps its
+# SalBlock's extension and space (Sal.c + Sal.d) from unrelated poly and diffusion.
+RPPD_WIDTH = template.RULES["Rppd.a"]
+RPPD_CONTACT_GAP = template.RULES["Rppd.c"]
 RPPD_HEAD = RPPD_CONTACT_GAP + template.CONTACT + template.CONTACT_IN_POLY
-RPPD_SPACE = 400
-RPPD_IMPLANT = 180
-EXTBLOCK_TO_PSD = 310
+RPPD_SPACE = template.RULES["Sal.c"] + template.RULES["Sal.d"]
+RPPD_IMPLANT = max(template.RULES["Rppd.b"], template.RULES["Rsil.e"])
+EXTBLOCK_TO_PSD = template.RULES["EXT.c"]
 # The lowest bar's contacts sit at its top edge, clear of the VBN rail
-BAR_BOTTOM = STRAP_FLOOR + template.CONTACT + template.CONTACT_IN_POLY - 500
+BAR_BOTTOM = STRAP_FLOOR + template.CONTACT + template.CONTACT_IN_POLY - RPPD_WIDTH
 
-# Gaps between islands, and the cell's margins
+# Gap between islands. The margin keeps the divider's EXTBlock more than EXT.c from a
+# neighbour's pSD, which kit cells draw out to their edges.
 ISLAND_GAP = 600
 EDGE_MARGIN = 1000
 
@@ -99,6 +102,8 @@ def bias_devices(cell):
             raise LayoutError(f"{cell.name}: no layout plan for {len(matches)} devices of role {role!r}")
         found[role] = matches[0]
     for device in cell.devices:
+        if device.stage != STAGE:
+            raise LayoutError(f"{cell.name}: no layout plan for {device.name}, which is not in stage {STAGE}")
         if device.role not in found:
             raise LayoutError(f"{cell.name}: no layout plan for {device.name}, whose role {device.role!r} "
                               "the bias plan does not place")
@@ -117,7 +122,7 @@ def bias_devices(cell):
         if {device.plus, device.minus} != {left, right}:
             raise LayoutError(f"{cell.name}: {device.name} joins {device.plus} and {device.minus}, where the "
                               f"plan draws {left} and {right}")
-        if nm(device, device.w, "w") != 500:
+        if nm(device, device.w, "w") != RPPD_WIDTH:
             raise LayoutError(f"{device.name}: the plan draws rppd bars 0.5 um wide, not {device.w} um")
     return found
 
@@ -149,16 +154,16 @@ class BiasLayout:
         self.bars = []
         for index, (role, left, right) in enumerate(RESISTORS):
             device = self.devices[role]
-            bottom = BAR_BOTTOM + index * (500 + RPPD_SPACE)
+            bottom = BAR_BOTTOM + index * (RPPD_WIDTH + RPPD_SPACE)
             body = nm(device, device.l, "l")
             self.bars.append((device, left, right, bottom, self.bar_start, self.bar_start + body))
-        if self.bars[-1][3] + 500 + RPPD_SPACE > template.NTAP[0]:
+        if self.bars[-1][3] + RPPD_WIDTH + RPPD_SPACE > template.NTAP[0]:
             raise LayoutError("the divider bars do not fit under the ntap")
         self.implant = (self.bar_start - RPPD_HEAD - RPPD_IMPLANT, BAR_BOTTOM - RPPD_IMPLANT,
-                        self.bar_end + RPPD_HEAD + RPPD_IMPLANT, self.bars[-1][3] + 500 + RPPD_IMPLANT)
+                        self.bar_end + RPPD_HEAD + RPPD_IMPLANT, self.bars[-1][3] + RPPD_WIDTH + RPPD_IMPLANT)
         # the VSS head drops through Metal2 beside the heads
         self.hop = self.bar_end + RPPD_HEAD + template.METAL1_SPACE
-        self.x = self.implant[2] + EXTBLOCK_TO_PSD + 300 + ISLAND_GAP
+        self.x = self.implant[2] + EXTBLOCK_TO_PSD + template.RULES["pSD.i"] + ISLAND_GAP
 
     def strip(self, band, first, roles):
         items, net = [], first
@@ -302,14 +307,14 @@ class BiasLayout:
             for gate in island.gates:
                 gate.draw(drawing, layers[0])
         for device, _, _, bottom, start, end in self.bars:
-            drawing.add("poly", start - RPPD_HEAD, bottom, start, bottom + 500)
-            drawing.add("pres", start, bottom, end, bottom + 500)
-            drawing.add("poly", end, bottom, end + RPPD_HEAD, bottom + 500)
+            drawing.add("poly", start - RPPD_HEAD, bottom, start, bottom + RPPD_WIDTH)
+            drawing.add("pres", start, bottom, end, bottom + RPPD_WIDTH)
+            drawing.add("poly", end, bottom, end + RPPD_HEAD, bottom + RPPD_WIDTH)
         drawing.notes["devices"] = {}
         for island in self.islands:
             for gate in island.gates:
                 drawing.notes["devices"].setdefault(gate.device, []).append((gate.width, gate.length))
-        drawing.notes["resistors"] = {device.name: (500, end - start) for device, _, _, _, start, end in self.bars}
+        drawing.notes["resistors"] = {device.name: (RPPD_WIDTH, end - start) for device, _, _, _, start, end in self.bars}
         drawing.notes["fingers"] = sum(len(island.gates) for island in self.islands)
         drawing.notes["gds"] = [(PSD_GDS, self.implant), (EXTBLOCK_GDS, self.implant)]
 
@@ -328,9 +333,9 @@ class BiasLayout:
         device, left, right, bottom, start, end = bar
         x = start - RPPD_CONTACT_GAP - template.CONTACT if side == "left" else end + RPPD_CONTACT_GAP
         if bottom == BAR_BOTTOM:
-            y = bottom + 500 - template.CONTACT_IN_POLY - template.CONTACT
+            y = bottom + RPPD_WIDTH - template.CONTACT_IN_POLY - template.CONTACT
         else:
-            y = bottom + (500 - template.CONTACT) // 2
+            y = bottom + (RPPD_WIDTH - template.CONTACT) // 2
         return x, y
 
     def wire_divider(self):

@@ -15,6 +15,7 @@ RULES = {
     "Gat.c": 180,   # GatPoly end cap over Activ
     "Gat.d": 70,    # GatPoly space to Activ
     "Cnt.a": 160,   # Cont width
+    "Cnt.b": 180,   # Cont space
     "Cnt.c": 70,    # Activ enclosure of Cont
     "Cnt.d": 70,    # GatPoly enclosure of Cont
     "Cnt.e": 140,   # Cont on GatPoly space to Activ
@@ -27,15 +28,24 @@ RULES = {
     "NW.b": 620,    # NWell space or notch
     "NW.c": 310,    # NWell enclosure of P+Activ
     "NW.e": 240,    # NWell enclosure of N+Activ
+    "pSD.i": 300,   # pSD enclosure of a PFET gate
     "pSD.j": 300,   # pSD space to an NFET gate
     "pSD.d1": 30,   # pSD space to N+Activ in NWell
     "V1.a": 190,    # Via1 width
     "V1.c": 10,     # Metal1 enclosure of Via1
     "V1.c1": 50,    # Metal1 end cap over Via1
     "M2.a": 200,    # Metal2 width
+    "M2.b": 210,    # Metal2 space or notch
     "M2.c": 5,      # Metal2 enclosure of Via1
     "M2.c1": 50,    # Metal2 end cap over Via1
     "M2.d": 144000,  # Metal2 area in nm2
+    "Rppd.a": 500,  # rppd GatPoly width
+    "Rppd.b": 180,  # pSD enclosure of rppd GatPoly
+    "Rppd.c": 200,  # SalBlock space to Cont, least and most
+    "Rsil.e": 180,  # EXTBlock enclosure of resistor GatPoly
+    "EXT.c": 310,   # EXTBlock space to pSD
+    "Sal.c": 200,   # SalBlock extension over GatPoly
+    "Sal.d": 200,   # SalBlock space to unrelated GatPoly or Activ
 }
 
 GRID = 5
