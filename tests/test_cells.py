@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sumvane import cells, cli
+from sumvane import cells, cli, layout
 from sumvane.cells import description, stages
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -26,7 +26,7 @@ def test_command_line_refuses_an_unknown_cell(capsys):
     with pytest.raises(SystemExit) as caught:
         cli.main(["schematic", "pfscl_nokit_1"])
     assert caught.value.code == 2
-    assert "known cells: pfscl_buf_1" in capsys.readouterr().err
+    assert "known cells: " + ", ".join(cells.CELLS) in capsys.readouterr().err
 
 
 def test_every_cell_has_one_module():
@@ -35,6 +35,12 @@ def test_every_cell_has_one_module():
         module = cells.lookup(name)
         cell = cells.build(name, SIZES)
         assert name in module.NAMES and cell.name == name
+        if cell.layout != "stages":
+            # a cell of its own kind is checked by its layout plan, which places every device once
+            print(f"{name}: drawn by the {cell.layout} plan")
+            drawn = layout.plan(cell).notes
+            assert set(drawn["devices"]) | set(drawn.get("resistors", {})) == {device.name for device in cell.devices}
+            continue
         assert cell.stages, f"{name} has no layout plan"
         for stage in cell.stages:
             for strip in stages.STRIPS[stage.kind].values():

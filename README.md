@@ -11,7 +11,7 @@ The package sizes each stage with the design procedure of "Impact of multi thres
 | cell | function | state | module |
 | --- | --- | --- | --- |
 | pfscl_buf_1 | X = A | drawn, 17.28 um by 3.78 um | sumvane/cells/buf.py |
-| pfscl_bias | VBN for a row segment | open | |
+| pfscl_bias | VBN for a row segment | drawn, 128.16 um by 3.78 um | sumvane/cells/bias.py |
 | pfscl_xor2_1 | X = A ^ B | open | |
 | pfscl_dlhq_1 | D latch, transparent while GATE is 1 | open | |
 | pfscl_dfrq_1 | D flip-flop, rising CLK, RESET_B low clears Q | open | |
@@ -42,6 +42,10 @@ The layout generator (sumvane/layout/cell.py) draws a cell in six steps:
 4. wire between stages, with a Via1 on the driving stage's output strap and on the taking stage's input pin and Metal2 between them;
 5. draw the wells, taps and rails;
 6. label the pins in the schematic's order.
+
+pfscl_bias has a layout of its own (sumvane/layout/bias.py), chosen by its cell's `layout = "bias"`. Its plan is a table of strips by device role, and a device or resistor whose role the table does not place is refused. From left to right it places the three rppd divider bars, stacked and 38 um long, then the PMOS mirrors, the replica load and the start-up pull-up under the ntap, then the NMOS strips (amplifier pair, its tail, the NMOS mirror with the start-up kick, the start-up sense and the replica stack), and last the VBN capacitor. Every transistor is drawn at the width, length and finger count of its device, so the replica follows the stage sizes of the design procedure. Nets between strips run on five Metal2 tracks, and VDD, VSS and VBN are taken from their rails.
+
+Magic writes rppd without its pSD and EXTBlock (14/0 and 111/0), which the kit's rule deck and Magic's own GDS reader need to see the resistor. The layout step therefore adds both around the divider bars to build/gds/pfscl_bias.gds with KLayout (sumvane/layout/gds.py) after Magic has written the file.
 
 The kit's rule values are in sumvane/layout/template.py under their codes in the SG13G2 layout rules (Gat.b for the GatPoly space, for example), and a test compares each with the rule tables of the kit's KLayout deck.
 
