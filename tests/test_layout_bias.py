@@ -70,6 +70,15 @@ def test_resistor_on_other_nets_is_refused():
         layout.plan(cell)
 
 
+def test_gate_on_another_net_is_refused():
+    print("a replica switch whose gate leaves VDD is refused")
+    cell = bias_cell_at()
+    cell.devices = [dataclasses.replace(device, gate="R") if device.name == "MRU" else device
+                    for device in cell.devices]
+    with pytest.raises(LayoutError, match="MRU: a gate drawn to the VDD rail is on R"):
+        layout.plan(cell)
+
+
 def test_ports_on_their_rails():
     print("VBN, VDD and VSS labelled on their rails, in the schematic's order")
     cell = bias_cell_at()

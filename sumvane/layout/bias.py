@@ -224,6 +224,9 @@ class BiasLayout:
         return min(gate.bottom for gate in gates), max(gate.top for gate in gates)
 
     def gate(self, device, style, bottom, top):
+        tied = {"rail": "VBN", "vdd": "VDD", "vss": "VSS"}
+        if tied.get(style, device.gate) != device.gate:
+            raise LayoutError(f"{device.name}: a gate drawn to the {tied[style]} rail is on {device.gate}")
         length = nm(device, device.l, "l")
         middle = template.snap_down(length // 2)
         contact = (middle - template.CONTACT // 2, middle + template.CONTACT // 2)
