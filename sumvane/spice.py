@@ -9,6 +9,7 @@ from pathlib import Path
 from . import kit
 
 MODEL_LIBRARY = "cornerMOSlv.lib"
+RESISTOR_LIBRARY = "cornerRES.lib"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -28,11 +29,14 @@ def models_dir():
     return kit.kit_dir() / "libs.tech" / "ngspice"
 
 
-def header(corner, mismatch=False):
-    """Model and temperature lines for one corner."""
-    section = f"mos_{corner.process}" + ("_mismatch" if mismatch else "")
-    library = models_dir() / "models" / MODEL_LIBRARY
-    return f".lib {library} {section}\n.temp {corner.temp:g}\n"
+def header(corner, mismatch=False, resistors=False):
+    """Model and temperature lines for one corner; resistors adds the rppd models."""
+    suffix = "_mismatch" if mismatch else ""
+    lines = [f".lib {models_dir() / 'models' / MODEL_LIBRARY} mos_{corner.process}{suffix}"]
+    if resistors:
+        lines.append(f".lib {models_dir() / 'models' / RESISTOR_LIBRARY} res_typ{suffix}")
+    lines.append(f".temp {corner.temp:g}")
+    return "\n".join(lines) + "\n"
 
 
 def spiceinit():

@@ -13,7 +13,7 @@ GENERATED = (
     "lef/sumvane_pfscl.lef",
     "doc/devices.rst",
     "doc/design.rst",
-    "benches/bias_standin.spice",
+    "benches/bias_loads.spice",
 )
 
 

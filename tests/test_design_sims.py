@@ -5,8 +5,8 @@ import dataclasses
 import numpy
 import pytest
 
-from sumvane import bias, cells, design, kit, spice
-from sumvane.design import centre, transfer
+from sumvane import cells, design, kit, spice
+from sumvane.design import centre, common, transfer
 
 SIZES = cells.StageSizes(w_n=1.045, l_n=0.13, w_centre=1.2, l_centre=0.13,
                          w_p=0.6, l_p=0.78, w_tail=4.615, l_tail=2.0)
@@ -17,9 +17,9 @@ HOT_SLOW = kit.corner("slow_1p08V_125C")
 def buffer_lines(corner, sizes, levels):
     return [
         cells.build("pfscl_buf_1", sizes).spice(),
-        bias.subckt(sizes),
+        common.standin(sizes),
         f"VSUPPLY VDD 0 {corner.vdd}",
-        f"XBIAS VBN VDD 0 {bias.NAME}",
+        f"XBIAS VBN VDD 0 {common.STANDIN}",
         f"VIN A 0 {levels.high_zero}",
         "XCELL A X VBN VDD 0 pfscl_buf_1",
         spice.header(corner),

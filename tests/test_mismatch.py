@@ -6,8 +6,8 @@ import statistics
 import numpy
 import pytest
 
-from sumvane import bias, cells, design, kit, spice
-from sumvane.design import mismatch
+from sumvane import cells, design, kit, spice
+from sumvane.design import common, mismatch
 from sumvane.design.mismatch import MismatchError, Spread
 
 SIZES = cells.StageSizes(w_n=1.045, l_n=0.13, w_centre=1.13, l_centre=0.13,
@@ -139,18 +139,18 @@ def test_final_check_names_the_worst_corner_in_both_orders(monkeypatch):
 # Decks and their output
 
 def test_mask_keeps_the_named_devices():
-    text = mismatch.masked(bias.subckt(SIZES), {"XLOAD"})
+    text = mismatch.masked(common.standin(SIZES), {"XLOAD"})
     lines = {line.split()[0]: line for line in text.splitlines()}
     assert not lines["XLOAD"].endswith("mm_ok=0")
     for name in ("XUPPER", "XLOWER", "XTAIL"):
         assert lines[name].endswith("mm_ok=0")
     assert "mm_ok" not in lines["BLOOP"]
-    assert mismatch.masked(bias.subckt(SIZES), None) == bias.subckt(SIZES)
+    assert mismatch.masked(common.standin(SIZES), None) == common.standin(SIZES)
 
 
 def test_every_group_names_a_device():
     cell = cells.build("pfscl_buf_1", SIZES)
-    names = {line.split()[0] for line in (cell.spice() + bias.subckt(SIZES)).splitlines() if line.startswith("X")}
+    names = {line.split()[0] for line in (cell.spice() + common.standin(SIZES)).splitlines() if line.startswith("X")}
     grouped = [name for _, keep in mismatch.groups(cell) for name in keep]
     assert sorted(grouped) == sorted(names)
 

@@ -1,6 +1,7 @@
 # Levels, bias and the reference cell
 
-from .. import bias, cells, kit
+from .. import cells, kit
+from ..cells.topology import NMOS, PMOS, load_fingers, tail_fingers
 
 NOISE_MARGIN_SHARE = 0.20
 
@@ -27,12 +28,41 @@ def levels(corner, v_swing):
     return Levels(corner.vdd, v_swing * corner.vdd / kit.TYPICAL.vdd)
 
 
-def bias_lines(sizes, level, fingers=None):
-    """VBN from the stand-in bias on a supply of its own, so the cell's supply carries only its tail."""
+# Ideal bias loop of the design decks. The stage is sized before pfscl_bias
+# exists at its sizes, so VBN comes from a replica held one swing below VDD by
+# a behavioural loop. Gain is in V of VBN per V of replica error; the replica's
+# drop settles 0.7 mV to 3.0 mV above one swing over the four corners.
+STANDIN = "sumvane_bias_standin"
+LOOP_GAIN = 100
+LOOP_RESISTANCE = "100k"
+LOOP_CAPACITANCE = "10p"
+
+
+def standin(sizes, fingers=None):
+    """Replica of the two-level stack held one swing below VDD by an ideal loop."""
+    fingers = fingers or tail_fingers(sizes.w_tail)
     return "\n".join([
-        bias.subckt(sizes, fingers).rstrip(),
+        f".subckt {STANDIN} VBN VDD VSS",
+        f"XLOAD R VSS VDD VDD {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u ng={load_fingers(sizes.w_p)}",
+        f"XUPPER R VDD M VSS {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u ng=1",
+        f"XLOWER M VDD T VSS {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u ng=1",
+        f"XTAIL T VBN VSS VSS {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u ng={fingers}",
+        # Hold VBN between VSS and VDD, so the loop has no zero-current state, and give
+        # it a dominant pole far under those of the replica, so it settles in transients
+        f"BLOOP CONTROL VSS V=v(VDD,VSS)/2*(1+tanh({LOOP_GAIN}*(v(VDD,VSS)/3-v(VDD,R))))",
+        f"RLOOP CONTROL VBN {LOOP_RESISTANCE}",
+        f"CLOOP VBN VSS {LOOP_CAPACITANCE}",
+        f".ends {STANDIN}",
+        "",
+    ])
+
+
+def bias_lines(sizes, level, fingers=None):
+    """VBN from the ideal bias on a supply of its own, so the cell's supply carries only its tail."""
+    return "\n".join([
+        standin(sizes, fingers).rstrip(),
         f"VBIAS vbias 0 {level.vdd:g}",
-        f"XBIAS vbn vbias 0 {bias.NAME}",
+        f"XBIAS vbn vbias 0 {STANDIN}",
     ])
 
 

@@ -7,9 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from .. import bias, cells, kit, spice
+from .. import cells, kit, spice
 from ..cells.topology import snap
-from .common import instance, levels, reference, stage_device
+from .common import STANDIN, instance, levels, reference, stage_device, standin
 from .tail import fit_tail
 
 SIGMAS = 3
@@ -157,12 +157,12 @@ def sample_deck(corner, sizes, level, count, seed, keep=None):
         f".options seed={seed}",
         spice.header(corner, mismatch=True).rstrip(),
         masked(cell.spice(), keep).rstrip(),
-        masked(bias.subckt(sizes), keep).rstrip(),
+        masked(standin(sizes), keep).rstrip(),
         f"VDD vdd 0 {level.vdd:g}",
         f"VA a 0 {level.high_zero:.6g}",
     ]
     for index in range(count):
-        lines += [f"XBIAS{index} vbn{index} vdd 0 {bias.NAME}",
+        lines += [f"XBIAS{index} vbn{index} vdd 0 {STANDIN}",
                   instance(cell, f"XDUT{index}", {"X": f"x{index}", "VBN": f"vbn{index}", "VSS": "0"})]
     lines += [
         ".control",
@@ -214,9 +214,9 @@ def delay_deck(corner, sizes, level):
         f"* fan-out-4 delay of {cell.name} at {corner.name}",
         spice.header(corner).rstrip(),
         cell.spice().rstrip(),
-        bias.subckt(sizes).rstrip(),
+        standin(sizes).rstrip(),
         f"VDD vdd 0 {level.vdd:g}",
-        f"XBIAS vbn vdd 0 {bias.NAME}",
+        f"XBIAS vbn vdd 0 {STANDIN}",
         f"VIN in 0 PWL(0 {low:.6g} 1n {low:.6g} 1.1n {high:.6g} 4n {high:.6g} 4.1n {low:.6g})",
         instance(cell, "XDRIVE", {"A": "in", "X": "a", "VSS": "0"}),
         instance(cell, "XDUT", {"VSS": "0"}),
