@@ -4,7 +4,7 @@
 * jumps at its trip points, where the default count falls back to gmin stepping
 .options itl2=400
 VDD VDD 0 {vdd}
-XBIAS VBN VDD 0 sumvane_bias_standin
+XBIAS VBN VDD 0 pfscl_bias
 
 * driving buffer, its input at the highest 0 and then at the lowest 1
 VDRIVE in 0 {vdd - 0.85*vdd/3}

@@ -5,27 +5,28 @@ from pathlib import Path
 import numpy
 import pytest
 
-from sumvane import bias, cells, design, kit, spice
+from sumvane import cells, design, kit, spice
 from sumvane.design import transfer
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "margin.sp"
 SCHEMATIC = ROOT / "cells" / "pfscl_buf_1.spice"
+BIAS = ROOT / "cells" / "pfscl_bias.spice"
 FIGURES = ["nm_pct", "zero_headroom_mv", "one_headroom_mv", "vil", "vih", "vol", "voh"]
 DRIVEN_ZERO = "VDRIVE in 0 {vdd - 0.85*vdd/3}"
 
 
 def run_bench(corner, folder, replace=None):
-    """The bench as sign-off runs it, on the committed schematic and stand-in, with the supply as a parameter."""
+    """The bench as sign-off runs it, on the committed schematics, with the supply as a parameter."""
     text = BENCH.read_text()
     if replace:
         assert replace[0] in text
         text = text.replace(*replace)
     deck = "\n".join([
         f"margin bench at {corner.name}",
-        spice.header(corner).rstrip(),
+        spice.header(corner, resistors=True).rstrip(),
         f".param vdd={corner.vdd:g}",
-        f".include {ROOT / bias.PATH}",
+        f".include {BIAS}",
         f".include {SCHEMATIC}",
         text,
     ])
@@ -39,11 +40,11 @@ def sweeps(corner, folder):
     low = levels.vdd - 1.5 * levels.swing
     deck = "\n".join([
         "transfer by DC sweeps",
-        spice.header(corner).rstrip(),
+        spice.header(corner, resistors=True).rstrip(),
         SCHEMATIC.read_text(),
-        (ROOT / bias.PATH).read_text(),
+        BIAS.read_text(),
         f"VDD VDD 0 {corner.vdd:g}",
-        f"XBIAS VBN VDD 0 {bias.NAME}",
+        "XBIAS VBN VDD 0 pfscl_bias",
         f"VIN A 0 {corner.vdd:g}",
         "XCELL A X VBN VDD 0 pfscl_buf_1",
         ".options itl2=400",
@@ -79,7 +80,9 @@ def test_levels_and_unity_points_against_sweeps(tmp_path):
     hold = spice.figures(spice.run(transfer.measure_deck(corner, sizes, level), tmp_path / "measure", name="measure"),
                          ["hold"])["hold"]
     print(f"  driven 0 {figures['vol']:.4f} V, design sweep {hold:.4f} V")
-    assert figures["vol"] == pytest.approx(hold, abs=2e-3)
+    # The design's deck takes VBN from its ideal stand-in, whose replica settles up to
+    # 3.0 mV above one swing, so allow that on top of the 0.5 mV of the bias cell's loop
+    assert figures["vol"] == pytest.approx(hold, abs=3.5e-3)
     assert figures["zero_headroom_mv"] == pytest.approx((levels.high_zero - figures["vol"]) * 1e3, abs=0.01)
     assert figures["one_headroom_mv"] == pytest.approx((figures["voh"] - levels.low_one) * 1e3, abs=0.01)
 

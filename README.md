@@ -53,13 +53,25 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic, n
 
 ## Benches
 
-Every bench and every sign-off check takes VBN from a stand-in for pfscl_bias until the bias cell is built. The stand-in (benches/bias_standin.spice, written by the design step) is a replica of the two-level stack, with the cell's load and tail and two switches whose gates are on VDD, and an ideal loop holds the replica's output one swing below VDD.
+The benches take VBN from pfscl_bias. The bias bench loads it with generated subcircuits (benches/bias_loads.spice, written by the design step from the stage sizes): sumvane_stack, a two-level stack like the cell's replica on its own supply, and sumvane_tails, the gates of count drive-1 tails on VBN. The rppd divider of pfscl_bias needs the kit's resistor models (cornerRES.lib) next to the MOS models.
 
 | bench | figures | specification rows |
 | --- | --- | --- |
 | margin (benches/margin.sp) | margin.nm_pct, margin.zero_headroom_mv, margin.one_headroom_mv | noise_margin, zero_level_mismatch |
+| bias (benches/bias.sp, figures by benches/bias_figures.py) | bias.swing_error_pct, bias.startup_ns, bias.overshoot_pct | bias_swing, bias_startup, bias_overshoot |
 
 The margin bench drives one buffer at the highest 0 and then at the lowest 1, and sweeps a second buffer up and down across one and a half swings below VDD. The noise margin is the lesser of V_IL less the 0 that the driven buffer delivers and that 1 less V_IH, from the unity-gain points of both sweeps, so the levels close on a real buffer's output. The 0 headroom is the highest 0 less the delivered 0. A DC level does not depend on the PFSCL inputs that a buffer drives, so the bench loads neither buffer. Run it while you design with `signoff sim signoff/core.toml margin`.
+
+The bias bench ramps VDD from 0 to its full value in 1 us, with VBN held at VSS until the ramp starts, so the loop must leave its zero-current state. pfscl_bias drives a fan-out of 32 drive-1 tails: one sumvane_stack, 15 tails always on VBN, and 16 tails whose gates move from VSS onto VBN at 2.2 us. The deck writes its waveforms to bias_waves.txt in the run folder, and benches/bias_figures.py reads them and prints the figures below. A missing, garbled or short file, time that does not increase, or a step that does not pull VBN down makes the script exit non-zero.
+
+| figure | meaning |
+| --- | --- |
+| swing_error_pct | the larger in magnitude of replica_error_pct and stack_error_pct, each 100 x (swing / (VDD/3) - 1), averaged over the 50 ns before the step |
+| startup_ns | from the end of the ramp until the replica's swing stays within 5% of its settled value, or the whole 1190 ns window if it never settles or settles under half a swing |
+| overshoot_pct | highest VBN after its least value after the step, above the final VBN, as a share of the dip, and 0 if VBN never rises past its final value |
+| tail_ua, supply_ua, vbn_v | current of the stack (one drive-1 tail), supply current of pfscl_bias, and VBN, before the step |
+
+The replica's output is probed as v(xbias.r), so the layout must label the net R in the top cell of pfscl_bias for the extracted netlist.
 
 ## Use
 
@@ -81,7 +93,7 @@ The build (`make views`, which runs `python -m sumvane all`) writes every genera
 | verilog/CELL.v | build/views/verilog/CELL.v |
 | lef/sumvane_pfscl.lef | build/views/lef/sumvane_pfscl.lef |
 | doc/devices.rst, doc/design.rst | build/views/doc/devices.rst, build/views/doc/design.rst |
-| benches/bias_standin.spice | build/views/benches/bias_standin.spice |
+| benches/bias_loads.spice | build/views/benches/bias_loads.spice |
 
 After a change that moves a view, refresh the committed views and commit them with the change:
 
@@ -99,9 +111,9 @@ A new generated view is one line in `GENERATED` (sumvane/views.py), and it needs
 | sumvane/design/ | the design procedure: equations 32 to 37 (equations.py), one module per sizing step (tail.py, centre.py, mismatch.py, loads.py), the transfer measurement (transfer.py), the procedure (procedure.py), and the report (report.py, with its text in templates/) |
 | sumvane/layout/ | the row template and kit rules (template.py), transistor strips (strip.py), the fundamental stage (stage.py), the steps that draw a cell (cell.py), the Magic script and run (drawing.py, magic.py), LEF (lef.py) |
 | sumvane/devices.py | device fit at every corner |
-| sumvane/bias.py | the stand-in for pfscl_bias |
+| sumvane/bias.py | the loads of the bias bench |
 | sumvane/verilog.py, sumvane/views.py, sumvane/cli.py | Verilog models, generated views, the command line |
-| benches/ | sign-off benches (margin.sp) and the stand-in bias that every bench and check takes VBN from |
+| benches/ | sign-off benches (margin.sp, bias.sp), the bias bench's figure script and its generated loads |
 | cells/ | schematics, written from the topology |
 | lef/, verilog/ | committed views |
 | signoff/ | sign-off configurations (core.toml, and two_buffers.toml for the test cell), limits and the pending list |
