@@ -19,7 +19,7 @@ STARTUP_BAND = 0.05
 # its band says, so it reads the whole window as its start-up time
 STARTED_SHARE = 0.5
 
-# A recovery whose dip is under 1 mV is noise, so its overshoot is not judged
+# A dip under 1 mV counts as none, because the overshoot would be a ratio of noise
 MIN_DIP_V = 1e-3
 
 
@@ -100,14 +100,14 @@ def startup(waves, ramp_end, step, settled, nominal):
     band = STARTUP_BAND * settled
     time = waves["time"]
     deviation = [abs(v - r - settled) for v, r in zip(waves["vdd"], waves["replica"])]
-    inside = [index for index, t in enumerate(time) if ramp_end <= t < step]
+    stretch = [index for index, t in enumerate(time) if ramp_end <= t < step]
 
-    # still moving in the settled stretch: the loop never settles
-    if any(deviation[index] > band for index in inside if time[index] >= step - SETTLED_S):
+    # treat a swing still moving just before the step as never settled
+    if any(deviation[index] > band for index in stretch if time[index] >= step - SETTLED_S):
         return window
 
-    # last sample outside the band, then interpolate the way back in
-    outside = [index for index in inside if deviation[index] > band]
+    # find the last sample outside the band, then interpolate the way back in
+    outside = [index for index in stretch if deviation[index] > band]
     if not outside:
         return 0.0
     last = outside[-1]
