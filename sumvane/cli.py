@@ -82,6 +82,7 @@ def step_all(arguments):
     step_schematic(arguments)
     step_verilog(arguments)
     step_layout(arguments)
+    step_loop(arguments)
 
 
 def step_commit(arguments):

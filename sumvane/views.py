@@ -14,6 +14,7 @@ GENERATED = (
     "doc/devices.rst",
     "doc/design.rst",
     "benches/bias_loads.spice",
+    "doc/bias_loop.rst",
 )
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from sumvane import cells, design, kit, spice
+from sumvane import bias, cells, design, kit, spice
 from sumvane.design import transfer
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,6 +27,7 @@ def run_bench(corner, folder, replace=None):
         spice.header(corner, resistors=True).rstrip(),
         f".param vdd={corner.vdd:g}",
         f".include {BIAS}",
+        f".include {ROOT / bias.PATH}",
         f".include {SCHEMATIC}",
         text,
     ])
