@@ -8,6 +8,10 @@ VDD VDD 0 {vdd}
 XBIAS VBN VDD 0 pfscl_bias
 XTAILS VBN 0 sumvane_tails count=30
 
+* Start the operating point near the loop's working state, so that Newton does not
+* fall back on a transient from the bias cell's zero-current state
+.nodeset v(VBN)=0.45
+
 * driving buffer, its input at the highest 0 and then at the lowest 1
 VDRIVE in 0 {vdd - 0.85*vdd/3}
 XDRIVE in a VBN VDD 0 pfscl_buf_1

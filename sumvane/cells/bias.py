@@ -14,7 +14,7 @@ NAMES = ("pfscl_bias",)
 # fan-out that one bias cell serves: drive-1 tails, and the VBN rail they sit on.
 # Under the least fan-out the phase margin falls below 60 degrees at slow_1p08V_m40C.
 FANOUT_TAILS = 32
-FANOUT_LEAST = 8
+FANOUT_LEAST = 12
 FANOUT_RAIL_UM = 800
 
 STAGES = ()
@@ -29,8 +29,8 @@ class BiasSizes:
     l_pair: float = 4.0
     w_mirror_p: float = 1.0
     l_mirror_p: float = 2.0
-    w_mirror_n: float = 0.4
-    l_mirror_n: float = 2.0
+    w_mirror_n: float = 0.8
+    l_mirror_n: float = 4.0
     w_divider: float = 0.5
     l_divider: float = 38.0
     w_pullup: float = 0.15

@@ -484,7 +484,7 @@ class BiasLayout:
             low = min(places) - template.VIA1_ENDCAP
             high = max(max(places) + template.VIA1 + template.VIA1_ENDCAP,
                        low + template.snap_up(-(-template.METAL2_AREA // (y1 - y0))))
-            self.drawing.add("metal2", low, y0, high, y1)
+            self.drawing.label(net, self.drawing.add("metal2", low, y0, high, y1))
 
     # rails, taps and pins
 

@@ -47,6 +47,7 @@ class Drawing:
     width: int = 0
     boxes: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
     notes: dict = field(default_factory=dict)
 
     def add(self, layer, x0, y0, x1, y1):
@@ -56,6 +57,10 @@ class Drawing:
 
     def port(self, name, index, box, direction, use, shape=""):
         self.ports.append(Port(name, index, box, direction, use, shape))
+
+    def label(self, name, box):
+        """Name an inner net in the top cell, so that probes reach it on the extracted netlist."""
+        self.labels.append((name, box))
 
     def extent(self, layers):
         boxes = [box for box in self.boxes if box.layer in layers]
@@ -95,6 +100,10 @@ def script(drawing):
                   f"port {port.name} use {port.use}"]
         if port.shape:
             lines.append(f"port {port.name} shape {port.shape}")
+
+    # name inner nets
+    for name, box in drawing.labels:
+        lines += [box.tcl(), f"label {name} c {box.layer}"]
 
     # give the abstract its size and site
     lines += [
