@@ -8,7 +8,7 @@ Circuit
 
 The replica is the two-level stack of the fundamental stage at the sizes of the design procedure: a PMOS load (MRL) with its gate on VSS, two NMOS switches (MRU, MRW) whose gates are on VDD, and a tail (MRT) on VBN. Its output R is compared with REF, which an rppd divider of three equal bars (RDT, RDM, RDB) sets at two thirds of VDD, one swing below VDD. The amplifier drives VBN until R equals REF, so the replica carries exactly the current that puts V_SWING across its load.
 
-The amplifier is a symmetric operational transconductance amplifier. The NMOS pair (MIA on REF, MIB on R) shares the node TO and the tail MOT, which is one finger of the gates' tail on VBN, so the amplifier's current tracks I_SS. PMOS diodes (MPA, MPB) take the pair's drain currents, and their copies (MPC, MPD) feed an NMOS mirror (MNM, MNO) and the output. The mirror is sized for the current density of the gates' tail, so its diode NM sits within about 10 mV of VBN. The drains of every matched pair then sit at the same voltage, and the systematic offset stays under about 0.5 mV at every corner. A five-transistor amplifier was tried first and left out, because its output (VBN, near 0.45 V) and its mirror's diode (0.35 V to 0.70 V) sit at different voltages, and the resulting offset moved the swing by several percent at the cold corners.
+The amplifier is a symmetric operational transconductance amplifier. The NMOS pair (MIA on REF, MIB on R) shares the node TO and the tail MOT, which is one finger of the gates' tail on VBN, so the amplifier's current tracks I_SS. PMOS diodes (MPA, MPB) take the pair's drain currents, and their copies (MPC, MPD) feed an NMOS mirror (MNM, MNO) and the output. The mirror runs near the current density of the gates' tail, so its diode NM sits a few tens of millivolts below VBN. The drains of every matched pair then sit close together, and the systematic offset moves the swing by less than 0.3% at every corner (bias bench, below). A five-transistor amplifier was left out, because its output (VBN, near 0.45 V) and its mirror's diode sit at different voltages, which gives a systematic offset that changes from corner to corner.
 
 The loop has a second equilibrium with no current. With VBN at VSS the replica and the amplifier's tail are off, and nothing pulls VBN up. The start-up branch leaves that state. A long PMOS (MSP) pulls SU up, and while VBN is below the threshold of MSS, SU stays near VDD and MSK charges VBN from VDD. Once VBN carries current, MSS holds SU within about 30 mV of VSS, so MSK has a negative gate-source voltage and is off in normal operation.
 
@@ -50,7 +50,7 @@ Sizes
      - 1
    * - MNM, MNO
      - NMOS output mirror
-     - 0.4 / 2.0
+     - 0.8 / 4.0
      - 1
    * - MOT
      - amplifier tail
@@ -67,16 +67,18 @@ Sizes
    * - MCAP
      - VBN capacitor
      - 8.0 / 5.0
-     - 4
+     - 5
 
 The sizes of the bias cell's own devices are in sumvane/cells/bias.py (BiasSizes). The replica's devices follow the design procedure's stage sizes (design report), so a change of the gates' sizes moves the replica with them.
 
-The divider bars are 0.5 um wide, the least width of rppd. At 260 Ohm per square each bar is about 19.7 kOhm, so the divider draws about 20 uA at 1.20 V. REF depends only on the ratio of the bars, so the sheet resistance of the corner does not move it. The input pair is long (4 um) so that its gate-source voltage keeps TO low enough for the pair and the amplifier's tail to stay in saturation with the pair's common mode at two thirds of VDD. Its area (4 um2 each) keeps the random offset small, which moves every gate on the same VBN together.
+The divider bars are 0.5 um wide, the least width of rppd. At 260 Ohm per square each bar is about 19.7 kOhm, so the divider draws about 20 uA at 1.20 V. REF depends only on the ratio of the bars, so the sheet resistance of the corner does not move it. The input pair is long (4 um) so that its gate-source voltage keeps TO low enough for the pair and the amplifier's tail to stay in saturation with the pair's common mode at two thirds of VDD. Its area (4 um2 each) keeps the random offset small.
+
+The random offset of the amplifier and the mismatch of the divider move every gate on the same VBN together, so they add to the spread of the 0 level. The NMOS output mirror (MNM, MNO) adds the most, because its transconductance is close to the pair's, and it is drawn at 0.8 / 4.0 um for that reason. The same ratio at 0.4 / 2.0 um gave twice the offset. A larger mirror costs phase margin, because the mirror node NM carries the second pole.
 
 Fan-out
 -------
 
-One bias cell serves 8 to 32 drive-1 tails (a drive-2 tail counts twice) on up to 800 um of VBN rail. The gates of the tails are part of the VBN capacitance and so of the dominant pole. With fewer than 8 tails the phase margin falls below 60 degrees at the cold slow corner. The VBN rail carries no DC current, so its resistance (Metal1, 0.30 um wide) adds no offset, and along 800 um its RC time constant is well under a nanosecond.
+One bias cell serves 12 to 32 drive-1 tails (a drive-2 tail counts twice) on up to 800 um of VBN rail. The gates of the tails are part of the VBN capacitance and so of the dominant pole. With fewer than 12 tails the phase margin falls below 60 degrees at the cold slow corner (report "Bias loop gain"). The VBN rail carries no DC current, so its resistance (Metal1, 0.30 um wide) adds no offset, and along 800 um its RC time constant is well under a nanosecond.
 
 The sign-off fixture of every PFSCL cell instantiates pfscl_bias with the gate load of 31 more drive-1 tails (sumvane_tails in benches/bias_loads.spice), so every cell is judged at the greatest fan-out.
 
@@ -111,3 +113,60 @@ The bias bench (benches/bias.sp, with its figures computed by benches/bias_figur
    * - bias.supply_ua
      - the bias cell's own supply current
      - reported
+
+The figures below come from the sign-off run of commit f415e14 (`signoff run signoff/core.toml`), on the extracted netlist of pfscl_bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - swing_error_pct
+     - startup_ns
+     - overshoot_pct
+     - tail_ua
+     - supply_ua
+     - VBN (V)
+   * - typ_1p20V_25C
+     - -0.17
+     - 56
+     - 0.00
+     - 20.2
+     - 48.6
+     - 0.462
+   * - slow_1p08V_125C
+     - -0.27
+     - 356
+     - 0.03
+     - 11.4
+     - 33.9
+     - 0.427
+   * - fast_1p32V_m40C
+     - -0.13
+     - 0
+     - 0.00
+     - 32.1
+     - 67.5
+     - 0.465
+   * - slow_1p08V_m40C
+     - -0.22
+     - 83
+     - 0.00
+     - 16.8
+     - 41.8
+     - 0.504
+
+The replica's error and the separate stack's error differ by less than 0.002% at every corner, because both copy the same devices with no mismatch between them in a corner run. The bias cell's own current is the replica's tail current, the divider's current (about 20 uA at 1.20 V), the amplifier's (about a third of a tail current) and the start-up pull-up's. At the typical corner it is 48.6 uA, which is 7.5% of the 640 uA that 32 tails draw.
+
+Note that the step of half the fan-out pulls VBN far down (the 16 new gates start at VSS), so the recovery is limited by the amplifier's current and is overdamped. The overshoot figure therefore says little about the phase margin, which the report "Bias loop gain" gives. At the fast corner the loop follows the 1 us ramp closely enough that the swing is settled when the ramp ends, so the start-up figure is 0 there. The start-up from the zero-current state is shown by the test that removes the kick device MSK and finds the loop stuck with no swing.
+
+Mismatch
+--------
+
+The margin bench takes VBN from pfscl_bias, so every mismatch sample of the zero_level_mismatch row carries the amplifier's offset and the divider's mismatch as well as the replica's and the buffer's own. In the same sign-off run the 0 headroom had a mean of 70.8, 62.2, 77.1 and 74.8 mV and a sigma of 14.4, 14.4, 13.7 and 21.3 mV at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C (50 samples each), so the least mean less 3 sigma was 10.8 mV at slow_1p08V_m40C and the row passed. With the NMOS output mirror at 0.4 / 2.0 um (sign-off run of commit d0e487e) the sigma was 18.0, 18.1, 17.1 and 27.8 mV, and the row missed by 8.9 mV at slow_1p08V_m40C.
+
+Two of the 50 samples at slow_1p08V_m40C reached their operating point only through ngspice's transient fallback, which sign-off notes. Their 0 headroom lies inside the spread of the others.
+
+Layout
+------
+
+The cell is 132.00 um wide (275 sites) and drawn by sumvane/layout/bias.py. From left to right it holds the three divider bars stacked above each other, the PMOS mirrors with the replica load and the start-up pull-up under the ntap, the NMOS strips, and MCAP in five fingers of 1.6 um. Nets between strips run on Metal2 tracks, and VBN, VDD and VSS come from the rails. It passes drc, lvs, pex, lef, original and abutment in the sign-off run above. The divider bars take about a third of the width. The VBN rail passes over the lowest bar (MID to VSS), which couples VBN into MID.

@@ -39,13 +39,13 @@ Findings of the first review
      - Simulated in ngspice on the kit's models.
      - high
      - No cell stacks more than two steering levels above its tail. Set and reset steer at an existing level, and the bias replica copies the two-level stack.
-     - The tail of pfscl_buf_1 is sized for 0.1 V above saturation in a two-level stack at ss, 1.08 V and -40 C (design report, tail step). Pending: bias.swing_error_pct and the flip-flops' logic at the slow corner.
+     - The tail of pfscl_buf_1 is sized for 0.1 V above saturation in a two-level stack at ss, 1.08 V and -40 C (design report, tail step). The replica of pfscl_bias is that two-level stack, and the bias_swing row (bias.swing_error_pct, at most 10% either way) measured -0.17%, -0.27%, -0.13% and -0.22% at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C on the extracted netlist, on the replica and on a separate two-level stack driven by VBN, in the sign-off run of commit f415e14 (bias design note). Pending: the flip-flops' logic at the slow corner.
    * - 5
      - Checks drove inputs with the full swing while outputs were held to looser windows, so a two-level stage passed at full drive and failed at the worst accepted levels.
      - Simulated in ngspice on the kit's models.
      - high
      - V_SWING = VDD / 3. Outputs must reach VDD - 0.85 x VDD / 3 (highest 0) and VDD - 0.05 x VDD / 3 (lowest 1), and every input is driven at exactly those levels.
-     - The levels of the core sign-off configuration. The design report drives the M3 bounds at these levels. Logic of pfscl_buf_1 at slow_1p08V_m40C passes in the core sign-off run on the extracted netlist with these levels. Pending: logic and arcs at the corners that need the Liberty files, and every other cell.
+     - The levels of the core sign-off configuration. The design report drives the M3 bounds at these levels. Logic of pfscl_buf_1 at slow_1p08V_m40C passes in the core sign-off run on the extracted netlist with these levels. The noise_margin row (margin.nm_pct, at least 20%) drives the buffer under test from a second pfscl_buf_1 on the VBN of pfscl_bias, so the levels close, and measured 35.9%, 32.8%, 38.0% and 34.2% of the swing at the four corners in the sign-off run of commit f415e14. Pending: logic and arcs at the corners that need the Liberty files, and every other cell.
    * - 6
      - The CI budget came to 79 minutes on 2 cores before the critical-charge search and the constraints were counted.
      - Added up from the plan's CI budget table; not simulated.
@@ -91,7 +91,7 @@ One reviewer with no part in the change read the requirements and the whole plan
      - Simulated in ngspice on the kit's models, with the earlier stand-in bias (a mirror of the replica load's current).
      - high
      - The mismatch step runs at every corner, and the mean is moved at the cold slow corner, not only the sigma. A corner that still misses is listed with its figure.
-     - The stand-in bias is now a replica of the two-level stack held one swing below VDD by a loop, which moves the mean 0 at slow_1p08V_m40C to 0.698 V (design report, Mismatch). The mismatch step of the design report then passes at every corner with loads of 0.600/0.780 um and a tail of 4.615/2.000 um, 3.05 bounds of sigma under the highest 0 at slow_1p08V_m40C and 4.39 or more at the others (200 samples a corner on the schematic). The zero_level_mismatch row judges the extracted netlist at every corner in the core sign-off run.
+     - The design procedure's stand-in bias is now a replica of the two-level stack held one swing below VDD by an ideal loop, which moves the mean 0 at slow_1p08V_m40C to 0.698 V (design report, Mismatch). The mismatch step of the design report then passes at every corner with loads of 0.600/0.780 um and a tail of 4.615/2.000 um, 3.05 bounds of sigma under the highest 0 at slow_1p08V_m40C and 4.39 or more at the others (200 samples a corner on the schematic). The zero_level_mismatch row judges the extracted netlist at every corner in the core sign-off run, with VBN from pfscl_bias.
    * - 11
      - Thirty fixed seeds cannot resolve 3 sigma. Three sets of 30 seeds at one size gave 3.41, 4.30 and 3.97 sigma of headroom, and the upper end of the 95% interval of sigma from 30 samples is 1.34 times the estimate.
      - Simulated in ngspice on the kit's models.
@@ -103,7 +103,7 @@ One reviewer with no part in the change read the requirements and the whole plan
      - Worked out from the kit's mismatch parameters for an assumed 1/0.5 um input pair (about 7.8 mV of offset, 3 sigma of 23 mV); not simulated with a built amplifier.
      - medium
      - The margin bench takes VBN from the library's fixture, which becomes pfscl_bias.
-     - The margin bench (benches/margin.sp) and the mismatch step take VBN from the stand-in subcircuit that the sign-off fixture instantiates (benches/bias_standin.spice), so its replica devices are in every sample. Pending: the amplifier's offset and the divider's mismatch enter once pfscl_bias replaces the stand-in, which has an ideal loop.
+     - The margin bench (benches/margin.sp) and the sign-off fixture of every cell take VBN from pfscl_bias, so its amplifier's offset and its divider's mismatch are in every sample of the zero_level_mismatch row. In the sign-off run of commit f415e14 the row passed at every corner, with 10.8 mV at slow_1p08V_m40C (bias design note, Mismatch). The design procedure's mismatch step still samples with its ideal stand-in loop, which the pending list holds (design:standin_loop).
    * - 13
      - The critical-charge search could not score the hardening candidates. Eight halvings of a 22 fC bracket do not reach 0.05 fC, interlocked storage never flips on one node, and a single-node strike carries no geometry.
      - The step count worked out (22 fC over 2 to the 8th is 0.086 fC). The review does not record how the other two parts were shown.
@@ -127,10 +127,10 @@ A second review read the plan and the specification without simulating. Each cas
    * - 1
      - Every corner is global, so the bias replica and each gate are identical in simulation, and the 0 level has little room for mismatch. The swing row alone reads only the replica.
      - Thirty fixed-seed mismatch samples of pfscl_buf_1 at the typical corner with the design's sizes of that time (loads 0.150/0.195 um, tail 1.455/1.0 um) and a stand-in bias apart from the cell's, input at the highest 0. The output 0 level had a mean of 0.786 V and a sigma of 47.7 mV against a limit of 0.860 V, so the mean was 1.55 sigma inside the window, and 2 of the 30 samples missed it.
-     - Met. The mismatch step of the design report sizes the loads, the tail and the bias replica (loads 0.600/0.780 um, tail 4.615/2.000 um) on 200 samples a corner. The zero_level_mismatch row runs the margin bench (benches/margin.sp) on the extracted netlist with 50 samples at each corner. In the sign-off of the 2-core CI run of commit 5146512 (CI budget report), the 0 headroom had a mean of 75.8, 67.3, 82.4 and 79.7 mV and a sigma of 12.5, 12.8, 11.6 and 21.8 mV at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, so the least mean less 3 sigma was 14.3 mV at slow_1p08V_m40C, and the row passed. The noise_margin row passed in the same run, at 33.3% of the swing at slow_1p08V_125C and more at the other corners.
+     - Met. The mismatch step of the design report sizes the loads, the tail and the bias replica (loads 0.600/0.780 um, tail 4.615/2.000 um) on 200 samples a corner. The zero_level_mismatch row runs the margin bench (benches/margin.sp) on the extracted netlist with 50 samples at each corner, with VBN from pfscl_bias. In the sign-off run of commit f415e14 (bias design note, Mismatch), the 0 headroom had a mean of 70.8, 62.2, 77.1 and 74.8 mV and a sigma of 14.4, 14.4, 13.7 and 21.3 mV at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, so the least mean less 3 sigma was 10.8 mV at slow_1p08V_m40C, and the row passed. The noise_margin row passed in the same run, at 32.8% of the swing at slow_1p08V_125C and more at the other corners.
    * - 2
      - A strike on VBN or in the bias amplifier takes the tail current from every gate of a row segment, and each latch then settles at random. No row judges a strike in pfscl_bias.
-     - Not run, because pfscl_bias is not built yet.
+     - Not run. pfscl_bias is built, but the critical-charge bench and the latch it strikes are not.
      - Not built yet. The project row qcrit_bias requires that no strike on a pfscl_bias node below the kit flip-flop's critical charge flips a latch on its VBN, at the least and greatest fan-out. It is pending.
    * - 3
      - The storage row takes only storage nodes, while a strike on the internal clock or reset complement can steer the tail and overwrite the latch at a smaller charge.

@@ -11,7 +11,7 @@ The package sizes each stage with the design procedure of "Impact of multi thres
 | cell | function | state | module |
 | --- | --- | --- | --- |
 | pfscl_buf_1 | X = A | drawn, 17.28 um by 3.78 um | sumvane/cells/buf.py |
-| pfscl_bias | VBN for a row segment | drawn, 128.16 um by 3.78 um | sumvane/cells/bias.py |
+| pfscl_bias | VBN for a row segment of 12 to 32 drive-1 tails | drawn, 132.00 um by 3.78 um | sumvane/cells/bias.py |
 | pfscl_xor2_1 | X = A ^ B | open | |
 | pfscl_dlhq_1 | D latch, transparent while GATE is 1 | open | |
 | pfscl_dfrq_1 | D flip-flop, rising CLK, RESET_B low clears Q | open | |
@@ -43,7 +43,7 @@ The layout generator (sumvane/layout/cell.py) draws a cell in six steps:
 5. draw the wells, taps and rails;
 6. label the pins in the schematic's order.
 
-pfscl_bias has a layout of its own (sumvane/layout/bias.py), chosen by its cell's `layout = "bias"`. Its plan is a table of strips by device role, and a device or resistor whose role the table does not place is refused. From left to right it places the three rppd divider bars, stacked and 38 um long, then the PMOS mirrors, the replica load and the start-up pull-up under the ntap, then the NMOS strips (amplifier pair, its tail, the NMOS mirror with the start-up kick, the start-up sense and the replica stack), and last the VBN capacitor. Every transistor is drawn at the width, length and finger count of its device, so the replica follows the stage sizes of the design procedure. Nets between strips run on five Metal2 tracks, and VDD, VSS and VBN are taken from their rails.
+pfscl_bias has a layout of its own (sumvane/layout/bias.py), chosen by its cell's `layout = "bias"`. Its plan is a table of strips by device role, and a device or resistor whose role the table does not place is refused. From left to right it places the three rppd divider bars, stacked and 38 um long, then the PMOS mirrors, the replica load and the start-up pull-up under the ntap, then the NMOS strips (amplifier pair, its tail, the NMOS mirror with the start-up kick, the start-up sense and the replica stack), and last the VBN capacitor. Every transistor is drawn at the width, length and finger count of its device, so the replica follows the stage sizes of the design procedure. Nets between strips run on five Metal2 tracks, each labelled with its net in the top cell, and VDD, VSS and VBN are taken from their rails.
 
 Magic writes rppd without its pSD and EXTBlock (14/0 and 111/0), which the kit's rule deck and Magic's own GDS reader need to see the resistor. The layout step therefore adds both around the divider bars to build/gds/pfscl_bias.gds with KLayout (sumvane/layout/gds.py) after Magic has written the file.
 
@@ -57,7 +57,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic, n
 
 ## Benches
 
-The benches take VBN from pfscl_bias. The bias bench loads it with generated subcircuits (benches/bias_loads.spice, written by the design step from the stage sizes): sumvane_stack, a two-level stack like the cell's replica on its own supply, and sumvane_tails, the gates of count drive-1 tails on VBN. The rppd divider of pfscl_bias needs the kit's resistor models (cornerRES.lib) next to the MOS models.
+The benches, and the fixture of every cell in sign-off, take VBN from pfscl_bias, with the gate load of the rest of the 32 tails it serves. The circuit, its sizes and its loop are described in doc/bias.rst. The bias bench loads it with generated subcircuits (benches/bias_loads.spice, written by the design step from the stage sizes): sumvane_stack, a two-level stack like the cell's replica on its own supply, and sumvane_tails, the gates of count drive-1 tails on VBN. The rppd divider of pfscl_bias needs the kit's resistor models (cornerRES.lib) next to the MOS models.
 
 | bench | figures | specification rows |
 | --- | --- | --- |
@@ -75,7 +75,9 @@ The bias bench ramps VDD from 0 to its full value in 1 us, with VBN held at VSS 
 | overshoot_pct | highest VBN after its least value after the step, above the final VBN, as a share of the dip, and 0 if VBN never rises past its final value |
 | tail_ua, supply_ua, vbn_v | current of the stack (one drive-1 tail), supply current of pfscl_bias, and VBN, before the step |
 
-The replica's output is probed as v(xbias.r), so the layout must label the net R in the top cell of pfscl_bias for the extracted netlist.
+The replica's output is probed as v(xbias.r). The net R is labelled in the top cell of pfscl_bias, so the probe also reaches it under a layout fault.
+
+`python -m sumvane loop` opens the loop at the replica tail's gate and writes the loop gain, unity-gain frequency, phase margin and poles at every corner, at the least and greatest fan-out, to doc/bias_loop.rst. `make views` runs it with the other steps.
 
 ## Use
 
@@ -98,6 +100,7 @@ The build (`make views`, which runs `python -m sumvane all`) writes every genera
 | lef/sumvane_pfscl.lef | build/views/lef/sumvane_pfscl.lef |
 | doc/devices.rst, doc/design.rst | build/views/doc/devices.rst, build/views/doc/design.rst |
 | benches/bias_loads.spice | build/views/benches/bias_loads.spice |
+| doc/bias_loop.rst | build/views/doc/bias_loop.rst |
 
 After a change that moves a view, refresh the committed views and commit them with the change:
 
@@ -116,10 +119,11 @@ A new generated view is one line in `GENERATED` (sumvane/views.py), and it needs
 | sumvane/layout/ | the row template and kit rules (template.py), transistor strips (strip.py), the fundamental stage (stage.py), the steps that draw a cell (cell.py), the Magic script and run (drawing.py, magic.py), LEF (lef.py) |
 | sumvane/devices.py | device fit at every corner |
 | sumvane/bias.py | the loads of the bias bench |
+| sumvane/loop.py | loop gain of pfscl_bias |
 | sumvane/verilog.py, sumvane/views.py, sumvane/cli.py | Verilog models, generated views, the command line |
 | benches/ | sign-off benches (margin.sp, bias.sp), the bias bench's figure script and its generated loads |
 | cells/ | schematics, written from the topology |
 | lef/, verilog/ | committed views |
 | signoff/ | sign-off configurations (core.toml, and two_buffers.toml for the test cell), limits and the pending list |
 | tests/ | unit tests; tests/cases holds own inputs (the two-buffer description, the reference geometry of pfscl_buf_1 and its writer), tests/faults planted faults |
-| doc/ | device fit, design report, review table and CI budget |
+| doc/ | device fit, design report, bias design note and loop gain, review table and CI budget |
