@@ -58,4 +58,4 @@ check: install
 
 clean:
 	rm -rf build/views build/design build/fit build/magic build/gds build/mag build/lef build/extracted build/signoff \
-		build/described
+		build/described build/loop

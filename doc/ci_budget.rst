@@ -6,7 +6,7 @@ CI runs ``bash .ci/run`` in a fresh clone, which installs the package into build
 Measured figures
 ----------------
 
-Both runs were made on commit 79abc1c ("README: where each part lives, cells and stages, the two-stage test cell; review table names the mismatch step's new module"), each in a fresh clone with an empty HOME, on 2026-12-20, and both at the same time. The 2-core run was pinned with ``taskset -c 0,1`` and printed "ci: started 2026-12-20T01:25:35Z on 2 cores". The other was pinned to the machine's other six cores and printed "ci: started 2026-12-20T01:25:46Z on 6 cores". Times are the wall-clock ``real`` figures that ``make check`` prints for each step. Because the two runs shared the machine for their first nine minutes, the 2-core views step ran 37 s slower than it did alone at commit 5146512 (5 min 25 s).
+The run below was made on commit 9303bcb ("Bias design note with the sign-off figures; ..."), in a fresh clone with an empty HOME, on 2026-12-20, pinned to 2 cores with ``taskset -c 0,1``. It printed "ci: started 2026-12-20T06:16:31Z on 2 cores" and "ci: finished 2026-12-20T06:38:53Z". Times are the wall-clock ``real`` figures that ``make check`` prints for each step, and the checks' own times from the sign-off log.
 
 .. list-table::
    :header-rows: 1
@@ -14,33 +14,26 @@ Both runs were made on commit 79abc1c ("README: where each part lives, cells and
    * - Step
      - What it runs
      - 2 cores
-     - 6 cores
    * - install
      - pip install of the package, numpy and pytest into build/venv
-     - 19.9 s
-     - 18.9 s
+     - 15.6 s
    * - tests
-     - 183 unit tests, with ngspice, Magic and KLayout runs
-     - 2 min 45 s
-     - 2 min 20 s
+     - 237 unit tests, with ngspice, Magic and KLayout runs
+     - 4 min 6 s
    * - views
-     - device fit, design procedure with its mismatch step at four corners, one Magic run
-     - 6 min 2 s
-     - 3 min 3 s
+     - device fit, design procedure with its mismatch step at four corners, two Magic runs, the bias loop gain at four corners and two fan-outs
+     - 5 min 34 s
    * - stages
      - the two-buffer test cell drawn with Magic, and ``signoff run signoff/two_buffers.toml --only drc,lvs``
-     - 18.8 s
-     - 19.5 s
+     - 18.9 s
    * - sign-off
      - ``signoff run signoff/core.toml``, verdict SIGNOFF OPEN
-     - 5 min 49 s
-     - 2 min 32 s
+     - 11 min 56 s
    * - whole CI
      - from "ci: started" to "ci: finished"
-     - 15 min 27 s
-     - 8 min 47 s
+     - 22 min 22 s
 
-The views step took 30 s on 2 cores at commit 51dd667, before the mismatch step. What it adds since is the mismatch step and a second bounding of the centre transistor. The mismatch step judges 8 sets of 200 samples in its search, 4 more at the final sizes and 24 sets of 100 in the split by device group, 25 samples to an ngspice process, and runs as many processes at a time as the machine has cores. In sign-off, the spec check takes 347 s on 2 cores, nearly all of it in the margin bench, which runs once at each corner and 50 times with mismatch at each corner (204 runs of about 3 s). KLayout's DRC of pfscl_buf_1 and of the abutment array takes 33 s and 36 s of check time on 2 cores, partly overlapping.
+In sign-off, the spec check takes 714 s on 2 cores. The margin bench takes about 11 minutes of it: it runs once at each corner and 50 times with mismatch at each corner (204 runs of about 6.5 s on one core each). The bias bench takes about 1 minute for its four corners. Since pfscl_bias replaced the stand-in in the margin bench, each margin run takes about twice as long, because the bias cell adds 20 devices and three resistors and its loop must be solved at every operating point. At commit 79abc1c, with the stand-in, the spec check took 347 s and the whole CI 15 min 27 s on 2 cores. The views step took 30 s on 2 cores at commit 51dd667, before the mismatch step, which judges 8 sets of 200 samples in its search, 4 more at the final sizes and 24 sets of 100 in the split by device group.
 
 Steps not built yet
 -------------------
@@ -55,7 +48,7 @@ Only pfscl_buf_1 is drawn, and sign-off has little to simulate yet, so the figur
      - State
    * - layout and extraction of the five core cells
      - 3 min
-     - pfscl_buf_1 only: one Magic run of under 2 s
+     - pfscl_buf_1 and pfscl_bias: two Magic runs of under 10 s together
    * - characterisation of the core cells at two corners, about 3,000 points in about 40 processes
      - 12 min
      - not built
@@ -67,9 +60,9 @@ Only pfscl_buf_1 is drawn, and sign-off has little to simulate yet, so the figur
      - not built
    * - sign-off of the core with its faults
      - 25 min
-     - 5 min 48 s without cells, arcs or faults, of which the margin bench takes most
+     - 11 min 56 s without three of the cells, arcs or faults, of which the margin bench takes about 11 min
 
-The views step, most of it the design procedure's mismatch step, and the stages step have no line of their own in the library plan's budget. At the views step's 5 min 25 s on 2 cores alone (commit 5146512) and the stages step's 19 s, the plan's lines for the core stage add up to about 65 minutes, over the 60 that CI allows. This is an open item (``ci:budget_core`` in the pending list), which must be settled before characterisation and the critical-charge search land, for example by running the mismatch search once and judging only the final sizes in CI.
+The views step, most of it the design procedure's mismatch step, and the stages step have no line of their own in the library plan's budget. At the views step's 5 min 34 s and the stages step's 19 s on 2 cores (commit 9303bcb), the plan's lines for the core stage add up to about 65 minutes, over the 60 that CI allows. The sign-off line is also at risk: the margin bench alone takes about 11 of its 25 minutes before the latch, the flip-flop, the arcs and the faults are added. This is an open item (``ci:budget_core`` in the pending list), which must be settled before characterisation and the critical-charge search land, for example by running the mismatch search once and judging only the final sizes in CI.
 
 Full library
 ------------
