@@ -9,23 +9,25 @@ TAILS = "sumvane_tails"
 PATH = Path("benches") / "bias_loads.spice"
 
 
-def tail_line(name, drain, gate, source, sizes, extra=""):
-    fingers = tail_fingers(sizes.w_tail)
+def tail_line(name, drain, gate, source, sizes, extra="", fingers=None):
+    fingers = fingers or tail_fingers(sizes.w_tail)
     line = f"{name} {drain} {gate} {source} VSS {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u ng={fingers}"
     return f"{line} {extra}".rstrip()
 
 
-def stack(sizes):
-    """A two-level stack like the bias cell's replica: the load, two switches held on, a drive-1 tail."""
-    return "\n".join([
-        f".subckt {STACK} OUT VBN VDD VSS",
-        f"XLOAD OUT VSS VDD VDD {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u ng={load_fingers(sizes.w_p)}",
-        f"XUPPER OUT VDD M VSS {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u ng=1",
+def replica(sizes, output, fingers=None):
+    """Lines of the two-level stack on output: the load, two switches held on, a drive-1 tail on VBN."""
+    return [
+        f"XLOAD {output} VSS VDD VDD {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u ng={load_fingers(sizes.w_p)}",
+        f"XUPPER {output} VDD M VSS {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u ng=1",
         f"XLOWER M VDD T VSS {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u ng=1",
-        tail_line("XTAIL", "T", "VBN", "VSS", sizes),
-        f".ends {STACK}",
-        "",
-    ])
+        tail_line("XTAIL", "T", "VBN", "VSS", sizes, fingers=fingers),
+    ]
+
+
+def stack(sizes):
+    """A two-level stack like the bias cell's replica, on its own output."""
+    return "\n".join([f".subckt {STACK} OUT VBN VDD VSS", *replica(sizes, "OUT"), f".ends {STACK}", ""])
 
 
 def tails(sizes):

@@ -8,21 +8,15 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, kit, spice
+from . import bias, cells, kit, spice
 from .cells.bias import FANOUT_LEAST, FANOUT_TAILS
-from .cells.topology import NMOS, tail_fingers
+from .cells.topology import tail_fingers
 
 CELL = "pfscl_bias"
 OPEN = "pfscl_bias_open"
 BREAK = "G"
-LEAST_FANOUT = FANOUT_LEAST
-FANOUTS = (LEAST_FANOUT, FANOUT_TAILS)
+FANOUTS = (FANOUT_LEAST, FANOUT_TAILS)
 DATA = "loop.txt"
-
-# The divider only sets REF, which is outside the loop, so its typical section
-# serves at every corner
-RESISTOR_LIBRARY = "cornerRES.lib"
-RESISTOR_SECTION = "res_typ"
 
 # The inductor closes the loop for the operating point and opens it for AC.
 # The injection capacitor shorts the AC source onto the replica tail's gate.
@@ -70,26 +64,20 @@ def open_subckt(cell):
     return "\n".join(lines) + "\n"
 
 
-def fanout_line(sizes, tails):
-    """The drive-1 tails on VBN, as one device of multiplicity tails."""
-    return (f"XLOADS VSS VBN VSS VSS {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u "
-            f"ng={tail_fingers(sizes.w_tail)} m={tails}")
-
-
 def circuit_lines(corner, sizes, tails):
     """Supply, open bias cell, break and fan-out, without analyses."""
-    resistors = spice.models_dir() / "models" / RESISTOR_LIBRARY
     return [
-        spice.header(corner).rstrip(),
-        f".lib {resistors} {RESISTOR_SECTION}",
+        # the divider only sets REF, which is outside the loop, so its typical section serves
+        spice.header(corner, resistors=True).rstrip(),
         open_subckt(cells.build(CELL, sizes)).rstrip(),
+        bias.tails(sizes).rstrip(),
         f"VSUPPLY VDD 0 {corner.vdd:g}",
         "VGROUND VSS 0 0",
         f"XB VBN VDD VSS {BREAK} {OPEN}",
         f"LBREAK VBN {BREAK} {BREAK_HENRY:g}",
         f"CINJECT {BREAK} INJECT {INJECTION_FARAD:g}",
         "VINJECT INJECT 0 DC 0 AC 1",
-        fanout_line(sizes, tails),
+        f"XLOADS VBN VSS {bias.TAILS} count={tails}",
     ]
 
 
@@ -222,7 +210,7 @@ def report(results, sizes):
         "replica's output R with REF from the divider and drives VBN, which sets the current of the replica's "
         f"tail and of every tail in the row segment. One bias cell serves {FANOUT_TAILS} drive-1 tails. The "
         "tails' gates are most of the capacitance on VBN, which sets the dominant pole, so the phase margin "
-        f"falls with the fan-out. It is therefore also given at {LEAST_FANOUT} tails, the least fan-out "
+        f"falls with the fan-out. It is therefore also given at {FANOUT_LEAST} tails, the least fan-out "
         "that the cell is stated for.",
 
         f"The least phase margin is {worst:.1f} degrees, at {worst_corner} with {worst_tails} tails.",

@@ -79,31 +79,21 @@ def test_no_unity_gain_crossing_raises(tmp_path):
             read(tmp_path, GRID, two_poles(GRID, gain, 1e3, second))
 
 
-def test_unity_gain_at_the_end_of_the_sweep(tmp_path):
-    gain, low, high = 1e4, 1e3, 1e6
-    unity = exact(gain, low, high)[0]
-    print(f"sweep ending 3% either side of unity gain ({unity / 1e6:.3f} MHz)")
+@pytest.mark.parametrize("high, index, figure, what", [
+    (1e6, 0, "unity_gain_mhz", "unity gain"),
+    (1e8, 3, "second_pole_mhz", "second pole"),
+])
+def test_crossing_at_the_end_of_the_sweep(tmp_path, high, index, figure, what):
+    gain, low = 1e4, 1e3
+    crossing = exact(gain, low, high)[index]
+    print(f"sweep ending 3% either side of the {what} ({crossing / 1e6:.3f} MHz)")
     for factor, passes in ((0.97, False), (1.03, True)):
-        grid = numpy.logspace(0, math.log10(unity * factor), 300)
+        grid = numpy.logspace(0, math.log10(crossing * factor), 300)
         transfer = two_poles(grid, gain, low, high)
         if passes:
-            assert read(tmp_path, grid, transfer).unity_gain_mhz * 1e6 == pytest.approx(unity, rel=0.005)
+            assert getattr(read(tmp_path, grid, transfer), figure) * 1e6 == pytest.approx(crossing, rel=0.005)
         else:
-            with pytest.raises(loop.LoopError, match="unity gain"):
-                read(tmp_path, grid, transfer)
-
-
-def test_second_pole_at_the_end_of_the_sweep(tmp_path):
-    gain, low, high = 1e4, 1e3, 1e8
-    second = exact(gain, low, high)[3]
-    print(f"sweep ending 3% either side of -135 degrees ({second / 1e6:.2f} MHz)")
-    for factor, passes in ((0.97, False), (1.03, True)):
-        grid = numpy.logspace(0, math.log10(second * factor), 300)
-        transfer = two_poles(grid, gain, low, high)
-        if passes:
-            assert read(tmp_path, grid, transfer).second_pole_mhz * 1e6 == pytest.approx(second, rel=0.005)
-        else:
-            with pytest.raises(loop.LoopError, match="second pole"):
+            with pytest.raises(loop.LoopError, match=what):
                 read(tmp_path, grid, transfer)
 
 
@@ -170,7 +160,7 @@ def operating_point(corner, tails, folder):
     """VBN, the pair's gm and the summed capacitance on VBN at the closed loop's operating point."""
     cell = cells.build(loop.CELL, SIZES)
     tail = cell.device("bias", "replica_tail")
-    terms = [f"@n.xloads.n{NMOS}[cgg]"]
+    terms = [f"@n.xloads.xtail.n{NMOS}[cgg]"]
     for device in cell.devices:
         if not isinstance(device, cells.Device):
             continue

@@ -1,7 +1,6 @@
 # Levels, bias and the reference cell
 
-from .. import cells, kit
-from ..cells.topology import NMOS, PMOS, load_fingers, tail_fingers
+from .. import bias, cells, kit
 
 NOISE_MARGIN_SHARE = 0.20
 
@@ -40,13 +39,9 @@ LOOP_CAPACITANCE = "10p"
 
 def standin(sizes, fingers=None):
     """Replica of the two-level stack held one swing below VDD by an ideal loop."""
-    fingers = fingers or tail_fingers(sizes.w_tail)
     return "\n".join([
         f".subckt {STANDIN} VBN VDD VSS",
-        f"XLOAD R VSS VDD VDD {PMOS} w={sizes.w_p:.3f}u l={sizes.l_p:.3f}u ng={load_fingers(sizes.w_p)}",
-        f"XUPPER R VDD M VSS {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u ng=1",
-        f"XLOWER M VDD T VSS {NMOS} w={sizes.w_n:.3f}u l={sizes.l_n:.3f}u ng=1",
-        f"XTAIL T VBN VSS VSS {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u ng={fingers}",
+        *bias.replica(sizes, "R", fingers),
         # Hold VBN between VSS and VDD, so the loop has no zero-current state, and give
         # it a dominant pole far under those of the replica, so it settles in transients
         f"BLOOP CONTROL VSS V=v(VDD,VSS)/2*(1+tanh({LOOP_GAIN}*(v(VDD,VSS)/3-v(VDD,R))))",

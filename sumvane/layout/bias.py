@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 from ..cells.topology import NMOS, PMOS, RPPD, Device, Resistor
 from . import template
 from .drawing import Drawing
-from .stage import BUTT_ROW, RAIL_PAD_ROW, TAIL_FLOOR, TIE_ROW
+from .cell import taps_and_rails
+from .stage import BUTT_ROW, RAIL_PAD_ROW, TAIL_FLOOR, TIE_ROW, nm
 from .strip import Column, Gate, link, place, split
 from .template import LayoutError
 
@@ -82,13 +83,6 @@ class Island:
     gates: list = field(default_factory=list)
     styles: dict = field(default_factory=dict)
     right: int = 0
-
-
-def nm(device, value_um, what):
-    try:
-        return template.to_nm(value_um)
-    except LayoutError as error:
-        raise LayoutError(f"{device.name} {what}: {error}") from None
 
 
 def bias_devices(cell):
@@ -492,26 +486,13 @@ class BiasLayout:
         drawing, width = self.drawing, self.drawing.width
         template.check_edge_zones(drawing.boxes, width)
         drawing.add("nwell", *self.nwell)
-        drawing.add("nwell", -template.NWELL_OVERHANG, template.NWELL_BAND_BOTTOM,
-                    width + template.NWELL_OVERHANG, template.NWELL_TOP)
         for box in drawing.boxes:
             if box.layer in ("ndiff", "ndc") and box.y1 > self.nwell[1] - template.NMOS_TO_NWELL \
                     and box.x1 > self.nwell[0] - template.NMOS_TO_NWELL and box.x0 < self.nwell[2] + template.NMOS_TO_NWELL:
                 raise LayoutError("NMOS diffusion comes within 0.6 um of the mirrors' NWell")
 
-        drawing.add("psd", 0, template.PTAP[0], width, template.PTAP[1])
-        drawing.add("nsd", 0, template.NTAP[0], width, template.NTAP[1])
         tabs = [column.tab for island in self.islands for column in island.columns if column.butt]
-        for site in range(width // template.SITE_WIDTH):
-            x = site * template.SITE_WIDTH + template.TAP_CONTACT_X
-            # leave out a ptap contact within 90 nm of a butted source (Cnt.g2)
-            if not any(x < tab[1] + template.PSD_OVER_PTAP_CONTACT
-                       and tab[0] - template.PSD_OVER_PTAP_CONTACT < x + template.CONTACT for tab in tabs):
-                drawing.add("psc", x, -template.CONTACT // 2, x + template.CONTACT, template.CONTACT // 2)
-            drawing.add("nsc", x, template.ROW_HEIGHT - template.CONTACT // 2, x + template.CONTACT,
-                        template.ROW_HEIGHT + template.CONTACT // 2)
-        rails = {"VSS": template.VSS_RAIL, "VDD": template.VDD_RAIL, "VBN": template.VBN_RAIL}
-        self.rails = {name: drawing.add("metal1", 0, y0, width, y1) for name, (y0, y1) in rails.items()}
+        self.rails = taps_and_rails(drawing, tabs)
 
     def label_pins(self):
         ports = {"VBN": (self.rails["VBN"], "output", "signal", "abutment"),

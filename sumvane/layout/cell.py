@@ -48,6 +48,32 @@ def check_devices(cell):
                               "kit's least size of 0.15 um by 0.13 um")
 
 
+def taps_and_rails(drawing, tabs):
+    """Draw the NWell band over the ntap, the tap strips and the rails; return the rails by name.
+
+    tabs are the x spans of butted NMOS sources, which keep ptap contacts away (Cnt.g2).
+    """
+    width = drawing.width
+    drawing.add("nwell", -template.NWELL_OVERHANG, template.NWELL_BAND_BOTTOM,
+                width + template.NWELL_OVERHANG, template.NWELL_TOP)
+
+    # tap strips with a contact in every site
+    drawing.add("psd", 0, template.PTAP[0], width, template.PTAP[1])
+    drawing.add("nsd", 0, template.NTAP[0], width, template.NTAP[1])
+    for site in range(width // template.SITE_WIDTH):
+        x = site * template.SITE_WIDTH + template.TAP_CONTACT_X
+        # leave out a ptap contact within 90 nm of a butted source (Cnt.g2)
+        if not any(x < tab[1] + template.PSD_OVER_PTAP_CONTACT
+                   and tab[0] - template.PSD_OVER_PTAP_CONTACT < x + template.CONTACT for tab in tabs):
+            drawing.add("psc", x, -template.CONTACT // 2, x + template.CONTACT, template.CONTACT // 2)
+        drawing.add("nsc", x, template.ROW_HEIGHT - template.CONTACT // 2, x + template.CONTACT,
+                    template.ROW_HEIGHT + template.CONTACT // 2)
+
+    # rails
+    rails = {"VSS": template.VSS_RAIL, "VDD": template.VDD_RAIL, "VBN": template.VBN_RAIL}
+    return {name: drawing.add("metal1", 0, y0, width, y1) for name, (y0, y1) in rails.items()}
+
+
 class CellLayout:
     """The steps that draw a cell: place, devices, stage wiring, joins, rails and taps, pins."""
 
@@ -119,31 +145,15 @@ class CellLayout:
         drawing, width = self.drawing, self.drawing.width
         template.check_edge_zones(drawing.boxes, width)
 
-        # the NWell over each stage's loads, and the band over the ntap
+        # the NWell over each stage's loads
         for item in self.placed:
             layout = item.layout
             drawing.add("nwell", layout.pdiff[0] - template.NWELL_OVER_PDIFF + item.offset, layout.nwell_bottom,
                         layout.pdiff[1] + template.NWELL_OVER_PDIFF + item.offset, template.NWELL_TOP)
-        drawing.add("nwell", -template.NWELL_OVERHANG, template.NWELL_BAND_BOTTOM,
-                    width + template.NWELL_OVERHANG, template.NWELL_TOP)
 
-        # tap strips with a contact in every site
-        drawing.add("psd", 0, template.PTAP[0], width, template.PTAP[1])
-        drawing.add("nsd", 0, template.NTAP[0], width, template.NTAP[1])
         tabs = [(column.tab[0] + item.offset, column.tab[1] + item.offset)
                 for item in self.placed for column in item.layout.sources]
-        for site in range(width // template.SITE_WIDTH):
-            x = site * template.SITE_WIDTH + template.TAP_CONTACT_X
-            # leave out a ptap contact within 90 nm of a butted source (Cnt.g2)
-            if not any(x < tab[1] + template.PSD_OVER_PTAP_CONTACT
-                       and tab[0] - template.PSD_OVER_PTAP_CONTACT < x + template.CONTACT for tab in tabs):
-                drawing.add("psc", x, -template.CONTACT // 2, x + template.CONTACT, template.CONTACT // 2)
-            drawing.add("nsc", x, template.ROW_HEIGHT - template.CONTACT // 2, x + template.CONTACT,
-                        template.ROW_HEIGHT + template.CONTACT // 2)
-
-        # rails
-        rails = {"VSS": template.VSS_RAIL, "VDD": template.VDD_RAIL, "VBN": template.VBN_RAIL}
-        self.rails = {name: drawing.add("metal1", 0, y0, width, y1) for name, (y0, y1) in rails.items()}
+        self.rails = taps_and_rails(drawing, tabs)
 
     def label_pins(self):
         """Label the ports in the schematic's order: inputs on their pins, outputs on their straps."""

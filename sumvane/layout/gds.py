@@ -1,10 +1,6 @@
 # Layers added to Magic's GDS
 
-import shutil
-import subprocess
-import tempfile
-from pathlib import Path
-
+from . import klayout
 from .template import LayoutError
 
 # Runs inside KLayout: adds boxes (in nm) to the top cell and writes the file back
@@ -31,20 +27,8 @@ def add_boxes(path, name, boxes, timeout=120):
     """Add (layer, (x0, y0, x1, y1)) boxes in nm to the top cell of a GDS file, in place."""
     if not boxes:
         return
-    program = shutil.which("klayout")
-    if program is None:
-        raise LayoutError("klayout is not on PATH; it adds the rppd implant layers to the GDS")
     listed = ";".join(",".join(str(value) for value in (*layer, *box)) for layer, box in boxes)
-    with tempfile.TemporaryDirectory() as folder:
-        script = Path(folder) / "add_boxes.py"
-        script.write_text(SCRIPT)
-        command = [program, "-b", "-r", str(script), "-rd", f"gds={path}", "-rd", f"name={name}",
-                   "-rd", f"boxes={listed}"]
-        try:
-            result = subprocess.run(command, capture_output=True, text=True, timeout=timeout,
-                                    stdin=subprocess.DEVNULL)
-        except subprocess.TimeoutExpired:
-            raise LayoutError(f"klayout ran past {timeout} s on {path}") from None
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or "ADDED" not in result.stdout:
+    output = klayout.run(SCRIPT, {"gds": path, "name": name, "boxes": listed},
+                         f"adds the rppd implant layers to {path}", timeout)
+    if "ADDED" not in output:
         raise LayoutError(f"klayout could not add layers to {path}: {output.strip()[-300:]}")

@@ -1,12 +1,10 @@
 # NWell of the kit cells beside a row
 
 import json
-import shutil
-import subprocess
-import tempfile
 from pathlib import Path
 
 from .. import kit
+from . import klayout
 from .template import NMOS_TO_NWELL, LayoutError
 
 NWELL = (31, 0)
@@ -60,30 +58,15 @@ def edge_wells(names, gds=None, timeout=120):
     gds = Path(gds) if gds else kit_gds()
     if not gds.is_file():
         raise LayoutError(f"the kit's cell GDS is missing: {gds}")
-    program = shutil.which("klayout")
-    if program is None:
-        raise LayoutError("klayout is not on PATH; it reads the kit cells' wells")
 
-    # run KLayout in batch on a script of its own
-    with tempfile.TemporaryDirectory() as folder:
-        script = Path(folder) / "edge_wells.py"
-        script.write_text(SCRIPT)
-        command = [program, "-b", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"names={','.join(names)}"]
-        try:
-            result = subprocess.run(command, capture_output=True, text=True, timeout=timeout,
-                                    stdin=subprocess.DEVNULL)
-        except subprocess.TimeoutExpired:
-            raise LayoutError(f"klayout ran past {timeout} s on {gds}") from None
-
-    # read one line per cell
-    output = result.stdout + result.stderr
+    # run KLayout in batch, then read one line per cell
+    output = klayout.run(SCRIPT, {"gds": gds, "names": ",".join(names)}, f"reads the kit cells' wells in {gds.name}",
+                         timeout)
     errors = [line for line in output.splitlines() if line.startswith("ERROR:")]
     if errors:
         raise LayoutError(f"klayout on {gds.name}: {errors[0][7:]}")
-    if result.returncode != 0:
-        raise LayoutError(f"klayout exited with {result.returncode} on {gds.name}: {output.strip()[-300:]}")
     found = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         if not line.startswith("EDGE "):
             continue
         try:

@@ -116,7 +116,7 @@ A new generated view is one line in `GENERATED` (sumvane/views.py), and it needs
 | --- | --- |
 | sumvane/cells/ | one module per cell topology (buf.py), the stage kinds (stages.py), devices and stages (topology.py), cells described in TOML (description.py), and the registry (`__init__.py`) |
 | sumvane/design/ | the design procedure: equations 32 to 37 (equations.py), one module per sizing step (tail.py, centre.py, mismatch.py, loads.py), the transfer measurement (transfer.py), the procedure (procedure.py), and the report (report.py, with its text in templates/) |
-| sumvane/layout/ | the row template and kit rules (template.py), transistor strips (strip.py), the fundamental stage (stage.py), the steps that draw a cell (cell.py), the Magic script and run (drawing.py, magic.py), LEF (lef.py) |
+| sumvane/layout/ | the row template and kit rules (template.py), transistor strips (strip.py), the fundamental stage (stage.py), the steps that draw a cell (cell.py), the Magic script and run (drawing.py, magic.py), LEF (lef.py), the bias cell (bias.py), layers added to its GDS (gds.py), KLayout in batch (klayout.py) and the wells of kit neighbours (neighbours.py) |
 | sumvane/devices.py | device fit at every corner |
 | sumvane/bias.py | the loads of the bias bench |
 | sumvane/loop.py | loop gain of pfscl_bias |
