@@ -1,4 +1,4 @@
-* pfscl_buf_1 static noise margin and 0-level headroom
+* pfscl_buf_1 static noise margin
 
 * Give Newton more iterations at each sweep point, because the buffer's transfer
 * jumps at its trip points, where the default count falls back to gmin stepping
@@ -58,9 +58,7 @@ setplot const
 let nm_low = vil - vol
 let nm_high = voh - vih
 let nm_pct = 100 * min(nm_low, nm_high) / swing
-let zero_headroom_mv = 1000 * (vsupply - 0.85 * swing - vol)
-let one_headroom_mv = 1000 * (voh - vsupply + 0.05 * swing)
-print nm_pct zero_headroom_mv one_headroom_mv
+print nm_pct
 print vil vih vol voh peak
 .endc
 .end

@@ -1,4 +1,4 @@
-# Margin bench against independent runs
+# Margin and levels benches against independent runs
 
 from pathlib import Path
 
@@ -9,29 +9,35 @@ from sumvane import bias, cells, design, kit, spice
 from sumvane.design import transfer
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "margin.sp"
+BENCHES = ROOT / "benches"
 SCHEMATIC = ROOT / "cells" / "pfscl_buf_1.spice"
 BIAS = ROOT / "cells" / "pfscl_bias.spice"
-FIGURES = ["nm_pct", "zero_headroom_mv", "one_headroom_mv", "vil", "vih", "vol", "voh"]
+FIGURES = {
+    "margin": ["nm_pct", "vil", "vih", "vol", "voh"],
+    "levels": ["zero_headroom_mv", "one_headroom_mv"],
+}
 DRIVEN_ZERO = "VDRIVE in 0 {vdd - 0.85*vdd/3}"
 
 
-def run_bench(corner, folder, replace=None):
-    """The bench as sign-off runs it, on the committed schematics, with the supply as a parameter."""
-    text = BENCH.read_text()
+def run_bench(corner, folder, replace=None, bench="margin", cells=(BIAS, SCHEMATIC)):
+    """A bench as sign-off runs it, on the committed schematics, with the supply as a parameter."""
+    text = (BENCHES / f"{bench}.sp").read_text()
     if replace:
         assert replace[0] in text
         text = text.replace(*replace)
+    return run_deck(corner, folder, text, FIGURES[bench], bench, cells)
+
+
+def run_deck(corner, folder, text, names, bench="margin", cells=(BIAS, SCHEMATIC)):
     deck = "\n".join([
-        f"margin bench at {corner.name}",
+        f"{bench} bench at {corner.name}",
         spice.header(corner, resistors=True).rstrip(),
         f".param vdd={corner.vdd:g}",
-        f".include {BIAS}",
         f".include {ROOT / bias.PATH}",
-        f".include {SCHEMATIC}",
+        *(f".include {path}" for path in cells),
         text,
     ])
-    return spice.figures(spice.run(deck, folder, name="margin"), FIGURES)
+    return spice.figures(spice.run(deck, folder, name=bench), names)
 
 
 def sweeps(corner, folder):
@@ -84,8 +90,6 @@ def test_levels_and_unity_points_against_sweeps(tmp_path):
     # The design's deck takes VBN from its ideal stand-in, whose replica settles up to
     # 3.0 mV above one swing, so allow that on top of the 0.5 mV of the bias cell's loop
     assert figures["vol"] == pytest.approx(hold, abs=3.5e-3)
-    assert figures["zero_headroom_mv"] == pytest.approx((levels.high_zero - figures["vol"]) * 1e3, abs=0.01)
-    assert figures["one_headroom_mv"] == pytest.approx((figures["voh"] - levels.low_one) * 1e3, abs=0.01)
 
     # unity-gain points within one sweep step, and the margin as the lesser side
     vil, vih = sweeps(corner, tmp_path / "sweeps")
@@ -107,6 +111,38 @@ def test_margin_takes_the_lesser_side_in_both_orders(tmp_path, drive, binding):
     print(f"  low side {low * 1e3:.1f} mV, high side {high * 1e3:.1f} mV, nm_pct {figures['nm_pct']:.2f}")
     assert (low < high) == (binding == "low")
     assert figures["nm_pct"] == pytest.approx(100 * min(low, high) / levels.swing, abs=0.01)
+
+
+def test_levels_bench_sets_up_the_margin_circuit(tmp_path):
+    print("levels bench against the margin bench's operating points at slow_1p08V_m40C")
+    corner = kit.corner("slow_1p08V_m40C")
+    levels = kit.Levels(corner.vdd)
+
+    # Stop the margin bench after its operating points, because on the schematics at
+    # this corner every point of its sweeps falls back on gmin stepping (over 10 min)
+    sweeps_start = "let low = vsupply - 1.5 * swing"
+    text = (BENCHES / "margin.sp").read_text()
+    assert sweeps_start in text
+    ops = text[:text.index(sweeps_start)] + "print vol voh\n.endc\n.end\n"
+    margin = run_deck(corner, tmp_path / "margin", ops, ["vol", "voh"])
+    headroom = run_bench(corner, tmp_path / "levels", bench="levels")
+    zero = levels.high_zero - headroom["zero_headroom_mv"] * 1e-3
+    one = levels.low_one + headroom["one_headroom_mv"] * 1e-3
+    print(f"  delivered 0: levels {zero:.5f} V, margin {margin['vol']:.5f} V")
+    print(f"  delivered 1: levels {one:.5f} V, margin {margin['voh']:.5f} V")
+    print(f"  headroom: 0 {headroom['zero_headroom_mv']:.2f} mV, 1 {headroom['one_headroom_mv']:.2f} mV")
+    assert zero == pytest.approx(margin["vol"], abs=1e-4)
+    assert one == pytest.approx(margin["voh"], abs=1e-4)
+
+    # a 0 well inside its window and a 1 just under VDD, so neither sense is swapped
+    assert 20 < headroom["zero_headroom_mv"] < 0.85e3 * levels.swing
+    assert 0 < headroom["one_headroom_mv"] < 0.05e3 * levels.swing
+
+
+def test_levels_bench_fails_without_the_buffer(tmp_path):
+    print("levels bench with the pfscl_buf_1 schematic left out")
+    with pytest.raises(spice.SpiceError, match="unknown subckt: xdrive"):
+        run_bench(kit.TYPICAL, tmp_path, bench="levels", cells=(BIAS,))
 
 
 def schematic_sizes():

@@ -61,10 +61,13 @@ The benches, and the fixture of every cell in sign-off, take VBN from pfscl_bias
 
 | bench | figures | specification rows |
 | --- | --- | --- |
-| margin (benches/margin.sp) | margin.nm_pct, margin.zero_headroom_mv, margin.one_headroom_mv | noise_margin, zero_level_mismatch |
+| margin (benches/margin.sp) | margin.nm_pct | noise_margin |
+| levels (benches/levels.sp) | levels.zero_headroom_mv, levels.one_headroom_mv | zero_level_mismatch |
 | bias (benches/bias.sp, figures by benches/bias_figures.py) | bias.swing_error_pct, bias.startup_ns, bias.overshoot_pct | bias_swing, bias_startup, bias_overshoot |
 
-The margin bench drives one buffer at the highest 0 and then at the lowest 1, and sweeps a second buffer up and down across one and a half swings below VDD. The noise margin is the lesser of V_IL less the 0 that the driven buffer delivers and that 1 less V_IH, from the unity-gain points of both sweeps, so the levels close on a real buffer's output. The 0 headroom is the highest 0 less the delivered 0. A DC level does not depend on the PFSCL inputs that a buffer drives, so the bench loads neither buffer. Run it while you design with `signoff sim signoff/core.toml margin`.
+The margin bench drives one buffer at the highest 0 and then at the lowest 1, and sweeps a second buffer up and down across one and a half swings below VDD. The noise margin is the lesser of V_IL less the 0 that the driven buffer delivers and that 1 less V_IH, from the unity-gain points of both sweeps, so the levels close on a real buffer's output. A DC level does not depend on the PFSCL inputs that a buffer drives, so the bench loads neither buffer. Run it while you design with `signoff sim signoff/core.toml margin`.
+
+The levels bench holds the same circuit as the margin bench, element for element and with the same options, and stops after its two operating points. It prints the 0 headroom (the highest 0 less the delivered 0) and the 1 headroom (the delivered 1 less the lowest 1). The zero_level_mismatch row samples it 100 times at every corner, which costs two operating points a sample instead of the margin bench's two sweeps of 600 points. Because both decks list the same devices in the same order, a seeded sample draws the same mismatch in both: at seeds 777001 and 4242, two samples at each corner gave the same 0 headroom in both decks to every printed digit (`signoff sim`, extracted netlists, this bench against the margin bench of commit d4870e8). Keep the two decks' element lines and options alike when you change either.
 
 The bias bench ramps VDD from 0 to its full value in 1 us, with VBN held at VSS until the ramp starts, so the loop must leave its zero-current state. pfscl_bias drives a fan-out of 32 drive-1 tails: one sumvane_stack, 15 tails always on VBN, and 16 tails whose gates move from VSS onto VBN at 2.2 us. The deck writes its waveforms to bias_waves.txt in the run folder, and benches/bias_figures.py reads them and prints the figures below. A missing, garbled or short file, time that does not increase, or a step that does not pull VBN down makes the script exit non-zero.
 
@@ -121,7 +124,7 @@ A new generated view is one line in `GENERATED` (sumvane/views.py), and it needs
 | sumvane/bias.py | the loads of the bias bench |
 | sumvane/loop.py | loop gain of pfscl_bias |
 | sumvane/verilog.py, sumvane/views.py, sumvane/cli.py | Verilog models, generated views, the command line |
-| benches/ | sign-off benches (margin.sp, bias.sp), the bias bench's figure script and its generated loads |
+| benches/ | sign-off benches (margin.sp, levels.sp, bias.sp), the bias bench's figure script and its generated loads |
 | cells/ | schematics, written from the topology |
 | lef/, verilog/ | committed views |
 | signoff/ | sign-off configurations (core.toml, and two_buffers.toml for the test cell), limits and the pending list |
