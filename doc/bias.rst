@@ -162,9 +162,52 @@ Note that the step of half the fan-out pulls VBN far down (the 16 new gates star
 Mismatch
 --------
 
-The margin bench takes VBN from pfscl_bias, so every mismatch sample of the zero_level_mismatch row carries the amplifier's offset and the divider's mismatch as well as the replica's and the buffer's own. In the same sign-off run the 0 headroom had a mean of 70.8, 62.2, 77.1 and 74.8 mV and a sigma of 14.4, 14.4, 13.7 and 21.3 mV at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C (50 samples each), so the least mean less 3 sigma was 10.8 mV at slow_1p08V_m40C and the row passed. With the NMOS output mirror at 0.4 / 2.0 um (sign-off run of commit d0e487e) the sigma was 18.0, 18.1, 17.1 and 27.8 mV, and the row missed by 8.9 mV at slow_1p08V_m40C.
+The levels bench takes VBN from pfscl_bias, so every mismatch sample of the zero_level_mismatch row carries the amplifier's offset and the divider's mismatch as well as the replica's and the buffer's own. The row takes 100 samples at each corner and judges the mean less 3 sigma of the 0 headroom. In the sign-off run of commit 56f5bda the 0 headroom was as follows.
 
-Two of the 50 samples at slow_1p08V_m40C reached their operating point only through ngspice's transient fallback, which sign-off notes. Their 0 headroom lies inside the spread of the others.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean less 3 sigma (mV)
+     - Least (mV)
+     - Greatest (mV)
+     - Skew
+   * - typ_1p20V_25C
+     - 69.5
+     - 14.8
+     - 25.2
+     - 37.7
+     - 126.8
+     - +0.64
+   * - slow_1p08V_125C
+     - 60.9
+     - 14.8
+     - 16.5
+     - 32.0
+     - 121.1
+     - +0.74
+   * - fast_1p32V_m40C
+     - 75.7
+     - 14.1
+     - 33.6
+     - 43.5
+     - 128.3
+     - +0.58
+   * - slow_1p08V_m40C
+     - 72.5
+     - 23.1
+     - 3.2
+     - 28.2
+     - 178.8
+     - +1.09
+
+The row passed on this draw, by 3.2 mV at slow_1p08V_m40C. Four other draws of 100 samples at that corner (`signoff sim signoff/core.toml levels` with seeds 777001, 1001, 2002 and 3003, on the same netlists) gave -7.0, -3.5, 1.2 and 1.8 mV, with a sigma of 25.0 to 26.5 mV, so the row is not met with any margin at the cold slow corner. The pending list holds this as design:zero_level_draws. The spread is skewed towards large headroom, so the samples that widen sigma most are those whose 0 sits far below the highest 0.
+
+With 50 samples in the margin bench (sign-off run of commit f415e14) the sigma was 14.4, 14.4, 13.7 and 21.3 mV at the four corners, and the least mean less 3 sigma was 10.8 mV at slow_1p08V_m40C. With the NMOS output mirror at 0.4 / 2.0 um (sign-off run of commit d0e487e) the sigma was 18.0, 18.1, 17.1 and 27.8 mV, and the row missed by 8.9 mV at slow_1p08V_m40C.
+
+In the run of commit 56f5bda, 59 of the 400 samples (56 of them at slow_1p08V_m40C) reached an operating point only through ngspice's source stepping, after both kinds of gmin stepping had failed. None fell back on a transient, and none settled in the loop's zero-current state, which would hold the output at VDD and the 0 headroom at -0.85 of a swing (-306 mV at 1.08 V).
 
 Layout
 ------

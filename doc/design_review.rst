@@ -103,7 +103,7 @@ One reviewer with no part in the change read the requirements and the whole plan
      - Worked out from the kit's mismatch parameters for an assumed 1/0.5 um input pair (about 7.8 mV of offset, 3 sigma of 23 mV); not simulated with a built amplifier.
      - medium
      - The margin bench takes VBN from the library's fixture, which becomes pfscl_bias.
-     - The margin bench (benches/margin.sp) and the sign-off fixture of every cell take VBN from pfscl_bias, so its amplifier's offset and its divider's mismatch are in every sample of the zero_level_mismatch row. In the sign-off run of commit f415e14 the row passed at every corner, with 10.8 mV at slow_1p08V_m40C (bias design note, Mismatch). The design procedure's mismatch step still samples with its ideal stand-in loop, which the pending list holds (design:standin_loop).
+     - The levels bench (benches/levels.sp), which holds the margin bench's circuit up to its operating points, and the sign-off fixture of every cell take VBN from pfscl_bias, so its amplifier's offset and its divider's mismatch are in every sample of the zero_level_mismatch row. In the sign-off run of commit 56f5bda the row passed at every corner with 100 samples, with 3.2 mV at slow_1p08V_m40C, while four other draws of 100 there gave -7.0 to 1.8 mV (bias design note, Mismatch; pending row design:zero_level_draws). The design procedure's mismatch step still samples with its ideal stand-in loop, which the pending list holds (design:standin_loop).
    * - 13
      - The critical-charge search could not score the hardening candidates. Eight halvings of a 22 fC bracket do not reach 0.05 fC, interlocked storage never flips on one node, and a single-node strike carries no geometry.
      - The step count worked out (22 fC over 2 to the 8th is 0.086 fC). The review does not record how the other two parts were shown.
@@ -127,7 +127,7 @@ A second review read the plan and the specification without simulating. Each cas
    * - 1
      - Every corner is global, so the bias replica and each gate are identical in simulation, and the 0 level has little room for mismatch. The swing row alone reads only the replica.
      - Thirty fixed-seed mismatch samples of pfscl_buf_1 at the typical corner with the design's sizes of that time (loads 0.150/0.195 um, tail 1.455/1.0 um) and a stand-in bias apart from the cell's, input at the highest 0. The output 0 level had a mean of 0.786 V and a sigma of 47.7 mV against a limit of 0.860 V, so the mean was 1.55 sigma inside the window, and 2 of the 30 samples missed it.
-     - Met. The mismatch step of the design report sizes the loads, the tail and the bias replica (loads 0.600/0.780 um, tail 4.615/2.000 um) on 200 samples a corner. The zero_level_mismatch row runs the margin bench (benches/margin.sp) on the extracted netlist with 50 samples at each corner, with VBN from pfscl_bias. In the sign-off run of commit f415e14 (bias design note, Mismatch), the 0 headroom had a mean of 70.8, 62.2, 77.1 and 74.8 mV and a sigma of 14.4, 14.4, 13.7 and 21.3 mV at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, so the least mean less 3 sigma was 10.8 mV at slow_1p08V_m40C, and the row passed. The noise_margin row passed in the same run, at 32.8% of the swing at slow_1p08V_125C and more at the other corners.
+     - Open at slow_1p08V_m40C. The mismatch step of the design report sizes the loads, the tail and the bias replica (loads 0.600/0.780 um, tail 4.615/2.000 um) on 200 samples a corner. The zero_level_mismatch row runs the levels bench (benches/levels.sp) on the extracted netlist with 100 samples at each corner, with VBN from pfscl_bias. In the sign-off run of commit 56f5bda (bias design note, Mismatch), the 0 headroom had a mean of 69.5, 60.9, 75.7 and 72.5 mV and a sigma of 14.8, 14.8, 14.1 and 23.1 mV at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, so the least mean less 3 sigma was 3.2 mV at slow_1p08V_m40C, and the row passed. Four other draws of 100 samples at slow_1p08V_m40C gave -7.0, -3.5, 1.2 and 1.8 mV, so the row is not met with margin there, and the pending list holds it (design:zero_level_draws). The noise_margin row passed in the same run, at 32.8% of the swing at slow_1p08V_125C and more at the other corners.
    * - 2
      - A strike on VBN or in the bias amplifier takes the tail current from every gate of a row segment, and each latch then settles at random. No row judges a strike in pfscl_bias.
      - Not run. pfscl_bias is built, but the critical-charge bench and the latch it strikes are not.
