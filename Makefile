@@ -10,7 +10,7 @@ ifneq ($(wildcard $(VENV)/bin/python),)
 PYTHON := $(VENV)/bin/python
 endif
 
-.PHONY: library install design views commit-views layout stages test signoff pending check clean
+.PHONY: library install design size views commit-views layout stages test signoff pending check clean
 
 # main job: install the package and build every cell
 library: install
@@ -31,6 +31,10 @@ commit-views: views
 
 design:
 	$(PYTHON) -m sumvane design
+
+# the mismatch search, outside CI: writes design/sizes.toml and doc/mismatch.rst to commit
+size:
+	time $(PYTHON) -m sumvane size
 
 layout:
 	$(PYTHON) -m sumvane layout
@@ -57,5 +61,5 @@ check: install
 	$(MAKE) test views stages pending signoff
 
 clean:
-	rm -rf build/views build/design build/fit build/magic build/gds build/mag build/lef build/extracted build/signoff \
+	rm -rf build/views build/design build/size build/fit build/magic build/gds build/mag build/lef build/extracted build/signoff \
 		build/described build/loop

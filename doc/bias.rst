@@ -6,7 +6,7 @@ pfscl_bias generates VBN, the gate voltage of every tail on its row segment. It 
 Circuit
 -------
 
-The replica is the two-level stack of the fundamental stage at the sizes of the design procedure: a PMOS load (MRL) with its gate on VSS, two NMOS switches (MRU, MRW) whose gates are on VDD, and a tail (MRT) on VBN. Its output R is compared with REF, which an rppd divider of three equal bars (RDT, RDM, RDB) sets at two thirds of VDD, one swing below VDD. The amplifier drives VBN until R equals REF, so the replica carries exactly the current that puts V_SWING across its load.
+The replica is k unit stacks of the fundamental stage in parallel, at the sizes of the design procedure. Stack i holds a PMOS load (MRLi) with its gate on VSS, two NMOS switches (MRUi, MRWi) whose gates are on VDD, and a tail (MRTi) on VBN, with inner nets Mi and Ti of its own, and the k outputs are joined on R. Each stack is drawn like a gate's own devices, so the replica's mismatch falls by the square root of k at k times its current. The mismatch step chooses k (Mismatch step), and design/sizes.toml holds it. R is compared with REF, which an rppd divider of three equal bars (RDT, RDM, RDB) sets at two thirds of VDD, one swing below VDD. The amplifier drives VBN until R equals REF, so the replica carries exactly the current that puts V_SWING across its loads.
 
 The amplifier is a symmetric operational transconductance amplifier. The NMOS pair (MIA on REF, MIB on R) shares the node TO and the tail MOT, which is one finger of the gates' tail on VBN, so the amplifier's current tracks I_SS. PMOS diodes (MPA, MPB) take the pair's drain currents, and their copies (MPC, MPD) feed an NMOS mirror (MNM, MNO) and the output. The mirror runs near the current density of the gates' tail, so its diode NM sits a few tens of millivolts below VBN. The drains of every matched pair then sit close together, and the systematic offset moves the swing by less than 0.3% at every corner (bias bench, below). A five-transistor amplifier was left out, because its output (VBN, near 0.45 V) and its mirror's diode sit at different voltages, which gives a systematic offset that changes from corner to corner.
 
@@ -24,16 +24,16 @@ Sizes
      - Role
      - W / L (um)
      - Fingers
-   * - MRL
-     - replica load
+   * - MRL1 to MRLk
+     - replica loads
      - as the gates' loads
      - as the gates' loads
-   * - MRU, MRW
+   * - MRU1 to MRUk, MRW1 to MRWk
      - replica switches, held on
      - as the gates' input switch
      - 1
-   * - MRT
-     - replica tail
+   * - MRT1 to MRTk
+     - replica tails
      - as the gates' tail
      - as the gates' tail
    * - RDT, RDM, RDB
@@ -46,11 +46,11 @@ Sizes
      - 1
    * - MPA, MPB, MPC, MPD
      - PMOS diodes and copies
-     - 1.0 / 2.0
+     - 1.0 / 2.0 at the least, set by the mismatch step
      - 1
    * - MNM, MNO
      - NMOS output mirror
-     - 0.8 / 4.0
+     - 0.8 / 4.0 at the least, set by the mismatch step
      - 1
    * - MOT
      - amplifier tail
@@ -69,7 +69,7 @@ Sizes
      - 8.0 / 5.0
      - 5
 
-The sizes of the bias cell's own devices are in sumvane/cells/bias.py (BiasSizes). The replica's devices follow the design procedure's stage sizes (design report), so a change of the gates' sizes moves the replica with them.
+The defaults of the bias cell's own devices are in sumvane/cells/bias.py (BiasSizes), and the sizes that the library is built with are in design/sizes.toml. The mismatch step sets k and scales both mirrors in area at their W/L until the amplifier's whole input-referred offset, pair and mirrors together, adds no more than a fifth of the gate's own variance at slow_1p08V_m40C. The replica's devices follow the design procedure's stage sizes (design report), so a change of the gates' sizes moves the replica with them.
 
 The divider bars are 0.5 um wide, the least width of rppd. At 260 Ohm per square each bar is about 19.7 kOhm, so the divider draws about 20 uA at 1.20 V. REF depends only on the ratio of the bars, so the sheet resistance of the corner does not move it. The input pair is long (4 um) so that its gate-source voltage keeps TO low enough for the pair and the amplifier's tail to stay in saturation with the pair's common mode at two thirds of VDD. Its area (4 um2 each) keeps the random offset small.
 
@@ -85,7 +85,7 @@ The sign-off fixture of every PFSCL cell instantiates pfscl_bias with the gate l
 Loop
 ----
 
-The loop is broken at the gate of the replica tail for its small-signal analysis. The dominant pole sits at VBN, where the output resistance of the amplifier (MPD in parallel with MNO) meets MCAP and the gates of the fan-out. The second pole comes from the mirror nodes DA, DB and NM, each loaded by two PMOS or NMOS gates. The NMOS mirror path also gives a zero at about twice the frequency of the NM pole, the usual doublet of a mirror path in parallel with a direct path. The gate-drain capacitance of the replica tail gives a right-half-plane zero at gm / C_gd, far above the unity-gain frequency. The report "Bias loop gain" gives the loop gain, unity-gain frequency, phase margin and pole positions at every corner and at the least and greatest fan-out.
+The loop is broken at the gates of the replica's k tails for its small-signal analysis, and k tails more load VBN in their place. The dominant pole sits at VBN, where the output resistance of the amplifier (MPD in parallel with MNO) meets MCAP and the gates of the fan-out. The second pole comes from the mirror nodes DA, DB and NM, each loaded by two PMOS or NMOS gates. The NMOS mirror path also gives a zero at about twice the frequency of the NM pole, the usual doublet of a mirror path in parallel with a direct path. The gate-drain capacitance of the replica's tails gives a right-half-plane zero at gm / C_gd, far above the unity-gain frequency. The report "Bias loop gain" gives the loop gain, unity-gain frequency, phase margin and pole positions at every corner and at the least and greatest fan-out.
 
 Bench
 -----

@@ -8,9 +8,12 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import cells, kit, views
+from .cells.bias import BiasSizes
 
 BUILD = Path("build")
 SIZES = BUILD / "design" / "sizes.json"
+SIZES_COMMITTED = Path("design") / "sizes.toml"
+MISMATCH_REPORT = Path("doc") / "mismatch.rst"
 
 
 def log(message):
@@ -18,25 +21,41 @@ def log(message):
 
 
 def load_sizes():
+    """Stage sizes and pfscl_bias sizes of the last design step."""
     if not SIZES.is_file():
         raise SystemExit(f"sumvane: {SIZES} is missing; run 'python -m sumvane design' first")
     try:
-        return cells.StageSizes(**json.loads(SIZES.read_text()))
-    except (TypeError, ValueError) as error:
+        data = json.loads(SIZES.read_text())
+        return cells.StageSizes(**data["stage"]), BiasSizes(**data["bias"])
+    except (TypeError, ValueError, KeyError) as error:
         raise SystemExit(f"sumvane: {SIZES} is garbled ({error}); run 'python -m sumvane design' again")
 
 
-def step_design(arguments):
-    from . import bias, design, devices
+def save_sizes(result):
+    SIZES.parent.mkdir(parents=True, exist_ok=True)
+    SIZES.write_text(json.dumps({"stage": asdict(result.sizes), "bias": asdict(result.bias)}, indent=1) + "\n")
+    log(f"stage and bias sizes written to {SIZES}")
 
+
+def fit(devices):
     kit.kit_dir()
     log("fitting device parameters at every corner")
     fits = devices.fit_all(BUILD / "fit")
     log(f"wrote {devices.write_report(fits, views.built('doc/devices.rst'))}")
-    log("running the design procedure")
+    return fits
+
+
+def step_design(arguments):
+    """The cheap steps again, checked against the committed search, and the committed sizes."""
+    from . import bias, design, devices
+    from .design import sizes
+
+    fits = fit(devices)
+    committed = sizes.read(SIZES_COMMITTED)
+    log(f"running the design procedure on the sizes of {SIZES_COMMITTED} (commit {committed[0]})")
     report = views.built("doc/design.rst")
     try:
-        result = design.design(fits, folder=BUILD / "design")
+        result = design.rebuild(fits, committed, folder=BUILD / "design")
     except design.DesignError as error:
         # report what was worked out, then stop on the refusal
         if error.design is not None:
@@ -44,15 +63,36 @@ def step_design(arguments):
             log(f"wrote {report} with the refusal")
         raise
     log(f"wrote {design.write_report(result, report, folder=BUILD / 'design' / 'report')}")
-    SIZES.parent.mkdir(parents=True, exist_ok=True)
-    SIZES.write_text(json.dumps(asdict(result.sizes), indent=1) + "\n")
-    log(f"stage sizes written to {SIZES}")
+    save_sizes(result)
     log(f"wrote {bias.write(result.sizes, views.built(str(bias.PATH)))}")
 
 
+def step_size(arguments):
+    """The whole procedure with the mismatch search; writes the committed sizes and the step's page."""
+    from . import design, devices
+    from .design import sizes
+
+    fits = fit(devices)
+    revision = sizes.commit()
+    log(f"running the design procedure with the mismatch search at commit {revision}")
+    started = time.monotonic()
+    try:
+        result = design.design(fits, folder=BUILD / "size")
+    except design.DesignError as error:
+        # report what was worked out, then stop on the refusal
+        if error.design is not None:
+            log(f"wrote {design.write_mismatch(error.design, MISMATCH_REPORT, revision)} with the refusal")
+            design.write_report(error.design, BUILD / "size" / "design.rst", folder=BUILD / "size" / "report")
+            log(f"wrote {BUILD / 'size' / 'design.rst'} with the refusal")
+        raise
+    log(f"mismatch search and final check took {time.monotonic() - started:.0f} s")
+    log(f"wrote {design.write_mismatch(result, MISMATCH_REPORT, revision)}")
+    log(f"wrote {sizes.write(result.start, result.sizes, result.bias, SIZES_COMMITTED, revision)}")
+
+
 def library_cells(names):
-    sizes = load_sizes()
-    return [cells.build(name, sizes) for name in names]
+    stage, bias = load_sizes()
+    return [cells.build(name, stage, bias) for name in names]
 
 
 def step_schematic(arguments):
@@ -96,7 +136,7 @@ def step_describe(arguments):
     from .cells import description
 
     folder = BUILD / "described"
-    sizes = load_sizes()
+    sizes, _ = load_sizes()
     for path in arguments.cells:
         cell = description.cell(description.load(path), sizes)
         log(f"wrote {cells.write_schematic(cell, folder / 'cells')}")
@@ -112,15 +152,18 @@ def step_loop(arguments):
     from . import loop
 
     kit.kit_dir()
-    sizes = load_sizes()
+    sizes, bias = load_sizes()
     started = time.monotonic()
-    results = loop.sweep(sizes, BUILD / "loop", log=log)
-    log(f"wrote {loop.write_report(results, sizes, views.built('doc/bias_loop.rst'))} "
+    results = loop.sweep(sizes, BUILD / "loop", log=log, bias_sizes=bias)
+    log(f"wrote {loop.write_report(results, sizes, views.built('doc/bias_loop.rst'), bias)} "
         f"in {time.monotonic() - started:.1f} s")
+    tails, corner = loop.check_margin(results)
+    log(f"least phase margin {results[tails, corner].phase_margin:.1f} degrees, at {corner} with {tails} tails")
 
 
 STEPS = {
     "design": step_design,
+    "size": step_size,
     "schematic": step_schematic,
     "verilog": step_verilog,
     "layout": step_layout,

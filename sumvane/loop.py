@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 from . import bias, cells, kit, spice
-from .cells.bias import FANOUT_LEAST, FANOUT_TAILS
+from .cells.bias import FANOUT_LEAST, FANOUT_TAILS, BiasSizes
 from .cells.topology import tail_fingers
 
 CELL = "pfscl_bias"
@@ -38,6 +38,9 @@ FLAT_DECADES = 1.0
 # Replica error allowed at the operating point before the loop is measured
 SETTLE_LIMIT = 0.01
 
+# Least phase margin at any corner and fan-out
+PHASE_MARGIN_LEAST = 60.0
+
 
 class LoopError(RuntimeError):
     pass
@@ -52,24 +55,38 @@ class LoopFigures:
     second_pole_mhz: float
 
 
+def replica_tails(cell):
+    """The replica's tail transistors, every one with its gate on VBN."""
+    tails = [device for device in cell.devices if device.role == "replica_tail"]
+    if not tails:
+        raise LoopError(f"{cell.name} has no replica tail")
+    for tail in tails:
+        if tail.gate != "VBN":
+            raise LoopError(f"{cell.name}: replica tail {tail.name} has its gate on {tail.gate}, not VBN")
+    return tails
+
+
 def open_subckt(cell):
-    """The bias cell with the replica tail's gate on BREAK, brought out as a port."""
-    tail = cell.device("bias", "replica_tail")
-    if tail.gate != "VBN":
-        raise LoopError(f"{cell.name}: replica tail {tail.name} has its gate on {tail.gate}, not VBN")
-    devices = [replace(device, gate=BREAK) if device is tail else device for device in cell.devices]
+    """The bias cell with the replica tails' gates on BREAK, brought out as a port."""
+    tails = replica_tails(cell)
+    devices = [replace(device, gate=BREAK) if device in tails else device for device in cell.devices]
     lines = [f".subckt {OPEN} VBN VDD VSS {BREAK}"]
     lines += [device.spice() for device in devices]
     lines.append(f".ends {OPEN}")
     return "\n".join(lines) + "\n"
 
 
-def circuit_lines(corner, sizes, tails):
-    """Supply, open bias cell, break and fan-out, without analyses."""
+def circuit_lines(corner, sizes, tails, bias_sizes=None):
+    """Supply, open bias cell, break and fan-out, without analyses.
+
+    The replica's own tails hang on G once the loop is broken, so VBN carries as many tails
+    again in the fan-out, or the loop would be measured with less load than it has.
+    """
+    cell = cells.build(CELL, sizes, bias_sizes)
     return [
         # the divider only sets REF, which is outside the loop, so its typical section serves
         spice.header(corner, resistors=True).rstrip(),
-        open_subckt(cells.build(CELL, sizes)).rstrip(),
+        open_subckt(cell).rstrip(),
         bias.tails(sizes).rstrip(),
         f"VSUPPLY VDD 0 {corner.vdd:g}",
         "VGROUND VSS 0 0",
@@ -77,15 +94,15 @@ def circuit_lines(corner, sizes, tails):
         f"LBREAK VBN {BREAK} {BREAK_HENRY:g}",
         f"CINJECT {BREAK} INJECT {INJECTION_FARAD:g}",
         "VINJECT INJECT 0 DC 0 AC 1",
-        f"XLOADS VBN VSS {bias.TAILS} count={tails}",
+        f"XLOADS VBN VSS {bias.TAILS} count={tails + len(replica_tails(cell))}",
     ]
 
 
-def deck(corner, sizes, tails):
+def deck(corner, sizes, tails, bias_sizes=None):
     """AC deck that writes T = -v(VBN)/v(G) to DATA."""
     return "\n".join([
         f"* loop gain of {CELL} at {corner.name} with {tails} tails",
-        *circuit_lines(corner, sizes, tails),
+        *circuit_lines(corner, sizes, tails, bias_sizes),
         ".control",
         "op",
         "let replica_error = v(xb.r) - v(xb.ref)",
@@ -164,12 +181,12 @@ def loop_figures(frequency, transfer):
     )
 
 
-def measure(corner, sizes, tails, folder):
+def measure(corner, sizes, tails, folder, bias_sizes=None):
     """Loop figures of the bias cell at one corner and fan-out."""
     folder = Path(folder)
     data = folder / DATA
     data.unlink(missing_ok=True)
-    output = spice.run(deck(corner, sizes, tails), folder, name="loop")
+    output = spice.run(deck(corner, sizes, tails, bias_sizes), folder, name="loop")
     error = spice.figures(output, ["replica_error"])["replica_error"]
     if abs(error) > SETTLE_LIMIT:
         raise LoopError(f"{corner.name}, {tails} tails: the replica settles {error * 1e3:.1f} mV from REF, "
@@ -177,13 +194,14 @@ def measure(corner, sizes, tails, folder):
     return loop_figures(*read_transfer(data))
 
 
-def sweep(sizes, folder, fanouts=FANOUTS, corners=kit.CORNERS, log=print):
+def sweep(sizes, folder, fanouts=FANOUTS, corners=kit.CORNERS, log=print, bias_sizes=None):
     """Loop figures by (fan-out, corner name)."""
     results = {}
     for tails in fanouts:
         for corner in corners:
             log(f"loop gain at {corner.name} with {tails} tails")
-            results[tails, corner.name] = measure(corner, sizes, tails, Path(folder) / f"{corner.name}_{tails}")
+            results[tails, corner.name] = measure(corner, sizes, tails, Path(folder) / f"{corner.name}_{tails}",
+                                                  bias_sizes)
     return results
 
 
@@ -196,31 +214,44 @@ def table(rows):
     return "\n".join(lines)
 
 
-def report(results, sizes):
+def check_margin(results, least=PHASE_MARGIN_LEAST):
+    """The least phase margin of the sweep; under least at any fan-out and corner stops the build."""
+    tails, corner = min(results, key=lambda key: results[key].phase_margin)
+    margin = results[tails, corner].phase_margin
+    if margin < least:
+        raise LoopError(f"the bias loop's phase margin is {margin:.1f} degrees at {corner} with {tails} tails, "
+                        f"under {least:g}")
+    return tails, corner
+
+
+def report(results, sizes, bias_sizes=None):
+    bias_sizes = bias_sizes or BiasSizes()
     fanouts = sorted({tails for tails, _ in results})
     corners = [corner.name for corner in kit.CORNERS if any(name == corner.name for _, name in results)]
     worst_tails, worst_corner = min(results, key=lambda key: results[key].phase_margin)
     worst = results[worst_tails, worst_corner].phase_margin
     paragraphs = [
         "This page is generated by ``python -m sumvane loop`` from the schematic of pfscl_bias at the stage "
-        "sizes of the design step (build/design/sizes.json). Do not edit it. Run the command again whenever "
+        "sizes and bias sizes of the design step (build/design/sizes.json). Do not edit it. Run the command again whenever "
         "the stage sizes or the bias cell change.",
 
-        "pfscl_bias holds a replica of the two-level stack one swing below VDD. Its amplifier compares the "
-        "replica's output R with REF from the divider and drives VBN, which sets the current of the replica's "
-        f"tail and of every tail in the row segment. One bias cell serves {FANOUT_TAILS} drive-1 tails. The "
+        f"pfscl_bias holds a replica of {bias_sizes.replicas} two-level stacks in parallel, held one swing "
+        "below VDD. Its amplifier compares the replica's output R with REF from the divider and drives VBN, "
+        "which sets the current of the replica's tails and of every tail in the row segment. One bias cell serves {FANOUT_TAILS} drive-1 tails. The "
         "tails' gates are most of the capacitance on VBN, which sets the dominant pole, so the phase margin "
         f"falls with the fan-out. It is therefore also given at {FANOUT_LEAST} tails, the least fan-out "
         "that the cell is stated for.",
 
-        f"The least phase margin is {worst:.1f} degrees, at {worst_corner} with {worst_tails} tails.",
+        f"The least phase margin is {worst:.1f} degrees, at {worst_corner} with {worst_tails} tails. The build "
+        f"stops when it falls under {PHASE_MARGIN_LEAST:g} degrees at any corner and fan-out.",
     ]
     method = [
-        "The loop is broken at the replica tail's gate (G) and nowhere else. An inductor of "
+        "The loop is broken at the gates of the replica's tails (G) and nowhere else. An inductor of "
         f"{BREAK_HENRY / 1e9:g} GH from VBN to G closes the loop for the operating point, and AC is injected "
         f"at G through a capacitor of {INJECTION_FARAD:g} F. VBN is loaded with the fan-out, drive-1 tails "
         f"(w = {sizes.w_tail:.3f} um, l = {sizes.l_tail:.3f} um, {tail_fingers(sizes.w_tail)} fingers) "
-        "whose drains and sources are on VSS.",
+        f"whose drains and sources are on VSS, and {bias_sizes.replicas} tails more for the replica's own, whose "
+        "gates hang on G once the loop is broken.",
 
         "The loop gain is T = -v(VBN)/v(G). It is positive at low frequency for negative feedback, and a "
         f"phase of T more than {DC_PHASE_LIMIT:g} degrees from 0 at the first point stops the run. The phase "
@@ -254,8 +285,8 @@ def report(results, sizes):
     return "\n".join(lines) + "\n"
 
 
-def write_report(results, sizes, path):
+def write_report(results, sizes, path, bias_sizes=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report(results, sizes))
+    path.write_text(report(results, sizes, bias_sizes))
     return path

@@ -272,7 +272,7 @@ def test_startup_needs_the_kick(tmp_path):
 
 
 def operating_point(corner, folder):
-    """REF, VBN, the replica's tail drain and the stack's current with the whole fan-out on VBN."""
+    """REF, VBN, the drain of the replica's first tail and the stack's current with the whole fan-out on VBN."""
     deck = "\n".join([
         f"bias operating point at {corner.name}",
         spice.header(corner, resistors=True).rstrip(),
@@ -284,7 +284,7 @@ def operating_point(corner, folder):
         "XSTACK OUT VBN VDDS 0 sumvane_stack",
         "XON VBN 0 sumvane_tails count=31",
         ".control", "op",
-        "let ref = v(xbias.ref)", "let vbn = v(VBN)", "let drain = v(xbias.t)", "let tail = i(VISTACK)",
+        "let ref = v(xbias.ref)", "let vbn = v(VBN)", "let drain = v(xbias.t1)", "let tail = i(VISTACK)",
         "print ref vbn drain tail",
         ".endc", ".end", ""])
     return spice.figures(spice.run(deck, folder, name="op"), ["ref", "vbn", "drain", "tail"])

@@ -1,5 +1,6 @@
 # Design procedure tests
 
+import dataclasses
 import re
 from importlib import resources
 
@@ -7,7 +8,8 @@ import pytest
 
 from sumvane import design, kit, spice
 from sumvane.cells import StageSizes
-from sumvane.design import DesignError, centre, equations, loads, report, tail, transfer
+from sumvane.cells.bias import BiasSizes
+from sumvane.design import DesignError, centre, common, equations, loads, mismatch, procedure, report, tail, transfer
 from sumvane.design.centre import CornerBounds
 from sumvane.design.loads import LoadCheck
 from sumvane.devices import DeviceFit
@@ -208,7 +210,8 @@ def test_worse_sweep_counts(tmp_path):
                        w_p=0.15, l_p=0.195, w_tail=1.395, l_tail=1.0)
     corner = kit.TYPICAL
     level = design.levels(corner, 0.4)
-    output = spice.run(transfer.measure_deck(corner, sizes, level), tmp_path)
+    point = common.bias_point(corner, sizes, level, tmp_path / "bias")
+    output = spice.run(transfer.measure_deck(corner, sizes, level, point), tmp_path)
     values = spice.figures(output, transfer.MEASURED)
     print({name: round(value, 4) for name, value in values.items()})
 
@@ -226,7 +229,7 @@ def tail_widths(monkeypatch, widths):
     """Stand in for the tail search: each pass returns the next width and records its finger count."""
     passes = []
 
-    def search(sizes, v_swing, folder, length, fingers):
+    def search(sizes, v_swing, folder, length, fingers, bias_sizes=None):
         passes.append((length, fingers))
         return tail.TailStep("slow_1p08V_m40C", widths[len(passes) - 1], length, 0.3, 0.2, 0.7, -0.7, 15e-6)
 
@@ -269,3 +272,94 @@ def test_refusal_report_without_sizes():
     assert "No sizes were chosen" in text
     assert "Refusal\n-------" in text
     assert not re.search(r"[{}]|\$\w", text)
+
+
+# Committed sizes and the refusal at the final check
+
+def started(start_sizes):
+    """A design stopped after the centre window, at the given starting sizes."""
+    return design.Design(equations=equations.size_stage(hand_fit(), 20e-6, 0.10, 2.0), start=start_sizes,
+                         bias=BiasSizes())
+
+
+COMMITTED_START = StageSizes(w_n=1.045, l_n=0.13, w_centre=1.13, l_centre=0.13, w_p=0.15, l_p=0.195,
+                             w_tail=1.775, l_tail=1.0)
+COMMITTED_STAGE = StageSizes(w_n=1.045, l_n=0.13, w_centre=1.2, l_centre=0.13, w_p=0.6, l_p=0.78,
+                             w_tail=4.615, l_tail=2.0)
+
+
+def test_rebuild_refuses_other_starting_sizes(monkeypatch):
+    print("a fit that moves the load of the equations by 5 nm, and one that leaves it")
+    committed = ("0123456789ab", COMMITTED_START, COMMITTED_STAGE, BiasSizes(replicas=2))
+    monkeypatch.setattr(procedure, "finish", lambda result, fits, folder: result)
+    moved = dataclasses.replace(COMMITTED_START, l_p=0.2)
+    monkeypatch.setattr(procedure, "start", lambda *arguments, **keywords: started(moved))
+    with pytest.raises(DesignError, match=r"commit 0123456789ab\) started from: l_p 0.2 against 0.195 um"):
+        design.rebuild({}, committed)
+    monkeypatch.setattr(procedure, "start", lambda *arguments, **keywords: started(COMMITTED_START))
+    result = design.rebuild({}, committed)
+    assert result.sizes == COMMITTED_STAGE and result.bias.replicas == 2 and result.committed == "0123456789ab"
+
+
+def test_views_step_stops_on_other_starting_sizes(tmp_path, monkeypatch, capsys):
+    print("python -m sumvane design with the equations giving a wider switch than the committed search")
+    from sumvane import cli, devices
+    from sumvane.design import sizes as committed_sizes
+
+    monkeypatch.chdir(tmp_path)
+    committed_sizes.write(COMMITTED_START, COMMITTED_STAGE, BiasSizes(), cli.SIZES_COMMITTED, "0123456789ab")
+    monkeypatch.setattr(kit, "kit_dir", lambda *arguments: tmp_path)
+    monkeypatch.setattr(devices, "fit_all", lambda folder: {})
+    monkeypatch.setattr(devices, "write_report", lambda fits, path: path)
+    monkeypatch.setattr(procedure, "start", lambda *arguments, **keywords: started(
+        dataclasses.replace(COMMITTED_START, w_n=1.05)))
+    monkeypatch.setattr(transfer, "measure", lambda *arguments: [])
+    assert cli.main(["design"]) == 1
+    assert "w_n 1.05 against 1.045 um" in capsys.readouterr().err
+    assert not cli.SIZES.exists()
+    assert "other starting sizes" in (tmp_path / "build/views/doc/design.rst").read_text()
+
+
+def refused_at_the_final_check(monkeypatch):
+    """procedure.design stubbed up to a final check that fails at the cold slow corner."""
+    own = mismatch.Spread("slow_1p08V_m40C", 200, 0.72, 0.02, 0.774, 0.66, 0.76, -0.4)
+    bias = mismatch.Spread("slow_1p08V_m40C", 200, 0.701, 0.01, 0.774, 0.68, 0.72, -0.1)
+    step = mismatch.MismatchStep(base=COMMITTED_START, step=(4.0, 2.0, 4), sizes=COMMITTED_STAGE,
+                                 bias=BiasSizes(), tried=[((4.0, 2.0, 4), [mismatch.Total(own, bias, 0.70)])])
+
+    def confirm(step, sizes, v_swing, folder):
+        step.final = [mismatch.Total(own, bias, 0.70)]
+        step.shares = {"slow_1p08V_m40C": mismatch.BiasShare(bias, 0.00105, -9.4)}
+        step.joint = [own]
+        raise mismatch.MismatchError("at the final sizes the output 0 at slow_1p08V_m40C is 2.41 sigma under "
+                                     "the highest 0, short of 3")
+
+    monkeypatch.setattr(procedure, "start", lambda *arguments, **keywords: started(COMMITTED_START))
+    monkeypatch.setattr(mismatch, "size_for_mismatch", lambda *arguments, **keywords: step)
+    monkeypatch.setattr(procedure, "bound_centre", lambda *arguments: ([], (1.0, 1.4)))
+    monkeypatch.setattr(mismatch, "confirm_mismatch", confirm)
+    fits = {corner.name: dataclasses.replace(hand_fit(), corner=corner.name) for corner in kit.CORNERS}
+    with pytest.raises(DesignError) as error:
+        design.design(fits)
+    return error.value.design
+
+
+def test_refusal_at_the_final_check_writes_both_reports(tmp_path, monkeypatch):
+    print("make size refused at the final check: the mismatch page and the design report")
+    refused = refused_at_the_final_check(monkeypatch)
+    assert "2.41 sigma" in refused.refusal
+    page = design.write_mismatch(refused, tmp_path / "mismatch.rst", "0123456789ab").read_text()
+    assert "Refusal\n-------" in page and "2.41 sigma under" in page
+    assert "commit 0123456789ab" in page.splitlines()[0]
+    final = page[page.index("Final sizes"):]
+    assert "slow_1p08V_m40C  0.7740" in final and "20.0" in final and "10.0" in final
+    assert "Bias share" in page and "9.40" in page
+
+    # the design report measures the refused sizes and has every figure but the predictions
+    measured = [transfer.Measurement("slow_1p08V_m40C", 0.36, 0.70, 1.06, 8.0, 0.0, 0.08, 0.09, 2e-5, 2e-5, 0.3)]
+    monkeypatch.setattr(transfer, "measure", lambda *arguments: measured)
+    refused.predictions = []
+    text = design.write_report(refused, tmp_path / "design.rst").read_text()
+    assert "2.41 sigma under" in text
+    assert "n/a / 0.360" in text
+    assert not re.search(r"[{}]|\$\w", text + page)

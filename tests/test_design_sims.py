@@ -17,12 +17,14 @@ HOT_SLOW = kit.corner("slow_1p08V_125C")
 def buffer_lines(corner, sizes, levels):
     return [
         cells.build("pfscl_buf_1", sizes).spice(),
-        common.standin(sizes),
+        cells.build("pfscl_bias", sizes).spice(),
+        ".options itl2=400",
         f"VSUPPLY VDD 0 {corner.vdd}",
-        f"XBIAS VBN VDD 0 {common.STANDIN}",
+        "XBIAS VBN VDD 0 pfscl_bias",
+        ".nodeset v(VBN)=0.45",
         f"VIN A 0 {levels.high_zero}",
         "XCELL A X VBN VDD 0 pfscl_buf_1",
-        spice.header(corner),
+        spice.header(corner, resistors=True),
     ]
 
 
@@ -65,7 +67,8 @@ def low_side(corner, sizes, folder):
 def test_centre_lower_bound_against_sweeps(tmp_path):
     print("centre lower bound at slow_1p08V_125C, bisection against sweeps read in Python")
     level = design.levels(HOT_SLOW, kit.TYPICAL.vdd / 3)
-    output = spice.run(centre.window_deck(HOT_SLOW, SIZES, level), tmp_path / "window", name="window")
+    point = common.bias_point(HOT_SLOW, SIZES, level, tmp_path / "bias")
+    output = spice.run(centre.window_deck(HOT_SLOW, SIZES, level, point), tmp_path / "window", name="window")
     lower = centre.read_bounds(HOT_SLOW.name, output).lower
     print(f"lower bound {lower:.3f} um")
 
@@ -83,7 +86,8 @@ def test_centre_lower_bound_against_sweeps(tmp_path):
 def test_reported_zero_level_against_operating_point(tmp_path):
     print("V_OL of the design report at slow_1p08V_m40C against an operating point")
     level = design.levels(COLD_SLOW, kit.TYPICAL.vdd / 3)
-    output = spice.run(transfer.measure_deck(COLD_SLOW, SIZES, level), tmp_path / "measure", name="measure")
+    point = common.bias_point(COLD_SLOW, SIZES, level, tmp_path / "bias")
+    output = spice.run(transfer.measure_deck(COLD_SLOW, SIZES, level, point), tmp_path / "measure", name="measure")
     reported = spice.figures(output, ["hold"])["hold"]
     direct = output_zero(COLD_SLOW, SIZES, tmp_path / "direct")
     print(f"sweep {reported:.4f} V, operating point {direct:.4f} V")

@@ -73,9 +73,40 @@ def test_resistor_on_other_nets_is_refused():
 def test_gate_on_another_net_is_refused():
     print("a replica switch whose gate leaves VDD is refused")
     cell = bias_cell_at()
-    cell.devices = [dataclasses.replace(device, gate="R") if device.name == "MRU" else device
+    cell.devices = [dataclasses.replace(device, gate="R") if device.name == "MRU1" else device
                     for device in cell.devices]
-    with pytest.raises(LayoutError, match="MRU: a gate drawn to the VDD rail is on R"):
+    with pytest.raises(LayoutError, match="MRU1: a gate drawn to the VDD rail is on R"):
+        layout.plan(cell)
+
+
+@pytest.mark.parametrize("replicas", [1, 4])
+def test_every_replica_stack_placed_once(replicas):
+    print(f"a replica of {replicas} unit stacks planned, every device of it drawn once")
+    cell = bias_cell_at(replicas=replicas)
+    bias_layout = bias.BiasLayout(cell)
+    drawing = bias_layout.run()
+    replica = [device for device in cell.devices if device.role in bias_cell.REPLICA_ROLES]
+    assert len(replica) == 4 * replicas == len({device.name for device in replica})
+    assert [stack.upper.name for stack in bias_layout.stacks] == [f"MRU{index}" for index in range(1, replicas + 1)]
+    assert set(drawing.notes["devices"]) | set(drawing.notes["resistors"]) == {device.name for device in cell.devices}
+    gates = [gate.device for island in bias_layout.islands for gate in island.gates]
+    for device in replica:
+        assert gates.count(device.name) == device.fingers == len(drawing.notes["devices"][device.name])
+    print(f"{replicas} stacks: {drawing.width / 1000} um wide")
+
+
+@pytest.mark.parametrize("name, changes, message", [
+    ("MRW2", None, "a replica of 4 replica_load, 4 replica_upper, 3 replica_lower, 4 replica_tail"),
+    ("MRT2", {"drain": "T1"}, "MRW1 meets 2 tails on T1, not one"),
+    ("MRW2", {"source": "T1"}, "the inner net T1 of a replica stack reaches MRT1 MRW1 MRW2"),
+    ("MRL3", {"source": "VBN"}, "the replica load MRL3 must pull R up from VDD"),
+])
+def test_broken_replica_stack_is_refused(name, changes, message):
+    print(f"a replica whose stacks do not each trace from R to VSS on their own nets is refused: {message}")
+    cell = bias_cell_at()
+    cell.devices = [dataclasses.replace(device, **changes) if device.name == name and changes else device
+                    for device in cell.devices if device.name != name or changes]
+    with pytest.raises(LayoutError, match=message):
         layout.plan(cell)
 
 

@@ -1,11 +1,13 @@
 # Loop gain readers and the bias loop against a hand calculation
 
 import math
+import re
 
 import numpy
 import pytest
 
 from sumvane import cells, kit, loop, spice
+from sumvane.cells.bias import BiasSizes
 from sumvane.cells.topology import NMOS
 
 SIZES = cells.StageSizes(w_n=1.045, l_n=0.13, w_centre=1.2, l_centre=0.13, w_p=0.6, l_p=0.78,
@@ -156,16 +158,50 @@ def test_report_has_one_table_per_fanout():
     assert f"73.0 degrees, at {kit.CORNERS[-1].name} with {loop.FANOUT_TAILS} tails" in text
 
 
+def test_replica_tails_load_vbn_in_the_deck():
+    print("12 tails of fan-out with one and with four replica stacks")
+    corner = kit.corner("slow_1p08V_m40C")
+    counts = {}
+    for replicas in (1, 4):
+        deck = loop.deck(corner, SIZES, 12, BiasSizes(replicas=replicas))
+        counts[replicas] = re.search(r"^XLOADS VBN VSS sumvane_tails count=(\d+)$", deck, re.M).group(1)
+        opened = [line for line in deck.splitlines() if line.startswith("XMRT")]
+        assert len(opened) == replicas
+        assert all(line.split()[2] == loop.BREAK for line in opened)
+    assert counts == {1: "13", 4: "16"}
+
+
+def test_bias_without_a_replica_stack_is_refused():
+    with pytest.raises(ValueError, match="one or more replica stacks, not 0"):
+        BiasSizes(replicas=0)
+    with pytest.raises(ValueError, match="one or more replica stacks"):
+        cells.build(loop.CELL, SIZES, BiasSizes(replicas=-1))
+
+
+@pytest.mark.parametrize("low", [0, 1])
+def test_margin_check_takes_the_least_in_either_order(low):
+    print("phase margins of 59.9 and 64 degrees, the low one first and last")
+    names = [corner.name for corner in kit.CORNERS[:2]]
+    margins = [64.0, 64.0]
+    margins[low] = 59.9
+    results = {(12, name): loop.LoopFigures(65.0, 3.0, margin, 1.8, 25.0) for name, margin in zip(names, margins)}
+    with pytest.raises(loop.LoopError, match=f"59.9 degrees at {names[low]} with 12 tails"):
+        loop.check_margin(results)
+    margins[low] = 60.1
+    results = {(12, name): loop.LoopFigures(65.0, 3.0, margin, 1.8, 25.0) for name, margin in zip(names, margins)}
+    assert loop.check_margin(results) == (12, names[low])
+
+
 def operating_point(corner, tails, folder):
     """VBN, the pair's gm and the summed capacitance on VBN at the closed loop's operating point."""
     cell = cells.build(loop.CELL, SIZES)
-    tail = cell.device("bias", "replica_tail")
+    replica_tails = loop.replica_tails(cell)
     terms = [f"@n.xloads.xtail.n{NMOS}[cgg]"]
     for device in cell.devices:
         if not isinstance(device, cells.Device):
             continue
         prefix = f"@n.xb.x{device.name.lower()}.n{device.model}"
-        if device.gate == "VBN" and device is not tail:
+        if device.gate == "VBN" and device not in replica_tails:
             terms.append(f"{prefix}[cgg]")
         if device.drain == "VBN":
             terms.append(f"{prefix}[cdd]")

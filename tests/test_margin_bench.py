@@ -6,7 +6,8 @@ import numpy
 import pytest
 
 from sumvane import bias, cells, design, kit, spice
-from sumvane.design import transfer
+from sumvane.design import common, transfer
+from sumvane.design import sizes as committed_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -84,12 +85,12 @@ def test_levels_and_unity_points_against_sweeps(tmp_path):
     # the driven 0 against an operating point of the design's own measurement deck
     level = design.levels(corner, 0.4)
     sizes = cells.StageSizes(*schematic_sizes())
-    hold = spice.figures(spice.run(transfer.measure_deck(corner, sizes, level), tmp_path / "measure", name="measure"),
-                         ["hold"])["hold"]
+    point = common.bias_point(corner, sizes, level, tmp_path / "bias", schematic_bias())
+    hold = spice.figures(spice.run(transfer.measure_deck(corner, sizes, level, point), tmp_path / "measure",
+                                   name="measure"), ["hold"])["hold"]
     print(f"  driven 0 {figures['vol']:.4f} V, design sweep {hold:.4f} V")
-    # The design's deck takes VBN from its ideal stand-in, whose replica settles up to
-    # 3.0 mV above one swing, so allow that on top of the 0.5 mV of the bias cell's loop
-    assert figures["vol"] == pytest.approx(hold, abs=3.5e-3)
+    # Both take VBN from pfscl_bias at the committed sizes, the bench with the fan-out on VBN
+    assert figures["vol"] == pytest.approx(hold, abs=0.5e-3)
 
     # unity-gain points within one sweep step, and the margin as the lesser side
     vil, vih = sweeps(corner, tmp_path / "sweeps")
@@ -143,6 +144,11 @@ def test_levels_bench_fails_without_the_buffer(tmp_path):
     print("levels bench with the pfscl_buf_1 schematic left out")
     with pytest.raises(spice.SpiceError, match="unknown subckt: xdrive"):
         run_bench(kit.TYPICAL, tmp_path, bench="levels", cells=(BIAS,))
+
+
+def schematic_bias():
+    """Bias sizes that the committed schematics were built with."""
+    return committed_sizes.read(ROOT / committed_sizes.PATH)[3]
 
 
 def schematic_sizes():

@@ -1,5 +1,6 @@
 # Mismatch step of the stage design
 
+import dataclasses
 import math
 import statistics
 
@@ -7,7 +8,8 @@ import numpy
 import pytest
 
 from sumvane import cells, design, kit, spice
-from sumvane.design import common, mismatch
+from sumvane.cells.bias import BiasSizes
+from sumvane.design import mismatch
 from sumvane.design.mismatch import MismatchError, Spread
 
 SIZES = cells.StageSizes(w_n=1.045, l_n=0.13, w_centre=1.13, l_centre=0.13,
@@ -102,7 +104,7 @@ def test_search_answer_on_the_last_step():
 def test_search_answer_past_the_ladder_fails():
     print("answer one step past the largest scale")
     judge, _ = ladder_judge(len(mismatch.LADDER))
-    with pytest.raises(MismatchError, match="no step of the mismatch ladder up to loads x6.25 and tail x2.5") as error:
+    with pytest.raises(MismatchError, match="no step of the mismatch ladder up to loads x6.25, tail x2.5") as error:
         mismatch.search(SIZES, judge)
     assert "slow_1p08V_m40C" in str(error.value)
 
@@ -121,38 +123,209 @@ def test_scale_keeps_the_switches():
     assert (scaled.w_n, scaled.l_n, scaled.w_centre, scaled.l_centre) == (1.045, 0.13, 1.13, 0.13)
 
 
+def stub_final(monkeypatch, cells_in_order, ratio=1.0, amplifier=0.001):
+    """Stub every simulation of the final check; the cell's own spreads come in the given order."""
+    results = iter(cells_in_order)
+    small = Spread("any", 200, 0.0, 0.002, 1.0, -0.01, 0.01, 0.0)
+    point = mismatch.Nominal("any", 0.5, 0.0, -10.0)
+
+    def share(corner, sizes, bias_sizes, level, slope, folder, count=200, seed=0, keep=None):
+        sigma = amplifier if keep else 0.002
+        return mismatch.BiasShare(replace_spread(small, corner.name, sigma), sigma / 10.0 / ratio, slope)
+
+    monkeypatch.setattr(mismatch, "nominal", lambda *arguments, **keywords: point)
+    monkeypatch.setattr(mismatch, "cell_spread", lambda *arguments, **keywords: next(results))
+    monkeypatch.setattr(mismatch, "bias_share", share)
+    monkeypatch.setattr(mismatch, "bias_samples", lambda *arguments, **keywords: [(0.7, 0.5), (0.71, 0.5), (0.69, 0.5)])
+    monkeypatch.setattr(mismatch, "split", lambda *arguments, **keywords: [])
+    monkeypatch.setattr(mismatch, "delay", lambda *arguments, **keywords: 1e-10)
+
+
+def replace_spread(spread, corner, sigma):
+    return Spread(corner, spread.count, spread.mean, sigma, spread.limit, spread.lowest, spread.highest, spread.skew)
+
+
+def final_step():
+    return mismatch.MismatchStep(base=SIZES, bias=BiasSizes())
+
+
 def test_final_check_names_the_worst_corner_in_both_orders(monkeypatch):
     print("two failing corners, worst first and last")
     weak = spread(2.9, "slow_1p08V_125C")
     weaker = spread(2.1, "slow_1p08V_m40C")
     good = spread(3.5, "typ_1p20V_25C")
-    for order in ([weaker, weak, good], [good, weak, weaker]):
-        results = iter(order + [good])
-        monkeypatch.setattr(mismatch, "spread", lambda *arguments, **keywords: next(results))
-        monkeypatch.setattr(mismatch, "split", lambda *arguments, **keywords: [])
-        monkeypatch.setattr(mismatch, "delay", lambda *arguments, **keywords: 1e-10)
-        step = mismatch.MismatchStep(base=SIZES)
-        with pytest.raises(MismatchError, match="slow_1p08V_m40C is 2.10 sigma"):
-            mismatch.confirm_mismatch(step, SIZES, 0.4, "unused")
+    for order in ([weaker, weak, good, good], [good, weak, good, weaker]):
+        stub_final(monkeypatch, order)
+        with pytest.raises(MismatchError, match="slow_1p08V_m40C is 2.0[0-9] sigma"):
+            mismatch.confirm_mismatch(final_step(), SIZES, 0.4, "unused")
+
+
+def test_final_check_refuses_shares_that_disagree(monkeypatch):
+    print("bias share 1.35 times slope x VBN spread, then 0.72 times")
+    good = spread(3.5)
+    for ratio, passes in ((1.35, False), (1.25, True), (0.65, False), (0.75, True)):
+        stub_final(monkeypatch, [good] * 4, ratio=ratio)
+        if passes:
+            mismatch.confirm_mismatch(final_step(), SIZES, 0.4, "unused")
+        else:
+            with pytest.raises(MismatchError, match="slope times the spread of VBN"):
+                mismatch.confirm_mismatch(final_step(), SIZES, 0.4, "unused")
+
+
+def test_final_check_refuses_a_large_amplifier_offset(monkeypatch):
+    print("amplifier sigma just over and under a fifth of the cell's own variance")
+    good = spread(3.5)
+    limit = good.sigma * (mismatch.AMPLIFIER_SHARE ** 0.5)
+    for sigma, passes in ((limit * 1.01, False), (limit * 0.99, True)):
+        stub_final(monkeypatch, [good] * 4, amplifier=sigma)
+        if passes:
+            step = mismatch.confirm_mismatch(final_step(), SIZES, 0.4, "unused")
+            assert step.amplifier_final.share == pytest.approx(0.99 ** 2 * mismatch.AMPLIFIER_SHARE)
+        else:
+            with pytest.raises(MismatchError, match="amplifier adds"):
+                mismatch.confirm_mismatch(final_step(), SIZES, 0.4, "unused")
+
+
+# The bias share and the total
+
+def test_total_adds_the_bias_in_quadrature():
+    print("own sigma 16 mV and bias sigma 12 mV give 20 mV; the bias moves the mean by 3 mV")
+    own = Spread("slow_1p08V_m40C", 200, 0.70, 0.016, LIMIT)
+    bias = Spread("slow_1p08V_m40C", 200, 0.705, 0.012, LIMIT)
+    total = mismatch.Total(own, bias, 0.702)
+    assert total.sigma == pytest.approx(0.020)
+    assert total.mean == pytest.approx(0.703)
+    assert total.bound == pytest.approx(0.020 * BOUND_200)
+    assert total.count == 200
+
+
+def test_total_just_either_side_of_three_sigma():
+    print("headroom 0.1% either side of three times the combined bound")
+    for factor, passes in ((1.001, True), (0.999, False)):
+        bound = math.hypot(mismatch.sigma_bound(0.016, 200), mismatch.sigma_bound(0.012, 200))
+        own = Spread("typ_1p20V_25C", 200, LIMIT - 3 * bound * factor, 0.016, LIMIT)
+        bias = Spread("typ_1p20V_25C", 200, 0.7, 0.012, LIMIT)
+        assert mismatch.Total(own, bias, 0.7).passes is passes
+
+
+def test_total_without_the_bias_never_passes():
+    print("a wide headroom whose bias share was not sampled, and a bias share of 199 samples")
+    own = Spread("typ_1p20V_25C", 200, LIMIT - 0.2, 0.01, LIMIT)
+    assert not mismatch.Total(own).passes
+    short = Spread("typ_1p20V_25C", 199, 0.7, 0.01, LIMIT)
+    assert not mismatch.Total(own, short, 0.7).passes
+
+
+@pytest.mark.parametrize("ratio, agrees", [(1.29, True), (1.31, False), (0.71, True), (0.69, False)])
+def test_share_agreement_either_side_of_its_limit(ratio, agrees):
+    print(f"sampled share {ratio} times slope x VBN spread")
+    sampled = Spread("slow_1p08V_m40C", 200, 0.7, 0.010 * ratio, LIMIT)
+    share = mismatch.BiasShare(sampled, 0.001, -10.0)
+    assert share.estimate == pytest.approx(0.010)
+    assert share.agrees is agrees
+
+
+def test_share_without_a_vbn_spread_disagrees():
+    sampled = Spread("slow_1p08V_m40C", 200, 0.7, 0.01, LIMIT)
+    with pytest.raises(MismatchError, match="ratio of inf"):
+        mismatch.check_agreement(mismatch.BiasShare(sampled, 0.0, -10.0))
+
+
+def test_skew_against_numpy_moments():
+    print("skew of a long high tail, its mirror image, and a symmetric set")
+    values = [0.70, 0.71, 0.72, 0.70, 0.69, 0.80, 0.71]
+    data = numpy.array(values)
+    count = len(values)
+    moment2 = numpy.mean((data - data.mean()) ** 2)
+    moment3 = numpy.mean((data - data.mean()) ** 3)
+    expected = moment3 / moment2 ** 1.5 * math.sqrt(count * (count - 1)) / (count - 2)
+    assert mismatch.skewness(values) == pytest.approx(expected)
+    assert mismatch.skewness([-value for value in values]) == pytest.approx(-expected)
+    assert mismatch.skewness([1.0, 2.0, 3.0]) == pytest.approx(0.0)
+    with pytest.raises(MismatchError, match="three or more"):
+        mismatch.skewness([1.0, 2.0])
+
+
+# The amplifier
+
+def stub_amplifier(monkeypatch, sigmas, margin=65.0):
+    """Amplifier sigma by mirror factor, and a fixed phase margin."""
+    def share(corner, sizes, bias_sizes, level, slope, folder, count=200, seed=0, keep=None):
+        factor = round(mismatch.mirror_factor(bias_sizes), 2)
+        return mismatch.BiasShare(Spread(corner.name, 200, 0.7, sigmas[factor], LIMIT), 0.001, slope)
+
+    monkeypatch.setattr(mismatch, "bias_share", share)
+    return lambda sizes, bias_sizes, folder: margin
+
+
+def test_amplifier_takes_the_least_mirror_that_meets_its_share(monkeypatch):
+    print("own sigma 20 mV: amplifier 10, 9.5 then 8.5 mV over the mirror ladder")
+    margin = stub_amplifier(monkeypatch, {1.0: 0.010, 1.25: 0.0095, 1.5: 0.0085, 2.0: 0.008})
+    sizes, trials = mismatch.size_amplifier(SIZES, BiasSizes(), 4, 0.020, -9.0, 0.4, "unused", margin=margin)
+    assert mismatch.mirror_factor(sizes) == pytest.approx(1.5, rel=0.01)
+    assert sizes.replicas == 4
+    assert [trial.meets for trial in trials] == [False, False, True]
+    assert trials[-1].phase_margin == 65.0
+
+
+def test_amplifier_refused_when_its_mirrors_cost_the_phase_margin(monkeypatch):
+    print("the mirrors that meet the share leave 59.9 degrees")
+    margin = stub_amplifier(monkeypatch, {1.0: 0.010, 1.25: 0.0085, 1.5: 0.008, 2.0: 0.008}, margin=59.9)
+    with pytest.raises(MismatchError, match="phase margin of 59.9 degrees"):
+        mismatch.size_amplifier(SIZES, BiasSizes(), 4, 0.020, -9.0, 0.4, "unused", margin=margin)
+
+
+def test_amplifier_refused_past_the_mirror_ladder(monkeypatch):
+    margin = stub_amplifier(monkeypatch, {1.0: 0.010, 1.25: 0.0095, 1.5: 0.0093, 2.0: 0.0091})
+    with pytest.raises(MismatchError, match="no mirror area up to x2"):
+        mismatch.size_amplifier(SIZES, BiasSizes(), 4, 0.020, -9.0, 0.4, "unused", margin=margin)
+
+
+def test_mirrors_keep_their_ratio():
+    scaled = mismatch.mirrors(BiasSizes(), 2.0, 2)
+    base = BiasSizes()
+    assert scaled.replicas == 2
+    assert scaled.w_mirror_p / scaled.l_mirror_p == pytest.approx(base.w_mirror_p / base.l_mirror_p, rel=0.01)
+    assert mismatch.mirror_factor(scaled) == pytest.approx(2.0, rel=0.01)
+    assert (scaled.w_pair, scaled.l_pair) == (base.w_pair, base.l_pair)
 
 
 # Decks and their output
 
 def test_mask_keeps_the_named_devices():
-    text = mismatch.masked(common.standin(SIZES), {"XLOAD"})
+    text = mismatch.masked(cells.build("pfscl_bias", SIZES).spice(), {"XMRL1", "XRDT"})
     lines = {line.split()[0]: line for line in text.splitlines()}
-    assert not lines["XLOAD"].endswith("mm_ok=0")
-    for name in ("XUPPER", "XLOWER", "XTAIL"):
+    assert not lines["XMRL1"].endswith("mm_ok=0")
+    assert not lines["XRDT"].endswith("mm_ok=0")
+    for name in ("XMRL2", "XMRU1", "XMRT4", "XMIA", "XRDB"):
         assert lines[name].endswith("mm_ok=0")
-    assert "mm_ok" not in lines["BLOOP"]
-    assert mismatch.masked(common.standin(SIZES), None) == common.standin(SIZES)
+    assert "mm_ok" not in lines[".subckt"]
+    assert mismatch.masked(cells.build("pfscl_bias", SIZES).spice(), None) == cells.build("pfscl_bias", SIZES).spice()
 
 
 def test_every_group_names_a_device():
     cell = cells.build("pfscl_buf_1", SIZES)
-    names = {line.split()[0] for line in (cell.spice() + common.standin(SIZES)).splitlines() if line.startswith("X")}
+    names = {line.split()[0] for line in cell.spice().splitlines() if line.startswith("X")}
     grouped = [name for _, keep in mismatch.groups(cell) for name in keep]
     assert sorted(grouped) == sorted(names)
+
+
+@pytest.mark.parametrize("replicas", [1, 4])
+def test_every_bias_device_in_one_group(replicas):
+    bias = cells.build("pfscl_bias", SIZES, BiasSizes(replicas=replicas))
+    names = {f"X{device.name}" for device in bias.devices}
+    grouped = [name for _, keep in mismatch.bias_groups(bias) for name in keep]
+    assert sorted(grouped) == sorted(names)
+    assert len([name for name in grouped if name.startswith("XMRT")]) == replicas
+    assert mismatch.amplifier_lines(bias) == {"XMIA", "XMIB", "XMPA", "XMPB", "XMPC", "XMPD", "XMNM", "XMNO"}
+
+
+def test_bias_device_of_no_group_fails():
+    bias = cells.build("pfscl_bias", SIZES)
+    bias.devices = [dataclasses.replace(device, role="spare") if device.name == "XMSK"[1:] else device
+                    for device in bias.devices]
+    with pytest.raises(MismatchError, match="XMSK fall in no bias group"):
+        mismatch.bias_groups(bias)
 
 
 def test_output_without_its_figures_fails():
@@ -181,9 +354,9 @@ def test_delay_refuses_a_crossing_before_its_trigger(monkeypatch):
 
 # Against a second simulation
 
-def single_sample(corner, sizes, level, seed, folder):
-    """One buffer and its bias in a process of its own, as sign-off runs a sample."""
-    deck = mismatch.sample_deck(corner, sizes, level, 1, seed)
+def single_sample(corner, sizes, level, vbn, seed, folder):
+    """One buffer on a VBN source in a process of its own."""
+    deck = mismatch.cell_deck(corner, sizes, level, vbn, 1, seed)
     return mismatch.read_zeros(spice.run(deck, folder, name="single"), 1)[0]
 
 
@@ -192,8 +365,10 @@ def test_sigma_against_single_sample_runs(tmp_path):
     corner = kit.TYPICAL
     level = design.levels(corner, 0.4)
     sizes = mismatch.scale(SIZES, (4.0, 2.0))
-    batched = mismatch.spread(corner, sizes, level, tmp_path / "batched")
-    singles = [single_sample(corner, sizes, level, 20000 + seed, tmp_path / f"single{seed}") for seed in range(100)]
+    vbn = mismatch.nominal(corner, sizes, BiasSizes(), level, tmp_path / "nominal").vbn
+    batched = mismatch.cell_spread(corner, sizes, level, vbn, tmp_path / "batched")
+    singles = [single_sample(corner, sizes, level, vbn, 20000 + seed, tmp_path / f"single{seed}")
+               for seed in range(100)]
     other = Spread.of(corner.name, singles, level.high_zero)
     print(f"batched sigma {batched.sigma * 1e3:.2f} mV, single {other.sigma * 1e3:.2f} mV; "
           f"means {batched.mean:.4f} V and {other.mean:.4f} V")
@@ -203,21 +378,53 @@ def test_sigma_against_single_sample_runs(tmp_path):
 
 
 def test_groups_add_in_quadrature(tmp_path):
-    print("split by device group against the total at loads x4 and tail x2, typical corner")
+    print("split by device group against the gate's own and the bias cell's totals, typical corner")
     corner = kit.TYPICAL
     level = design.levels(corner, 0.4)
     sizes = mismatch.scale(SIZES, (4.0, 2.0))
-    count = mismatch.SPLIT_SAMPLES
-    total = mismatch.spread(corner, sizes, level, tmp_path / "total", count, mismatch.SPLIT_SEED).sigma
-    groups = mismatch.split(corner, sizes, level, tmp_path / "split")
-    squares = sum(sigma ** 2 for _, sigma in groups)
-    print(f"total {total * 1e3:.2f} mV, root sum of squares {math.sqrt(squares) * 1e3:.2f} mV")
-    for name, sigma in groups:
-        print(f"  {name}: {sigma * 1e3:.2f} mV")
+    bias = BiasSizes()
+    count = 60
+    vbn = mismatch.nominal(corner, sizes, bias, level, tmp_path / "nominal").vbn
+    own = mismatch.cell_spread(corner, sizes, level, vbn, tmp_path / "own", count, mismatch.SPLIT_SEED).sigma
+    pairs = mismatch.bias_samples(corner, sizes, bias, level, count, mismatch.SPLIT_SEED, tmp_path / "bias")
+    shared = statistics.stdev([zero for zero, _ in pairs])
+    groups = mismatch.split(corner, sizes, bias, level, vbn, tmp_path / "split", count)
+    for totals, names in ((own, [name for name, _ in groups if not name.startswith("bias cell")]),
+                          (shared, [name for name, _ in groups if name.startswith("bias cell")])):
+        sigmas = [sigma for name, sigma in groups if name in names]
+        squares = sum(sigma ** 2 for sigma in sigmas)
+        print(f"total {totals * 1e3:.2f} mV, root sum of squares {math.sqrt(squares) * 1e3:.2f} mV")
+        for name in names:
+            print(f"  {name}: {dict(groups)[name] * 1e3:.2f} mV")
 
-    # each variance estimate from n samples has a relative spread of sqrt(2 / (n - 1))
-    spread_of_difference = math.sqrt(2 / (count - 1)) * math.sqrt(sum(sigma ** 4 for _, sigma in groups) + total ** 4)
-    assert abs(squares - total ** 2) <= 3 * spread_of_difference
+        # each variance estimate from n samples has a relative spread of sqrt(2 / (n - 1))
+        spread_of_difference = math.sqrt(2 / (count - 1)) * math.sqrt(sum(sigma ** 4 for sigma in sigmas) + totals ** 4)
+        assert abs(squares - totals ** 2) <= 3 * spread_of_difference
+
+
+def test_bias_share_against_slope_times_vbn_spread(tmp_path):
+    print("bias share at slow_1p08V_m40C, 40 samples, against the slope from a DC step and the spread of VBN")
+    corner = kit.corner("slow_1p08V_m40C")
+    level = design.levels(corner, 0.4)
+    sizes = mismatch.scale(SIZES, (4.0, 2.0))
+    bias = BiasSizes()
+    point = mismatch.nominal(corner, sizes, bias, level, tmp_path / "nominal")
+    share = mismatch.bias_share(corner, sizes, bias, level, point.slope, tmp_path / "bias", count=40,
+                                seed=mismatch.FINAL_SEED)
+    print(f"slope {point.slope:.2f} V/V, VBN sigma {share.vbn_sigma * 1e3:.3f} mV: "
+          f"{share.estimate * 1e3:.2f} mV against {share.spread.sigma * 1e3:.2f} mV sampled")
+    assert point.slope < 0
+    assert mismatch.check_agreement(share).agrees
+
+    # the slope again from two operating points of the buffer on a VBN source, 10 mV apart
+    zeros = []
+    for step in (-0.005, 0.005):
+        deck = mismatch.cell_deck(corner, sizes, level, point.vbn + step, 1, 1)
+        deck = deck.replace(spice.header(corner, mismatch=True).rstrip(), spice.header(corner).rstrip())
+        zeros.append(mismatch.read_zeros(spice.run(deck, tmp_path / f"step{step}", name="step"), 1)[0])
+    slope = (zeros[1] - zeros[0]) / 0.01
+    print(f"slope from 10 mV apart {slope:.2f} V/V")
+    assert slope == pytest.approx(point.slope, rel=0.05)
 
 
 def test_delay_against_waveform(tmp_path):

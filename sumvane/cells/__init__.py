@@ -23,6 +23,9 @@ def lookup(name):
     return TOPOLOGIES[name]
 
 
-def build(name, sizes):
-    """The topology of one library cell at the given stage sizes."""
-    return lookup(name).cell(sizes, name)
+def build(name, sizes, bias_sizes=None):
+    """The topology of one library cell at the given stage sizes, and pfscl_bias at its own sizes."""
+    module = lookup(name)
+    if module is bias and bias_sizes is not None:
+        return module.cell(sizes, name, bias=bias_sizes)
+    return module.cell(sizes, name)

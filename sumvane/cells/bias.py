@@ -1,9 +1,11 @@
 # pfscl_bias, the replica-bias loop of a row segment
 #
-# Sizing: the replica copies the fundamental stage at the design procedure's
-# sizes, so it tracks the loads and the stack of every gate on its VBN. The
-# amplifier, divider, start-up branch and VBN capacitor are sized in the bias
-# design note (doc/bias.rst), whose figures come from benches/bias.sp.
+# Sizing: the replica is k unit stacks of the fundamental stage at the design
+# procedure's sizes, their outputs joined, so it tracks the loads and the stack
+# of every gate on its VBN and its mismatch falls by the square root of k. The
+# mismatch step chooses k and the mirror sizes (make size). The amplifier's pair,
+# divider, start-up branch and VBN capacitor are sized in the bias design note
+# (doc/bias.rst), whose figures come from benches/bias.sp.
 
 from dataclasses import dataclass
 
@@ -40,9 +42,18 @@ class BiasSizes:
     w_cap: float = 8.0
     l_cap: float = 5.0
     cap_fingers: int = 5
+    # unit stacks of the replica, each a load, two switches and a drive-1 tail
+    replicas: int = 4
+
+    def __post_init__(self):
+        if not isinstance(self.replicas, int) or isinstance(self.replicas, bool) or self.replicas < 1:
+            raise ValueError(f"the bias topology needs one or more replica stacks, not {self.replicas!r}")
 
 
 SIZES = BiasSizes()
+
+# the replica's unit stacks, by their devices and inner nets
+REPLICA_ROLES = ("replica_load", "replica_upper", "replica_lower", "replica_tail")
 
 
 def ota_tail_width(stage):
@@ -59,11 +70,15 @@ def cell(sizes, name="pfscl_bias", bias=SIZES):
         result.devices.append(Device(device, model, drain, gate, source, bulk, width, length, fingers,
                                      "bias", role))
 
-    # replica of the two-level stack: a load, two switches held on, the tail on VBN
-    mos("MRL", PMOS, "R", "VSS", "VDD", sizes.w_p, sizes.l_p, load_fingers(sizes.w_p), "replica_load")
-    mos("MRU", NMOS, "R", "VDD", "M", sizes.w_n, sizes.l_n, role="replica_upper")
-    mos("MRW", NMOS, "M", "VDD", "T", sizes.w_n, sizes.l_n, role="replica_lower")
-    mos("MRT", NMOS, "T", "VBN", "VSS", sizes.w_tail, sizes.l_tail, tail_fingers(sizes.w_tail), "replica_tail")
+    # replica of the two-level stack in k unit stacks, their outputs joined on R:
+    # a load, two switches held on, the tail on VBN, each like a gate's own
+    for index in range(1, bias.replicas + 1):
+        middle, tail = f"M{index}", f"T{index}"
+        mos(f"MRL{index}", PMOS, "R", "VSS", "VDD", sizes.w_p, sizes.l_p, load_fingers(sizes.w_p), "replica_load")
+        mos(f"MRU{index}", NMOS, "R", "VDD", middle, sizes.w_n, sizes.l_n, role="replica_upper")
+        mos(f"MRW{index}", NMOS, middle, "VDD", tail, sizes.w_n, sizes.l_n, role="replica_lower")
+        mos(f"MRT{index}", NMOS, tail, "VBN", "VSS", sizes.w_tail, sizes.l_tail, tail_fingers(sizes.w_tail),
+            "replica_tail")
 
     # divider: REF sits two thirds of VDD above VSS, one swing below VDD
     for device, plus, minus, role in (("RDT", "VDD", "REF", "divider_top"),

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import kit, spice
 from ..cells.topology import snap
-from .common import SEARCH_STEPS, DesignError, levels, reference
+from .common import SEARCH_STEPS, DesignError, bias_point, levels, reference
 from .equations import W_MIN
 from .transfer import CONST_VECTORS, cell_lines, evaluate_lines
 
@@ -16,14 +16,14 @@ CENTRE_RANGE = (W_MIN, 12.0)
 WINDOW_FIGURES = ("lower_at_least", "upper_at_least", "lower_at_most", "upper_at_most", "lower", "upper")
 
 
-def window_deck(corner, sizes, level):
+def window_deck(corner, sizes, level, point):
     cell = reference(sizes)
     evaluate = evaluate_lines(cell, level)
     low, high = CENTRE_RANGE
     lines = [
         f"* centre transistor bounds at {corner.name}",
         spice.header(corner).rstrip(),
-        cell_lines(cell, sizes, level),
+        cell_lines(cell, level, point),
         ".control",
         "setplot const",
         *[f"let {name} = 0" for name in CONST_VECTORS],
@@ -127,12 +127,13 @@ def check_centre(width, lower, upper):
     return width
 
 
-def bound_centre(sizes, v_swing, folder):
+def bound_centre(sizes, v_swing, folder, bias_sizes=None):
     """M3 bounds at every corner, one ngspice process per corner, and their window."""
     def run(corner):
         print(f"bounding the centre transistor at {corner.name}", flush=True)
         level = levels(corner, v_swing)
-        output = spice.run(window_deck(corner, sizes, level), Path(folder) / corner.name, name="window")
+        point = bias_point(corner, sizes, level, Path(folder) / corner.name, bias_sizes)
+        output = spice.run(window_deck(corner, sizes, level, point), Path(folder) / corner.name, name="window")
         return read_bounds(corner.name, output)
 
     with ThreadPoolExecutor(len(kit.CORNERS)) as pool:

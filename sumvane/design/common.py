@@ -1,6 +1,9 @@
 # Levels, bias and the reference cell
 
-from .. import bias, cells, kit
+from dataclasses import dataclass, replace
+
+from .. import cells, kit, spice
+from ..cells.bias import BiasSizes
 
 NOISE_MARGIN_SHARE = 0.20
 
@@ -27,38 +30,78 @@ def levels(corner, v_swing):
     return Levels(corner.vdd, v_swing * corner.vdd / kit.TYPICAL.vdd)
 
 
-# Ideal bias loop of the design decks. The stage is sized before pfscl_bias
-# exists at its sizes, so VBN comes from a replica held one swing below VDD by
-# a behavioural loop. Gain is in V of VBN per V of replica error; the replica's
-# drop settles 0.7 mV to 3.0 mV above one swing over the four corners.
-STANDIN = "sumvane_bias_standin"
-LOOP_GAIN = 100
-LOOP_RESISTANCE = "100k"
-LOOP_CAPACITANCE = "10p"
+# VBN of the design decks comes from pfscl_bias itself, at the bias sizes under
+# design, on a supply of its own so that the cell's supply carries only its tail.
+BIAS = "pfscl_bias"
+BIAS_NODESET = 0.45
 
 
-def standin(sizes, fingers=None):
-    """Replica of the two-level stack held one swing below VDD by an ideal loop."""
+def bias_cell(sizes, bias_sizes=None, fingers=None):
+    """pfscl_bias at the stage sizes; fingers overrides the replica tails' finger count."""
+    cell = cells.build(BIAS, sizes, bias_sizes or BiasSizes())
+    if fingers is not None:
+        cell.devices = [replace(device, fingers=fingers) if device.role == "replica_tail" else device
+                        for device in cell.devices]
+    return cell
+
+
+def replica_tails(cell):
+    """Names of the replica's tail transistors in the bias cell."""
+    return [device.name for device in cell.devices if device.role == "replica_tail"]
+
+
+def bias_lines(sizes, level, fingers=None, bias_sizes=None):
+    """VBN from pfscl_bias on its own supply VBIAS."""
     return "\n".join([
-        f".subckt {STANDIN} VBN VDD VSS",
-        *bias.replica(sizes, "R", fingers),
-        # Hold VBN between VSS and VDD, so the loop has no zero-current state, and give
-        # it a dominant pole far under those of the replica, so it settles in transients
-        f"BLOOP CONTROL VSS V=v(VDD,VSS)/2*(1+tanh({LOOP_GAIN}*(v(VDD,VSS)/3-v(VDD,R))))",
-        f"RLOOP CONTROL VBN {LOOP_RESISTANCE}",
-        f"CLOOP VBN VSS {LOOP_CAPACITANCE}",
-        f".ends {STANDIN}",
+        # Start the operating point near the loop's working state, so that Newton does
+        # not fall back on the loop's zero-current state
+        ".options itl2=400",
+        bias_cell(sizes, bias_sizes, fingers).spice().rstrip(),
+        f"VBIAS vbias 0 {level.vdd:g}",
+        f"XBIAS vbn vbias 0 {BIAS}",
+        f".nodeset v(vbn)={BIAS_NODESET:g}",
+    ])
+
+
+@dataclass(frozen=True)
+class BiasPoint:
+    """VBN of pfscl_bias without mismatch, and the current of one unit stack of its replica."""
+
+    corner: str
+    vbn: float
+    replica: float
+
+
+def bias_point_deck(corner, sizes, level, bias_sizes=None):
+    tail = replica_tails(bias_cell(sizes, bias_sizes))[0].lower()
+    return "\n".join([
+        f"* VBN of {BIAS} at {corner.name}",
+        spice.header(corner, resistors=True).rstrip(),
+        bias_lines(sizes, level, bias_sizes=bias_sizes),
+        ".control",
+        "op",
+        "let vbn = v(vbn)",
+        f"let replica = @n.xbias.x{tail}.nsg13_lv_nmos[ids]",
+        "print vbn replica",
+        ".endc",
+        ".end",
         "",
     ])
 
 
-def bias_lines(sizes, level, fingers=None):
-    """VBN from the ideal bias on a supply of its own, so the cell's supply carries only its tail."""
-    return "\n".join([
-        standin(sizes, fingers).rstrip(),
-        f"VBIAS vbias 0 {level.vdd:g}",
-        f"XBIAS vbn vbias 0 {STANDIN}",
-    ])
+def bias_point(corner, sizes, level, folder, bias_sizes=None):
+    """The bias cell's operating point. A DC deck takes VBN from a source at this value, because
+    the cell draws no DC current from VBN and every sweep would otherwise start the loop again."""
+    output = spice.run(bias_point_deck(corner, sizes, level, bias_sizes), folder, name="bias")
+    values = spice.figures(output, ["vbn", "replica"])
+    if not 0 < values["vbn"] < level.vdd or not values["replica"] > 0:
+        raise DesignError(f"{BIAS} at {corner.name} settles at VBN = {values['vbn']:.4f} V with "
+                          f"{values['replica'] * 1e6:.2f} uA in a replica stack, so its loop has not started")
+    return BiasPoint(corner.name, values["vbn"], values["replica"])
+
+
+def vbn_lines(point):
+    return f"VVBN vbn 0 {point.vbn:.9g}"
 
 
 def reference(sizes):

@@ -1,9 +1,10 @@
 # The design procedure
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 
 from .. import kit
+from ..cells.bias import BiasSizes
 from ..cells.topology import StageSizes
 from . import mismatch
 from .centre import bound_centre, choose_centre
@@ -37,6 +38,8 @@ class Design:
 
     equations: Equations
     sizes: StageSizes = None
+    bias: BiasSizes = None
+    start: StageSizes = None
     tail: TailStep = None
     bounds: list = field(default_factory=list)
     window: tuple = None
@@ -46,6 +49,7 @@ class Design:
     refusal: str = ""
     load_shortfalls: list = field(default_factory=list)
     mismatch: object = None
+    committed: str = ""
 
 
 def refuse(result, error):
@@ -53,7 +57,8 @@ def refuse(result, error):
     return DesignError(str(error), result)
 
 
-def design(fits, i_ss=20e-6, noise_margin=0.10, gain=2.0, kit_name=kit.KIT, folder="build/design"):
+def start(fits, i_ss=20e-6, noise_margin=0.10, gain=2.0, kit_name=kit.KIT, folder="build/design"):
+    """Equations, tail step and centre window: the sizes that the mismatch search starts from."""
     kit.kit_dir(kit_name)
     check_inputs(noise_margin, gain)
     missing = [corner.name for corner in kit.CORNERS if corner.name not in fits]
@@ -68,7 +73,7 @@ def design(fits, i_ss=20e-6, noise_margin=0.10, gain=2.0, kit_name=kit.KIT, fold
         w_n=equations.w_n, l_n=equations.l_n, w_centre=equations.w_n, l_centre=L_MIN,
         w_p=equations.w_p, l_p=equations.l_p, w_tail=TAIL_RANGE[1], l_tail=TAIL_LENGTH,
     )
-    result = Design(equations=equations)
+    result = Design(equations=equations, bias=BiasSizes())
 
     # size the tail
     print(f"sizing the tail at {TAIL_CORNER}", flush=True)
@@ -78,25 +83,57 @@ def design(fits, i_ss=20e-6, noise_margin=0.10, gain=2.0, kit_name=kit.KIT, fold
     # bound the centre transistor at the sizes of the equations
     try:
         result.bounds, result.window = bound_centre(sizes, equations.v_swing, folder)
-        sizes = replace(sizes, w_centre=choose_centre(*result.window))
     except DesignError as error:
         raise refuse(result, error) from None
+    result.start = replace(sizes, w_centre=choose_centre(*result.window))
+    return result
+
+
+def finish(result, fits, folder):
+    """Predictions at the final sizes, and the load headroom there and at the sizes of the equations."""
+    v_swing = result.equations.v_swing
+    result.predictions = [predict(fits[corner.name], result.sizes, v_swing) for corner in kit.CORNERS]
+    result.loads = measure_loads(result.sizes, v_swing, folder, "load")
+    result.loads_equations = measure_loads(result.start, v_swing, folder, "load_equations")
+    result.load_shortfalls = check_load(result.loads)
+    return result
+
+
+def design(fits, i_ss=20e-6, noise_margin=0.10, gain=2.0, kit_name=kit.KIT, folder="build/design"):
+    """The whole procedure with the mismatch search (make size)."""
+    folder = Path(folder)
+    result = start(fits, i_ss, noise_margin, gain, kit_name, folder)
+    sizes, v_swing = result.start, result.equations.v_swing
 
     # scale loads and tail against mismatch, then bound the centre transistor again at their sizes
     try:
-        result.mismatch = mismatch.size_for_mismatch(sizes, equations.v_swing, folder / "mismatch")
-        sizes = result.mismatch.sizes
-        result.bounds, result.window = bound_centre(sizes, equations.v_swing, folder)
+        result.mismatch = mismatch.size_for_mismatch(sizes, v_swing, folder / "mismatch")
+        sizes, result.bias = result.mismatch.sizes, result.mismatch.bias
+        result.bounds, result.window = bound_centre(sizes, v_swing, folder, result.bias)
         sizes = replace(sizes, w_centre=choose_centre(*result.window))
-        mismatch.confirm_mismatch(result.mismatch, sizes, equations.v_swing, folder / "mismatch")
+        result.sizes = sizes
+        result.predictions = [predict(fits[corner.name], sizes, v_swing) for corner in kit.CORNERS]
+        mismatch.confirm_mismatch(result.mismatch, sizes, v_swing, folder / "mismatch")
     except (DesignError, mismatch.MismatchError) as error:
         result.sizes = sizes
         raise refuse(result, error) from None
-    result.sizes = sizes
-    result.predictions = [predict(fits[corner.name], sizes, equations.v_swing) for corner in kit.CORNERS]
+    return finish(result, fits, folder)
 
-    # check load headroom at every corner, at the final sizes and at those of the equations
-    result.loads = measure_loads(sizes, equations.v_swing, folder, "load")
-    result.loads_equations = measure_loads(result.mismatch.base, equations.v_swing, folder, "load_equations")
-    result.load_shortfalls = check_load(result.loads)
-    return result
+
+def differences(found, committed):
+    return [f"{item.name} {getattr(found, item.name):g} against {getattr(committed, item.name):g} um"
+            for item in fields(StageSizes) if getattr(found, item.name) != getattr(committed, item.name)]
+
+
+def rebuild(fits, committed, i_ss=20e-6, noise_margin=0.10, gain=2.0, kit_name=kit.KIT, folder="build/design"):
+    """The cheap steps again, checked against the sizes that the committed search started from,
+    and the committed sizes with their predictions and load headroom."""
+    revision, started, stage, bias = committed
+    result = start(fits, i_ss, noise_margin, gain, kit_name, folder)
+    changed = differences(result.start, started)
+    if changed:
+        raise refuse(result, "the fit and the equations now give other starting sizes than the committed "
+                             f"mismatch search (commit {revision}) started from: {'; '.join(changed)}. "
+                             "Run make size again.")
+    result.sizes, result.bias, result.committed = stage, bias, revision
+    return finish(result, fits, folder)

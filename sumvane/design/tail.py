@@ -5,7 +5,7 @@ from dataclasses import dataclass, replace
 
 from .. import kit, spice
 from ..cells.topology import NMOS, PMOS, load_fingers, tail_fingers
-from .common import SEARCH_STEPS, DesignError, bias_lines, levels
+from .common import SEARCH_STEPS, DesignError, bias_cell, bias_lines, levels, replica_tails
 from .equations import W_MIN
 
 # Long channel, drain kept 0.1 V above the model's saturation voltage
@@ -28,13 +28,22 @@ class TailStep:
     current: float
 
 
-def tail_deck(corner, sizes, level, fingers=TAIL_SEARCH_FINGERS):
+def alter_lines(bias):
+    """Set the stack's tail, the replica's tails and the amplifier's one-finger tail to const.metres."""
+    lines = ["alter @n.xtail.nsg13_lv_nmos[w] = $&metres"]
+    lines += [f"alter @n.xbias.x{name.lower()}.nsg13_lv_nmos[w] = $&metres" for name in replica_tails(bias)]
+    amplifier = bias.device("bias", "amplifier_tail").name.lower()
+    return lines + ["let finger = metres / fingers", f"alter @n.xbias.x{amplifier}.nsg13_lv_nmos[w] = $&finger"]
+
+
+def tail_deck(corner, sizes, level, fingers=TAIL_SEARCH_FINGERS, bias_sizes=None):
     limit = TAIL_MARGIN
+    bias = bias_cell(sizes, bias_sizes, fingers)
     lines = [
         f"* tail headroom of a two-level stack at {corner.name}",
-        spice.header(corner).rstrip(),
+        spice.header(corner, resistors=True).rstrip(),
         # The search alters w only, so it keeps the finger count the layout will draw
-        bias_lines(sizes, level, fingers=fingers),
+        bias_lines(sizes, level, fingers=fingers, bias_sizes=bias_sizes),
         "* load, two switches fully on, tail",
         f"VDD vdd 0 {corner.vdd:g}",
         f"VON on 0 {level.low_one:.6g}",
@@ -44,6 +53,7 @@ def tail_deck(corner, sizes, level, fingers=TAIL_SEARCH_FINGERS):
         f"XTAIL tail vbn 0 0 {NMOS} w={sizes.w_tail:.3f}u l={sizes.l_tail:.3f}u ng={fingers}",
         ".control",
         "setplot const",
+        f"let fingers = {fingers}",
         f"let lo = ln({TAIL_RANGE[0]:g})",
         f"let hi = ln({TAIL_RANGE[1]:g})",
         "let width = 0",
@@ -52,8 +62,7 @@ def tail_deck(corner, sizes, level, fingers=TAIL_SEARCH_FINGERS):
         "  setplot const",
         "  let width = exp((lo + hi) / 2)",
         "  let metres = width * 1e-6",
-        "  alter @n.xtail.nsg13_lv_nmos[w] = $&metres",
-        "  alter @n.xbias.xtail.nsg13_lv_nmos[w] = $&metres",
+        *["  " + line for line in alter_lines(bias)],
         "  op",
         "  let headroom = v(tail) - @n.xtail.nsg13_lv_nmos[vdss]",
         f"  let const.ok = headroom ge {limit:g}",
@@ -67,8 +76,7 @@ def tail_deck(corner, sizes, level, fingers=TAIL_SEARCH_FINGERS):
         "setplot const",
         "let tail_width = exp(hi)",
         "let metres = tail_width * 1e-6",
-        "alter @n.xtail.nsg13_lv_nmos[w] = $&metres",
-        "alter @n.xbias.xtail.nsg13_lv_nmos[w] = $&metres",
+        *alter_lines(bias),
         "op",
         "let tail_drain = v(tail)",
         "let tail_vdss = @n.xtail.nsg13_lv_nmos[vdss]",
@@ -83,12 +91,12 @@ def tail_deck(corner, sizes, level, fingers=TAIL_SEARCH_FINGERS):
     return "\n".join(lines)
 
 
-def size_tail(sizes, v_swing, folder, length=TAIL_LENGTH, fingers=TAIL_SEARCH_FINGERS):
+def size_tail(sizes, v_swing, folder, length=TAIL_LENGTH, fingers=TAIL_SEARCH_FINGERS, bias_sizes=None):
     """Least tail width that keeps TAIL_MARGIN above saturation in a two-level stack."""
     corner = kit.corner(TAIL_CORNER)
     level = levels(corner, v_swing)
     start = replace(sizes, w_tail=TAIL_RANGE[1], l_tail=length)
-    output = spice.run(tail_deck(corner, start, level, fingers), folder, name="tail")
+    output = spice.run(tail_deck(corner, start, level, fingers, bias_sizes), folder, name="tail")
     values = spice.figures(output, ["tail_width", "tail_drain", "tail_vdss", "switch_vgs", "tail_current"])
     if values["tail_drain"] - values["tail_vdss"] < TAIL_MARGIN:
         raise DesignError(
@@ -107,15 +115,15 @@ def size_tail(sizes, v_swing, folder, length=TAIL_LENGTH, fingers=TAIL_SEARCH_FI
     )
 
 
-def fit_tail(sizes, v_swing, folder):
+def fit_tail(sizes, v_swing, folder, bias_sizes=None):
     """The tail step again at the scaled tail's length, with the fingers its width will be drawn in."""
     fingers = tail_fingers(sizes.w_tail)
-    step = size_tail(sizes, v_swing, folder, length=sizes.l_tail, fingers=fingers)
+    step = size_tail(sizes, v_swing, folder, length=sizes.l_tail, fingers=fingers, bias_sizes=bias_sizes)
 
     # search once more where the width moved to another finger count
     if tail_fingers(step.w) != fingers:
         fingers = tail_fingers(step.w)
-        step = size_tail(sizes, v_swing, folder, length=sizes.l_tail, fingers=fingers)
+        step = size_tail(sizes, v_swing, folder, length=sizes.l_tail, fingers=fingers, bias_sizes=bias_sizes)
         if tail_fingers(step.w) != fingers:
             raise DesignError(f"the tail at L = {sizes.l_tail:g} um settles on no finger count: "
                               f"{step.w:.3f} um needs {tail_fingers(step.w)} fingers, searched with {fingers}")

@@ -4,20 +4,20 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit, spice
-from .common import DesignError, bias_lines, instance, levels, reference, stage_device
+from .common import DesignError, bias_point, instance, levels, reference, stage_device, vbn_lines
 
 SWEEP_POINTS_PER_SWING = 400
 
 SWEEP_FIGURES = ("nml", "nmh", "unity", "peak", "trip")
-CONST_VECTORS = ("wc", "metres", "hold", "reach", "tail_current", "tail_drain", "reference",
+CONST_VECTORS = ("wc", "metres", "hold", "reach", "tail_current", "tail_drain",
                  *SWEEP_FIGURES, *[f"{name}_{direction}" for name in SWEEP_FIGURES for direction in ("rise", "fall")],
                  "hysteresis", "lower_ok", "upper_ok", "lo", "hi")
 
 
-def cell_lines(cell, sizes, level):
+def cell_lines(cell, level, point):
     return "\n".join([
         cell.spice().rstrip(),
-        bias_lines(sizes, level),
+        vbn_lines(point),
         "* cell on its own supply, so its current is the tail current",
         f"VDUT vdut 0 {level.vdd:g}",
         f"VA a 0 {level.high_zero:.6g}",
@@ -63,7 +63,6 @@ def evaluate_lines(cell, level):
                 f"let const.reach = vecmax(v(x) * {near.format(f'{level.low_one:.6g}')})",
                 f"let const.tail_current = vecmax(-i(VDUT) * {near.format(f'{level.high_zero:.6g}')})",
                 f"let const.tail_drain = vecmax(v(xdut.{tail_node}) * {near.format(f'{level.high_zero:.6g}')})",
-                "let const.reference = vecmax(-i(VBIAS))",
             ]
         else:
             lines.append(f"let trip = vecmax(v(a) - 10 * (1 - (v(x) lt {middle:.6g})))")
@@ -111,16 +110,16 @@ class Measurement:
         return min(self.low_margin, self.high_margin)
 
 
-MEASURED = ("hold", "reach", "peak", "hysteresis", "nml", "nmh", "unity", "tail_current", "reference",
+MEASURED = ("hold", "reach", "peak", "hysteresis", "nml", "nmh", "unity", "tail_current",
             "tail_drain", "nml_rise", "nml_fall", "nmh_rise", "nmh_fall")
 
 
-def measure_deck(corner, sizes, level):
+def measure_deck(corner, sizes, level, point):
     cell = reference(sizes)
     return "\n".join([
         f"* {cell.name} transfer at {corner.name}",
         spice.header(corner).rstrip(),
-        cell_lines(cell, sizes, level),
+        cell_lines(cell, level, point),
         ".control",
         "setplot const",
         *[f"let {name} = 0" for name in CONST_VECTORS],
@@ -133,14 +132,15 @@ def measure_deck(corner, sizes, level):
     ])
 
 
-def measure(sizes, v_swing, folder):
+def measure(sizes, v_swing, folder, bias_sizes=None):
     """Transfer figures of the reference cell at every corner, one ngspice process each."""
     name = reference(sizes).name
     results = []
     for corner in kit.CORNERS:
         print(f"measuring {name} at {corner.name}", flush=True)
         level = levels(corner, v_swing)
-        output = spice.run(measure_deck(corner, sizes, level), Path(folder) / corner.name, name="measure")
+        point = bias_point(corner, sizes, level, Path(folder) / corner.name, bias_sizes)
+        output = spice.run(measure_deck(corner, sizes, level, point), Path(folder) / corner.name, name="measure")
         values = spice.figures(output, MEASURED)
         if values["unity"] < 0.5:
             raise DesignError(f"{name} at {corner.name} has no unity-gain point on one of its sweeps")
@@ -149,7 +149,7 @@ def measure(sizes, v_swing, folder):
             high=values["reach"], gain=values["peak"],
             hysteresis=values["hysteresis"],
             low_margin=values["nml"], high_margin=values["nmh"],
-            tail_current=values["tail_current"], reference=values["reference"],
+            tail_current=values["tail_current"], reference=point.replica,
             tail_drain=values["tail_drain"],
         ))
     return results

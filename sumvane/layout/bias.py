@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field
 
+from ..cells.bias import REPLICA_ROLES
 from ..cells.topology import NMOS, PMOS, RPPD, Device, Resistor
 from . import template
 from .drawing import Drawing
@@ -18,6 +19,8 @@ RESISTORS = (("divider_bottom", "MID", "VSS"),
              ("divider_top", "VDD", "REF"))
 
 # Strips from left to right: band, first column net, roles, and how each role's gate is contacted.
+# A role of the replica stands for its device in every unit stack, so the replica loads share
+# their VDD columns in one strip.
 # Gate styles: rail (poly to a contact under the VBN rail), top (contact over an NMOS channel),
 # bottom (contact under a PMOS channel), vdd (poly up to the VDD rail), vss (poly down to the ptap).
 PMOS_STRIPS = (
@@ -31,15 +34,20 @@ NMOS_STRIPS = (
     ("TO", (("amplifier_tail", "rail"),)),
     ("NM", (("mirror_diode", "top"), ("mirror_output", "top"), ("startup_kick", "top"))),
     ("SU", (("startup_sense", "rail"),)),
-    ("R", (("replica_upper", "vdd"), ("replica_lower", "vdd"), ("replica_tail", "rail"))),
 )
 CAPACITOR = "vbn_capacitor"
 
+# Unit stacks of the replica after the NMOS strips, from their shared output down. Stacks
+# go in pairs, each pair in one strip mirrored about its R column; an odd last stack
+# starts its own strip on R.
+REPLICA_OUTPUT = "R"
+REPLICA_STACK = (("replica_upper", "vdd"), ("replica_lower", "vdd"), ("replica_tail", "rail"))
+
 # Metal2 tracks by net, bottom up; a strap takes a Via1 where its net's track crosses it
 TRACKS = ("NM", "DB", "SU", "R", "REF")
-# Nets joined by a Metal1 bar just over the VBN rail; the other columns of their strips
-# take their contacts one row higher
-LOW_BARS = ("TO", "T", "DA")
+# Nets joined by a Metal1 bar just over the VBN rail, as is the tail node of every replica
+# stack; the other columns of their strips take their contacts one row higher
+LOW_BARS = ("TO", "DA")
 RAIL_NETS = ("VDD", "VBN")
 
 # Bands, in nm from the cell's bottom edge. NMOS channels start over the VBN rail's gate pads.
@@ -75,6 +83,21 @@ PSD_GDS = (14, 0)
 EXTBLOCK_GDS = (111, 0)
 
 
+@dataclass(frozen=True)
+class Stack:
+    """One unit stack of the replica and its own inner nets."""
+
+    load: Device
+    upper: Device
+    lower: Device
+    tail: Device
+    middle: str
+    foot: str
+
+    def device(self, role):
+        return dict(zip(REPLICA_ROLES, (self.load, self.upper, self.lower, self.tail)))[role]
+
+
 @dataclass
 class Island:
     band: str
@@ -85,9 +108,15 @@ class Island:
     right: int = 0
 
 
+def other(device, net):
+    """The far end of a device's channel from net."""
+    return device.source if device.drain == net else device.drain
+
+
 def bias_devices(cell):
-    """The cell's devices by role, every one placed by the plan exactly once."""
-    roles = [role for _, strip in PMOS_STRIPS + NMOS_STRIPS for role, _ in strip] + [CAPACITOR]
+    """The cell's devices by role and the replica's unit stacks, every one placed by the plan exactly once."""
+    roles = [role for _, strip in PMOS_STRIPS + NMOS_STRIPS for role, _ in strip
+             if role not in REPLICA_ROLES] + [CAPACITOR]
     divider = [role for role, _, _ in RESISTORS]
     found = {}
     for role in roles + divider:
@@ -98,11 +127,11 @@ def bias_devices(cell):
     for device in cell.devices:
         if device.stage != STAGE:
             raise LayoutError(f"{cell.name}: no layout plan for {device.name}, which is not in stage {STAGE}")
-        if device.role not in found:
+        if device.role not in found and device.role not in REPLICA_ROLES:
             raise LayoutError(f"{cell.name}: no layout plan for {device.name}, whose role {device.role!r} "
                               "the bias plan does not place")
-    for role in roles:
-        device = found[role]
+    replica = [device for device in cell.devices if device.role in REPLICA_ROLES]
+    for device in [found[role] for role in roles] + replica:
         if not isinstance(device, Device) or device.model not in (NMOS, PMOS):
             raise LayoutError(f"{cell.name}: {device.name} must be {NMOS} or {PMOS}")
         if device.bulk != ("VSS" if device.model == NMOS else "VDD"):
@@ -118,7 +147,48 @@ def bias_devices(cell):
                               f"plan draws {left} and {right}")
         if nm(device, device.w, "w") != RPPD_WIDTH:
             raise LayoutError(f"{device.name}: the plan draws rppd bars 0.5 um wide, not {device.w} um")
-    return found
+    return found, replica_stacks(cell)
+
+
+def replica_stacks(cell):
+    """The replica's unit stacks in the order of their upper switches, each traced from R down to VSS."""
+    load_role, upper_role, lower_role, tail_role = REPLICA_ROLES
+    by_role = {role: [device for device in cell.devices if device.role == role] for role in REPLICA_ROLES}
+    counts = {role: len(devices) for role, devices in by_role.items()}
+    if not by_role[upper_role] or len(set(counts.values())) != 1:
+        raise LayoutError(f"{cell.name}: no layout plan for a replica of " + ", ".join(
+            f"{count} {role}" for role, count in counts.items()) + "; each unit stack needs one of each")
+    for device in by_role[upper_role] + by_role[load_role]:
+        if REPLICA_OUTPUT not in (device.drain, device.source):
+            raise LayoutError(f"{cell.name}: {device.name} is not on the replica's output {REPLICA_OUTPUT}")
+    for load in by_role[load_role]:
+        if {load.drain, load.source} != {REPLICA_OUTPUT, "VDD"}:
+            raise LayoutError(f"{cell.name}: the replica load {load.name} must pull {REPLICA_OUTPUT} up from VDD")
+
+    # trace each stack down its inner nets
+    stacks = []
+    for load, upper in zip(by_role[load_role], by_role[upper_role]):
+        middle = other(upper, REPLICA_OUTPUT)
+        lowers = [device for device in by_role[lower_role] if middle in (device.drain, device.source)]
+        if len(lowers) != 1:
+            raise LayoutError(f"{cell.name}: {upper.name} meets {len(lowers)} lower switches on {middle}, not one")
+        foot = other(lowers[0], middle)
+        tails = [device for device in by_role[tail_role] if foot in (device.drain, device.source)]
+        if len(tails) != 1:
+            raise LayoutError(f"{cell.name}: {lowers[0].name} meets {len(tails)} tails on {foot}, not one")
+        if other(tails[0], foot) != "VSS":
+            raise LayoutError(f"{cell.name}: the replica tail {tails[0].name} must sink {foot} to VSS")
+        stacks.append(Stack(load, upper, lowers[0], tails[0], middle, foot))
+
+    # keep each stack's inner nets its own
+    for stack in stacks:
+        for net, pair in ((stack.middle, {stack.upper.name, stack.lower.name}),
+                          (stack.foot, {stack.lower.name, stack.tail.name})):
+            touching = {device.name for device in cell.devices if net in device.terminals}
+            if touching != pair:
+                raise LayoutError(f"{cell.name}: the inner net {net} of a replica stack reaches "
+                                  + " ".join(sorted(touching)) + f", not only {' '.join(sorted(pair))}")
+    return stacks
 
 
 class BiasLayout:
@@ -129,7 +199,9 @@ class BiasLayout:
 
     def __init__(self, cell):
         self.cell = cell
-        self.devices = bias_devices(cell)
+        self.devices, self.stacks = bias_devices(cell)
+        self.replica = {role: [stack.device(role) for stack in self.stacks] for role in REPLICA_ROLES}
+        self.low_bars = LOW_BARS + tuple(stack.foot for stack in self.stacks)
         self.drawing = Drawing(cell.name)
         self.islands = []
         self.vias = {net: [] for net in TRACKS}
@@ -159,11 +231,15 @@ class BiasLayout:
         self.hop = self.bar_end + RPPD_HEAD + template.METAL1_SPACE
         self.x = self.implant[2] + EXTBLOCK_TO_PSD + template.RULES["pSD.i"] + ISLAND_GAP
 
-    def strip(self, band, first, roles):
+    def entries(self, roles):
+        """The (device, gate style) of each role, a replica role in every stack."""
+        return [(device, style) for role, style in roles
+                for device in (self.replica[role] if role in self.replica else [self.devices[role]])]
+
+    def strip(self, band, first, entries):
         items, net = [], first
         island = Island(band, items)
-        for role, style in roles:
-            device = self.devices[role]
+        for device, style in entries:
             if (device.model == PMOS) != (band == PMOS):
                 raise LayoutError(f"{device.name} is not a {band} device")
             if net not in (device.drain, device.source):
@@ -202,8 +278,8 @@ class BiasLayout:
                 row -= ROW_PITCH
             return rows
         row = max(low + template.CONTACT_IN_ACTIVE, LOW_ROW)
-        if column.net not in LOW_BARS and column.net not in RAIL_NETS \
-                and any(item.net in LOW_BARS for item in island.columns if item is not column):
+        if column.net not in self.low_bars and column.net not in RAIL_NETS \
+                and any(item.net in self.low_bars for item in island.columns if item is not column):
             row = RAISED_ROW
         rows = []
         while row + template.CONTACT + template.CONTACT_IN_ACTIVE <= high or not rows:
@@ -258,7 +334,7 @@ class BiasLayout:
 
     def place_pmos(self):
         for first, roles in PMOS_STRIPS:
-            self.strip(PMOS, first, roles)
+            self.strip(PMOS, first, self.entries(roles))
         pmos = [island for island in self.islands if island.band == PMOS]
         self.nwell = (pmos[0].columns[0].x0 - template.NWELL_OVER_PDIFF,
                       min(gate.bottom for island in pmos for gate in island.gates) - template.NWELL_OVER_PDIFF,
@@ -267,7 +343,17 @@ class BiasLayout:
 
     def place_nmos(self):
         for first, roles in NMOS_STRIPS:
-            self.strip(NMOS, first, roles)
+            self.strip(NMOS, first, self.entries(roles))
+
+        # pair the replica's stacks about a shared R column
+        for index in range(0, len(self.stacks), 2):
+            pair = self.stacks[index:index + 2]
+            down = [(pair[0].device(role), style) for role, style in REPLICA_STACK]
+            if len(pair) == 1:
+                self.strip(NMOS, REPLICA_OUTPUT, down)
+                continue
+            up = [(pair[1].device(role), style) for role, style in REPLICA_STACK]
+            self.strip(NMOS, pair[0].foot, down[::-1] + up)
 
     def place_capacitor(self):
         """The VBN capacitor, its fingers as tall as the ptap's reach allows, every column butted."""
@@ -391,7 +477,7 @@ class BiasLayout:
         if net in TRACKS:
             bottom, top = self.via(net, x0, x1)
             low, high = min(low, bottom), max(high, top)
-        if island.band == PMOS and net in LOW_BARS:
+        if island.band == PMOS and net in self.low_bars:
             low = min(low, LOW_ROW)
         if net in island.joined:
             row = island.pad_rows[net]
@@ -417,7 +503,7 @@ class BiasLayout:
                                for net in island.joined}
             for column in island.columns:
                 self.strap(island, column)
-                if column.net in LOW_BARS and not column.butt:
+                if column.net in self.low_bars and not column.butt:
                     x0, x1 = column.contact_box(column.rows[0])
                     bars.setdefault(column.net, []).append((x0 - template.METAL1_ENDCAP, x1 + template.METAL1_ENDCAP))
             for gate in island.gates:

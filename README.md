@@ -43,7 +43,7 @@ The layout generator (sumvane/layout/cell.py) draws a cell in six steps:
 5. draw the wells, taps and rails;
 6. label the pins in the schematic's order.
 
-pfscl_bias has a layout of its own (sumvane/layout/bias.py), chosen by its cell's `layout = "bias"`. Its plan is a table of strips by device role, and a device or resistor whose role the table does not place is refused. From left to right it places the three rppd divider bars, stacked and 38 um long, then the PMOS mirrors, the replica load and the start-up pull-up under the ntap, then the NMOS strips (amplifier pair, its tail, the NMOS mirror with the start-up kick, the start-up sense and the replica stack), and last the VBN capacitor. Every transistor is drawn at the width, length and finger count of its device, so the replica follows the stage sizes of the design procedure. Nets between strips run on five Metal2 tracks, each labelled with its net in the top cell, and VDD, VSS and VBN are taken from their rails.
+pfscl_bias has a layout of its own (sumvane/layout/bias.py), chosen by its cell's `layout = "bias"`. Its plan is a table of strips by device role, and a device or resistor whose role the table does not place is refused. From left to right it places the three rppd divider bars, stacked and 38 um long, then the PMOS mirrors, the replica's loads in one strip and the start-up pull-up under the ntap, then the NMOS strips (amplifier pair, its tail, the NMOS mirror with the start-up kick, the start-up sense, and the replica's unit stacks in pairs that share their output R), and last the VBN capacitor. Every transistor is drawn at the width, length and finger count of its device, so the replica follows the stage sizes of the design procedure. Nets between strips run on five Metal2 tracks, each labelled with its net in the top cell, and VDD, VSS and VBN are taken from their rails.
 
 Magic writes rppd without its pSD and EXTBlock (14/0 and 111/0), which the kit's rule deck and Magic's own GDS reader need to see the resistor. The layout step therefore adds both around the divider bars to build/gds/pfscl_bias.gds with KLayout (sumvane/layout/gds.py) after Magic has written the file.
 
@@ -80,13 +80,19 @@ The bias bench ramps VDD from 0 to its full value in 1 us, with VBN held at VSS 
 
 The replica's output is probed as v(xbias.r). The net R is labelled in the top cell of pfscl_bias, so the probe also reaches it under a layout fault.
 
-`python -m sumvane loop` opens the loop at the replica tail's gate and writes the loop gain, unity-gain frequency, phase margin and poles at every corner, at the least and greatest fan-out, to doc/bias_loop.rst. `make views` runs it with the other steps.
+`python -m sumvane loop` opens the loop at the gates of the replica's tails and writes the loop gain, unity-gain frequency, phase margin and poles at every corner, at the least and greatest fan-out, to doc/bias_loop.rst. `make views` runs it with the other steps, and it stops the build when the phase margin falls under 60 degrees at any corner and fan-out.
 
 ## Use
 
 On a fresh machine, build the library (installs the package in build/venv, fits the devices, sizes the stages, writes schematics, Verilog, layouts and LEF):
 
     make library
+
+The stage and bias sizes come from design/sizes.toml, which the mismatch step writes. That step samples the gate and pfscl_bias under mismatch at every corner, takes about a quarter of an hour on 8 cores, and does not run in CI. Run it after a change to the design procedure, the kit's models or the bias cell, and commit design/sizes.toml and doc/mismatch.rst, which it writes, with the commit it names:
+
+    make size
+
+The build gives the sizes that the step started from again (the equations, the tail step and the centre window) and stops when they differ from those in design/sizes.toml, so a change that moves them needs `make size` again.
 
 Run the tests, rebuild every view from source, draw and check the two-stage test cell, and sign the core stage off:
 
@@ -118,7 +124,7 @@ A new generated view is one line in `GENERATED` (sumvane/views.py), and it needs
 | path | content |
 | --- | --- |
 | sumvane/cells/ | one module per cell topology (buf.py), the stage kinds (stages.py), devices and stages (topology.py), cells described in TOML (description.py), and the registry (`__init__.py`) |
-| sumvane/design/ | the design procedure: equations 32 to 37 (equations.py), one module per sizing step (tail.py, centre.py, mismatch.py, loads.py), the transfer measurement (transfer.py), the procedure (procedure.py), and the report (report.py, with its text in templates/) |
+| sumvane/design/ | the design procedure: equations 32 to 37 (equations.py), one module per sizing step (tail.py, centre.py, mismatch.py, loads.py), the transfer measurement (transfer.py), the procedure (procedure.py), the committed sizes (sizes.py), and the report (report.py, with its text in templates/) |
 | sumvane/layout/ | the row template and kit rules (template.py), transistor strips (strip.py), the fundamental stage (stage.py), the steps that draw a cell (cell.py), the Magic script and run (drawing.py, magic.py), LEF (lef.py), the bias cell (bias.py), layers added to its GDS (gds.py), KLayout in batch (klayout.py) and the wells of kit neighbours (neighbours.py) |
 | sumvane/devices.py | device fit at every corner |
 | sumvane/bias.py | the loads of the bias bench |
@@ -129,4 +135,5 @@ A new generated view is one line in `GENERATED` (sumvane/views.py), and it needs
 | lef/, verilog/ | committed views |
 | signoff/ | sign-off configurations (core.toml, and two_buffers.toml for the test cell), limits and the pending list |
 | tests/ | unit tests; tests/cases holds own inputs (the two-buffer description, the reference geometry of pfscl_buf_1 and its writer), tests/faults planted faults |
-| doc/ | device fit, design report, bias design note and loop gain, review table and CI budget |
+| design/ | the stage and bias sizes that make size writes (sizes.toml) |
+| doc/ | device fit, design report, mismatch step, bias design note and loop gain, review table and CI budget |
