@@ -3,13 +3,14 @@
 import dataclasses
 import math
 import statistics
+from types import SimpleNamespace
 
 import numpy
 import pytest
 
 from sumvane import cells, design, kit, spice
 from sumvane.cells.bias import BiasSizes
-from sumvane.design import mismatch
+from sumvane.design import mismatch, report
 from sumvane.design.mismatch import MismatchError, Spread
 
 SIZES = cells.StageSizes(w_n=1.045, l_n=0.13, w_centre=1.13, l_centre=0.13,
@@ -279,6 +280,31 @@ def test_amplifier_refused_past_the_mirror_ladder(monkeypatch):
     margin = stub_amplifier(monkeypatch, {1.0: 0.010, 1.25: 0.0095, 1.5: 0.0093, 2.0: 0.0091})
     with pytest.raises(MismatchError, match="no mirror area up to x2"):
         mismatch.size_amplifier(SIZES, BiasSizes(), 4, 0.020, -9.0, 0.4, "unused", margin=margin)
+
+
+def test_search_moves_on_where_no_amplifier_serves(monkeypatch, tmp_path):
+    print("one stack leaves too little phase margin, two stacks pass at the first step")
+    own = Spread("any", 200, LIMIT - 0.1, 0.01, LIMIT)
+    monkeypatch.setattr(mismatch, "fit_tail", lambda sizes, *arguments: SimpleNamespace(w=sizes.w_tail))
+    monkeypatch.setattr(mismatch, "nominal", lambda corner, *arguments: mismatch.Nominal(corner.name, 0.5, 0.7, -9.0))
+    monkeypatch.setattr(mismatch, "cell_spread", lambda corner, *arguments, **keywords: dataclasses.replace(
+        own, corner=corner.name))
+    monkeypatch.setattr(mismatch, "bias_share", lambda corner, *arguments, **keywords: mismatch.BiasShare(
+        Spread(corner.name, 200, 0.7, 0.008, LIMIT), 0.0009, -9.0))
+
+    def amplifier(sizes, bias_sizes, replicas, *arguments):
+        trial = mismatch.AmplifierTrial(replicas, 1.0, 0.003, 0.01, 58.0 if replicas == 1 else 64.0)
+        if replicas == 1:
+            raise mismatch.AmplifierError("leave a phase margin of 58.0 degrees", [trial])
+        return mismatch.mirrors(bias_sizes, 1.0, replicas), [trial]
+
+    monkeypatch.setattr(mismatch, "size_amplifier", amplifier)
+    step = mismatch.size_for_mismatch(SIZES, 0.4, tmp_path)
+    assert step.step == (1.0, 1.0, 2) and step.bias.replicas == 2
+    first = step.tried[0][1][0]
+    assert step.tried[0][0] == (1.0, 1.0, 1) and not first.passes and "58.0 degrees" in first.reason
+    assert [trial.replicas for trial in step.amplifier] == [1, 2]
+    assert "no amplifier" in report.search_table(step)
 
 
 def test_mirrors_keep_their_ratio():

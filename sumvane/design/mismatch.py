@@ -75,6 +75,14 @@ class MismatchError(ValueError):
     pass
 
 
+class AmplifierError(MismatchError):
+    """No mirror serves a count of stacks; trials holds what was tried."""
+
+    def __init__(self, message, trials):
+        super().__init__(message)
+        self.trials = trials
+
+
 def groups(cell):
     """The cell's device groups of the split, by their lines."""
     names = {role: stage_device(cell, role).name for role in ("tail", "input", "centre", "input_load", "output_load")}
@@ -174,12 +182,14 @@ class Total:
     """The cell's own spread at the nominal VBN and the bias cell's share, added in quadrature.
 
     The bias share moves the mean by its samples' mean less the 0 level on the nominal bias.
-    bias is None where the cell's own spread fails alone, so the bias cell was not sampled.
+    bias is None where the cell's own spread fails alone, or where no amplifier serves (reason),
+    so the bias cell was not sampled.
     """
 
     cell: Spread
     bias: Spread = None
     nominal: float = None
+    reason: str = ""
 
     @property
     def corner(self):
@@ -548,13 +558,17 @@ class AmplifierTrial:
 
 
 def phase_margin(sizes, bias_sizes, folder):
-    corner = kit.corner(BIAS_CORNER)
-    return loop.measure(corner, sizes, FANOUT_LEAST, folder, bias_sizes).phase_margin
+    """Least phase margin of the loop at the least fan-out over every corner."""
+    return min(loop.measure(corner, sizes, FANOUT_LEAST, Path(folder) / corner.name, bias_sizes).phase_margin
+               for corner in kit.CORNERS)
 
 
 def size_amplifier(sizes, bias_sizes, replicas, cell_sigma, slope, v_swing, folder, seed=AMPLIFIER_SEED,
                    factors=MIRROR_SCALES, margin=phase_margin):
-    """Least mirror length whose amplifier offset meets its share, then the phase margin it leaves."""
+    """Least mirror area whose amplifier offset meets its share, then the phase margin it leaves.
+
+    Gives the bias sizes and the trials; a MismatchError says why no mirror serves these stacks.
+    """
     corner = kit.corner(BIAS_CORNER)
     level = levels(corner, v_swing)
     trials = []
@@ -569,17 +583,17 @@ def size_amplifier(sizes, bias_sizes, replicas, cell_sigma, slope, v_swing, fold
             trial = replace(trial, phase_margin=margin(sizes, candidate, Path(folder) / f"loop_{replicas}_{factor:g}"))
             trials.append(trial)
             if trial.phase_margin < PHASE_MARGIN:
-                raise MismatchError(
-                    f"mirrors x{factor:g} long meet the amplifier's offset share ({trial.share:.2f} of the cell's own "
-                    f"variance) but leave a phase margin of {trial.phase_margin:.1f} degrees at {FANOUT_LEAST} tails "
-                    f"and {corner.name}, under {PHASE_MARGIN:g}")
+                raise AmplifierError(
+                    f"mirrors of x{factor:g} the area meet the amplifier's offset share ({trial.share:.2f} of the cell's "
+                    f"own variance) but leave a phase margin of {trial.phase_margin:.1f} degrees at {FANOUT_LEAST} "
+                    f"tails, under {PHASE_MARGIN:g}", trials)
             return candidate, trials
         trials.append(trial)
     worst = trials[-1]
-    raise MismatchError(
+    raise AmplifierError(
         f"no mirror area up to x{factors[-1]:g} holds the amplifier's offset to {AMPLIFIER_SHARE:g} of the cell's "
         f"own variance at {corner.name}: {worst.sigma * 1e3:.2f} mV against {worst.cell_sigma * 1e3:.2f} mV "
-        f"({worst.share:.2f})")
+        f"({worst.share:.2f})", trials)
 
 
 # The step
@@ -651,13 +665,17 @@ def size_for_mismatch(sizes, v_swing, folder, bias_sizes=None, ladder=LADDER, re
                                            folder / "search" / f"{stage.w_p:.3f}_{stage.w_tail:.3f}" / name)
         return own[name, stage]
 
+    # An amplifier that no mirror serves fails the candidate, not the design
     def amplifier(stage, count):
         if (stage, count) not in amplifiers:
             cell = own_spread(BIAS_CORNER, stage)
             slope = reference_point(BIAS_CORNER, stage).slope
-            amplifiers[stage, count], found = size_amplifier(
-                stage, bias_sizes, count, cell.sigma, slope, v_swing,
-                folder / "amplifier" / f"{stage.w_p:.3f}_{stage.w_tail:.3f}")
+            try:
+                amplifiers[stage, count], found = size_amplifier(
+                    stage, bias_sizes, count, cell.sigma, slope, v_swing,
+                    folder / "amplifier" / f"{stage.w_p:.3f}_{stage.w_tail:.3f}")
+            except AmplifierError as error:
+                amplifiers[stage, count], found = str(error), error.trials
             trials.extend(found)
         return amplifiers[stage, count]
 
@@ -668,6 +686,8 @@ def size_for_mismatch(sizes, v_swing, folder, bias_sizes=None, ladder=LADDER, re
         if alone.headroom < SIGMAS * alone.bound:
             return alone
         bias = amplifier(stage, count)
+        if isinstance(bias, str):
+            return Total(cell, reason=bias)
         corner = kit.corner(name)
         point = reference_point(name, stage)
         share = bias_share(corner, stage, bias, levels(corner, v_swing), point.slope,

@@ -124,6 +124,8 @@ def search_table(step):
     for (load, tail, *count), spreads in step.tried:
         for item in spreads:
             bias = f"{item.bias.sigma * 1e3:.1f}" if getattr(item, "bias", None) else "not sampled"
+            if getattr(item, "reason", ""):
+                bias = "no amplifier"
             own = item.cell.sigma if hasattr(item, "cell") else item.sigma
             mean, sigma, bound, sigmas = spread_row(item)
             rows.append((f"x{load:g}", f"x{tail:g}", str(count[0]) if count else "-", item.corner, mean, sigma,
@@ -139,6 +141,8 @@ def amplifier_section(step):
         final = step.amplifier_final is not None and index == len(trials) - 1
         margin = "-" if trial.phase_margin is None else f"{trial.phase_margin:.1f}"
         result = "meets" if trial.meets else "over"
+        if trial.meets and trial.phase_margin is not None and trial.phase_margin < mismatch.PHASE_MARGIN:
+            result = "phase margin short"
         rows.append((str(trial.replicas), f"x{trial.factor:g}" + (" (final seeds)" if final else ""),
                      f"{trial.sigma * 1e3:.2f}", f"{trial.cell_sigma * 1e3:.1f}", f"{trial.share:.3f}", margin,
                      result))
