@@ -3,6 +3,7 @@
 import dataclasses
 import re
 from importlib import resources
+from types import SimpleNamespace
 
 import pytest
 
@@ -320,22 +321,29 @@ def test_views_step_stops_on_other_starting_sizes(tmp_path, monkeypatch, capsys)
     assert "other starting sizes" in (tmp_path / "build/views/doc/design.rst").read_text()
 
 
-def refused_at_the_final_check(monkeypatch):
-    """procedure.design stubbed up to a final check that fails at the cold slow corner."""
+def refused_at_the_final_check(monkeypatch, message):
+    """procedure.design with every simulation stubbed: each step passes the search, and its final
+    check fails with the given message; a FinalSpreadError sends the search on up the ladder."""
     own = mismatch.Spread("slow_1p08V_m40C", 200, 0.72, 0.02, 0.774, 0.66, 0.76, -0.4)
     bias = mismatch.Spread("slow_1p08V_m40C", 200, 0.701, 0.01, 0.774, 0.68, 0.72, -0.1)
-    step = mismatch.MismatchStep(base=COMMITTED_START, step=(4.0, 2.0, 4), sizes=COMMITTED_STAGE,
-                                 bias=BiasSizes(), tried=[((4.0, 2.0, 4), [mismatch.Total(own, bias, 0.70)])])
+    wide = mismatch.Spread("slow_1p08V_m40C", 200, 0.65, 0.01, 0.774, 0.62, 0.68, 0.0)
 
     def confirm(step, sizes, v_swing, folder):
+        step.sizes = sizes
         step.final = [mismatch.Total(own, bias, 0.70)]
         step.shares = {"slow_1p08V_m40C": mismatch.BiasShare(bias, 0.00105, -9.4)}
         step.joint = [own]
-        raise mismatch.MismatchError("at the final sizes the output 0 at slow_1p08V_m40C is 2.41 sigma under "
-                                     "the highest 0, short of 3")
+        raise message
 
     monkeypatch.setattr(procedure, "start", lambda *arguments, **keywords: started(COMMITTED_START))
-    monkeypatch.setattr(mismatch, "size_for_mismatch", lambda *arguments, **keywords: step)
+    monkeypatch.setattr(mismatch, "fit_tail", lambda sizes, *arguments: SimpleNamespace(w=sizes.w_tail))
+    monkeypatch.setattr(mismatch, "nominal", lambda corner, *arguments: mismatch.Nominal(corner.name, 0.5, 0.65, -9.0))
+    monkeypatch.setattr(mismatch, "cell_spread", lambda corner, *arguments, **keywords: dataclasses.replace(
+        wide, corner=corner.name))
+    monkeypatch.setattr(mismatch, "bias_share", lambda corner, *arguments, **keywords: mismatch.BiasShare(
+        dataclasses.replace(wide, corner=corner.name), 0.001, -9.0))
+    monkeypatch.setattr(mismatch, "size_amplifier", lambda sizes, bias_sizes, replicas, *arguments: (
+        mismatch.mirrors(bias_sizes, 1.0, replicas), [mismatch.AmplifierTrial(replicas, 1.0, 0.003, 0.01, 64.0)]))
     monkeypatch.setattr(procedure, "bound_centre", lambda *arguments: ([], (1.0, 1.4)))
     monkeypatch.setattr(mismatch, "confirm_mismatch", confirm)
     fits = {corner.name: dataclasses.replace(hand_fit(), corner=corner.name) for corner in kit.CORNERS}
@@ -344,22 +352,45 @@ def refused_at_the_final_check(monkeypatch):
     return error.value.design
 
 
-def test_refusal_at_the_final_check_writes_both_reports(tmp_path, monkeypatch):
-    print("make size refused at the final check: the mismatch page and the design report")
-    refused = refused_at_the_final_check(monkeypatch)
-    assert "2.41 sigma" in refused.refusal
+def test_final_check_misses_send_the_search_up_the_ladder(tmp_path, monkeypatch):
+    print("every step misses its final check: the search goes on, then refuses, and the page lists each miss")
+    miss = mismatch.FinalSpreadError("at the final sizes the output 0 at slow_1p08V_m40C is 2.41 sigma under "
+                                     "the highest 0, short of 3")
+    refused = refused_at_the_final_check(monkeypatch, miss)
+    assert "passes its final check on other seeds" in refused.refusal
+    steps = len(mismatch.LADDER) * len(mismatch.REPLICAS)
+    assert len(refused.mismatch.rejected) == steps == len(refused.mismatch.tried)
     page = design.write_mismatch(refused, tmp_path / "mismatch.rst", "0123456789ab").read_text()
-    assert "Refusal\n-------" in page and "2.41 sigma under" in page
+    assert "Refusal\n-------" in page and "Steps turned down" in page
+    assert page.count("slow_1p08V_m40C  0.7210") == steps
+    assert not re.search(r"[{}]|\$\w", page)
+
+
+def test_refusal_at_the_final_check_writes_both_reports(tmp_path, monkeypatch):
+    print("make size refused at the final check by the two ways to the bias share: both reports")
+    refused = refused_at_the_final_check(monkeypatch, mismatch.MismatchError(
+        "at slow_1p08V_m40C the bias cell's share of the 0 level is 10.00 mV sampled but 9.87 mV ..."))
+    assert "bias cell's share" in refused.refusal
+    page = design.write_mismatch(refused, tmp_path / "mismatch.rst", "0123456789ab").read_text()
+    assert "Refusal\n-------" in page and "bias cell's share of the 0 level is 10.00 mV" in page
     assert "commit 0123456789ab" in page.splitlines()[0]
     final = page[page.index("Final sizes"):]
     assert "slow_1p08V_m40C  0.7740" in final and "20.0" in final and "10.0" in final
     assert "Bias share" in page and "9.40" in page
+    assert "x1     x1    1       slow_1p08V_m40C  0.6500" in page
 
-    # the design report measures the refused sizes and has every figure but the predictions
+    # the design report measures the refused sizes and has every figure
     measured = [transfer.Measurement("slow_1p08V_m40C", 0.36, 0.70, 1.06, 8.0, 0.0, 0.08, 0.09, 2e-5, 2e-5, 0.3)]
     monkeypatch.setattr(transfer, "measure", lambda *arguments: measured)
-    refused.predictions = []
     text = design.write_report(refused, tmp_path / "design.rst").read_text()
-    assert "2.41 sigma under" in text
-    assert "n/a / 0.360" in text
+    assert "bias cell's share" in text and "0.360" in text
     assert not re.search(r"[{}]|\$\w", text + page)
+
+
+def test_measured_section_without_predictions():
+    print("the refusal report's measurement of a design with no predictions")
+    refused = started(COMMITTED_START)
+    refused.sizes = COMMITTED_STAGE
+    measured = [transfer.Measurement("slow_1p08V_m40C", 0.36, 0.70, 1.06, 8.0, 0.0, 0.08, 0.09, 2e-5, 2e-5, 0.3)]
+    text = report.measured_section(refused, measured, "pfscl_buf_1")
+    assert "n/a / 0.360" in text and "n/a / 8.0" in text

@@ -72,7 +72,16 @@ AMPLIFIER = ("amplifier pair", "mirrors")
 
 
 class MismatchError(ValueError):
-    pass
+    """A refused mismatch step; tried holds the search's steps where it got that far."""
+
+    def __init__(self, message, tried=None):
+        super().__init__(message)
+        self.tried = tried
+        self.step = None
+
+
+class FinalSpreadError(MismatchError):
+    """The final sizes miss on other seeds; the step's totals hold the figures."""
 
 
 class AmplifierError(MismatchError):
@@ -254,8 +263,12 @@ def step_name(step):
     return text + (f", {step[2]} replica stacks" if len(step) > 2 else "")
 
 
-def search(sizes, judge, ladder=LADDER, corners=CORNER_ORDER, make=scale):
-    """Least ladder step whose spread passes at every corner; judge(corner, sizes) gives a Spread."""
+def search(sizes, judge, ladder=LADDER, corners=CORNER_ORDER, make=scale, accept=None):
+    """Least ladder step whose spread passes at every corner; judge(corner, sizes) gives a Spread.
+
+    accept(step, candidate), where given, confirms a passing step; a step it turns down leaves the
+    search going on to the next.
+    """
     tried = []
     for step in ladder:
         candidate = make(sizes, step)
@@ -267,14 +280,22 @@ def search(sizes, judge, ladder=LADDER, corners=CORNER_ORDER, make=scale):
                 break
         tried.append((step, spreads))
         if len(spreads) == len(corners) and all(spread.passes for spread in spreads):
-            return step, candidate, tried
+            try:
+                if accept is None or accept(step, candidate):
+                    return step, candidate, tried
+            except MismatchError as error:
+                error.tried = error.tried or tried
+                raise
     step, spreads = tried[-1]
-    worst = spreads[-1]
+    worst = min(spreads, key=lambda spread: spread.sigmas) if all(item.passes for item in spreads) else spreads[-1]
+    if worst.passes:
+        raise MismatchError(f"no step of the mismatch ladder up to {step_name(step)} passes its final check on "
+                            "other seeds", tried)
     raise MismatchError(
         f"no step of the mismatch ladder up to {step_name(step)} keeps the output 0 "
         f"{SIGMAS} sigma under the highest 0: at {worst.corner} the mean is {worst.mean:.4f} V against "
         f"{worst.limit:.4f} V with a sigma bound of {worst.bound * 1e3:.1f} mV ({worst.sigmas:.2f} sigma, "
-        f"{worst.count} samples)")
+        f"{worst.count} samples)", tried)
 
 
 # Sample decks
@@ -614,6 +635,7 @@ class MismatchStep:
     delay_base: float = None
     delay_final: float = None
     amplifier_final: AmplifierTrial = None
+    rejected: list = field(default_factory=list)
 
 
 def split(corner, sizes, bias_sizes, level, vbn, folder, count=SPLIT_SAMPLES, seed=SPLIT_SEED):
@@ -627,9 +649,13 @@ def split(corner, sizes, bias_sizes, level, vbn, folder, count=SPLIT_SAMPLES, se
     return result
 
 
-def size_for_mismatch(sizes, v_swing, folder, bias_sizes=None, ladder=LADDER, replicas=REPLICAS):
+def size_for_mismatch(sizes, v_swing, folder, bias_sizes=None, ladder=LADDER, replicas=REPLICAS, accept=None):
     """Least ladder step of loads and tail, then of replica stacks, that holds the output 0 three
-    sigma under the highest 0 with the bias cell's share added."""
+    sigma under the highest 0 with the bias cell's share added.
+
+    accept(step, stage sizes, bias sizes, tail step), where given, is the final check of a passing
+    step; a step that it turns down leaves the search going on.
+    """
     folder = Path(folder)
     bias_sizes = bias_sizes or BiasSizes()
     tails, nominals, own, amplifiers, trials = {}, {}, {}, {}, []
@@ -694,8 +720,19 @@ def size_for_mismatch(sizes, v_swing, folder, bias_sizes=None, ladder=LADDER, re
                            folder / "search" / f"{stage.w_p:.3f}_{stage.w_tail:.3f}_{count}" / name)
         return Total(cell, share.spread, point.zero)
 
+    def accepted(step, candidate):
+        stage, count = candidate
+        return accept(step, stage, amplifiers[stage, count], tails[stage])
+
     steps = [(*step, count) for step in ladder for count in replicas]
-    step, (stage, count), tried = search(sizes, judge, ladder=steps, make=make)
+    try:
+        step, (stage, count), tried = search(sizes, judge, ladder=steps, make=make,
+                                             accept=accepted if accept else None)
+    except MismatchError as error:
+        error.step = error.step or MismatchStep(base=sizes)
+        error.step.tried = error.step.tried or error.tried or []
+        error.step.amplifier = error.step.amplifier or trials
+        raise
     result = MismatchStep(base=sizes, step=step, sizes=stage, bias=amplifiers[stage, count], tried=tried,
                           tail=tails[stage], amplifier=trials)
     return result
@@ -734,7 +771,7 @@ def confirm_mismatch(step, sizes, v_swing, folder):
     failing = [item for item in step.final if not item.passes]
     if failing:
         worst = min(failing, key=lambda item: item.sigmas)
-        raise MismatchError(
+        raise FinalSpreadError(
             f"at the final sizes the output 0 at {worst.corner} is {worst.sigmas:.2f} sigma under the highest 0, "
             f"short of {SIGMAS} (mean {worst.mean:.4f} V, sigma bound {worst.bound * 1e3:.1f} mV)")
     check_agreement(step.shares[BIAS_CORNER])

@@ -105,18 +105,41 @@ def design(fits, i_ss=20e-6, noise_margin=0.10, gain=2.0, kit_name=kit.KIT, fold
     result = start(fits, i_ss, noise_margin, gain, kit_name, folder)
     sizes, v_swing = result.start, result.equations.v_swing
 
-    # scale loads and tail against mismatch, then bound the centre transistor again at their sizes
+    # scale loads and tail against mismatch; bound the centre transistor again at each passing step's
+    # sizes and check them on other seeds, and go on up the ladder where that check misses
+    rejected, confirmed = [], {}
+
+    def accept(step, stage, bias, tail):
+        trial = mismatch.MismatchStep(base=sizes, step=step, sizes=stage, bias=bias, tail=tail)
+        bounds, window = bound_centre(stage, v_swing, folder, bias)
+        final = replace(stage, w_centre=choose_centre(*window))
+        name = "_".join(f"{part:g}" for part in step)
+        try:
+            mismatch.confirm_mismatch(trial, final, v_swing, folder / "mismatch" / f"step_{name}")
+        except mismatch.FinalSpreadError as error:
+            print(f"final check turns the step down: {error}", flush=True)
+            rejected.append((trial, str(error)))
+            return False
+        except mismatch.MismatchError as error:
+            error.step = trial
+            raise
+        confirmed.update(trial=trial, bounds=bounds, window=window)
+        return True
+
     try:
-        result.mismatch = mismatch.size_for_mismatch(sizes, v_swing, folder / "mismatch")
-        sizes, result.bias = result.mismatch.sizes, result.mismatch.bias
-        result.bounds, result.window = bound_centre(sizes, v_swing, folder, result.bias)
-        sizes = replace(sizes, w_centre=choose_centre(*result.window))
-        result.sizes = sizes
-        result.predictions = [predict(fits[corner.name], sizes, v_swing) for corner in kit.CORNERS]
-        mismatch.confirm_mismatch(result.mismatch, sizes, v_swing, folder / "mismatch")
+        found = mismatch.size_for_mismatch(sizes, v_swing, folder / "mismatch", accept=accept)
     except (DesignError, mismatch.MismatchError) as error:
-        result.sizes = sizes
+        step = getattr(error, "step", None) or mismatch.MismatchStep(base=sizes)
+        step.rejected = rejected
+        result.mismatch = step
+        if step.sizes is not None:
+            result.sizes, result.bias = step.sizes, step.bias
+            result.predictions = [predict(fits[corner.name], step.sizes, v_swing) for corner in kit.CORNERS]
         raise refuse(result, error) from None
+    trial = confirmed["trial"]
+    trial.tried, trial.amplifier, trial.rejected = found.tried, found.amplifier, rejected
+    result.mismatch, result.sizes, result.bias = trial, trial.sizes, trial.bias
+    result.bounds, result.window = confirmed["bounds"], confirmed["window"]
     return finish(result, fits, folder)
 
 

@@ -15,7 +15,8 @@ from .loads import LOAD_HEADROOM
 from .tail import TAIL_MARGIN, TAIL_RANGE
 
 TEMPLATES = ("title", "refusal", "sizes", "sizes_missing", "equations", "tail", "centre", "mismatch",
-             "mismatch_generated", "mismatch_committed", "mismatch_amplifier", "mismatch_final", "mismatch_share",
+             "mismatch_generated", "mismatch_committed", "mismatch_amplifier", "mismatch_rejected", "mismatch_final",
+             "mismatch_share",
              "mismatch_split", "mismatch_delay", "loads", "measured", "simulations")
 
 
@@ -172,6 +173,18 @@ def final_section(step):
                 samples=mismatch.SAMPLES, table=table(rows), joint_table=table(joint))
 
 
+def rejected_section(step):
+    rows = [("loads", "tail", "stacks", "corner", "mean 0 (V)", "sigma (mV)", "bound (mV)", "headroom / bound",
+             "result")]
+    for trial, _ in step.rejected:
+        load, tail, count = trial.step
+        for item in trial.final:
+            mean, sigma, bound, sigmas = spread_row(item)
+            rows.append((f"x{load:g}", f"x{tail:g}", str(count), item.corner, mean, sigma, bound, sigmas,
+                         "pass" if item.passes else "fail"))
+    return fill("mismatch_rejected", table=table(rows))
+
+
 def share_section(step):
     rows = [("corner", "slope (V/V)", "VBN sigma (mV)", "slope x VBN sigma (mV)", "sampled (mV)", "ratio")]
     for corner in kit.CORNERS:
@@ -205,6 +218,8 @@ def mismatch_section(design, cell):
                   bias_seeds=mismatch.BIAS_SEEDS, table=search_table(step))]
     if step.amplifier or step.amplifier_final:
         parts.append(amplifier_section(step))
+    if step.rejected:
+        parts.append(rejected_section(step))
     if step.final and step.bias is not None:
         parts.append(final_section(step))
     if step.shares:
