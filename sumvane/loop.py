@@ -235,9 +235,10 @@ def report(results, sizes, bias_sizes=None):
         "sizes and bias sizes of the design step (build/design/sizes.json). Do not edit it. Run the command again whenever "
         "the stage sizes or the bias cell change.",
 
-        f"pfscl_bias holds a replica of {bias_sizes.replicas} two-level stacks in parallel, held one swing "
-        "below VDD. Its amplifier compares the replica's output R with REF from the divider and drives VBN, "
-        "which sets the current of the replica's tails and of every tail in the row segment. One bias cell serves {FANOUT_TAILS} drive-1 tails. The "
+        f"pfscl_bias holds a replica of the two-level stack, {bias_sizes.replicas} unit stacks in parallel, "
+        "held one swing below VDD. Its amplifier compares the replica's output R with REF from the divider "
+        "and drives VBN, which sets the current of the replica's tails and of every tail in the row segment. "
+        f"One bias cell serves {FANOUT_TAILS} drive-1 tails. The "
         "tails' gates are most of the capacitance on VBN, which sets the dominant pole, so the phase margin "
         f"falls with the fan-out. It is therefore also given at {FANOUT_LEAST} tails, the least fan-out "
         "that the cell is stated for.",

@@ -298,8 +298,19 @@ def test_rebuild_refuses_other_starting_sizes(monkeypatch):
     with pytest.raises(DesignError, match=r"commit 0123456789ab\) started from: l_p 0.2 against 0.195 um"):
         design.rebuild({}, committed)
     monkeypatch.setattr(procedure, "start", lambda *arguments, **keywords: started(COMMITTED_START))
+    monkeypatch.setattr(procedure, "bound_centre", lambda *arguments: ([], (0.9, 1.6)))
     result = design.rebuild({}, committed)
     assert result.sizes == COMMITTED_STAGE and result.bias.replicas == 2 and result.committed == "0123456789ab"
+
+
+def test_rebuild_refuses_another_centre(monkeypatch):
+    print("a centre window at the committed sizes whose geometric mean is 1.19 um against the committed 1.2 um")
+    committed = ("0123456789ab", COMMITTED_START, COMMITTED_STAGE, BiasSizes())
+    monkeypatch.setattr(procedure, "finish", lambda result, fits, folder: result)
+    monkeypatch.setattr(procedure, "start", lambda *arguments, **keywords: started(COMMITTED_START))
+    monkeypatch.setattr(procedure, "bound_centre", lambda *arguments: ([], (0.9, 1.575)))
+    with pytest.raises(DesignError, match="gives M3 = 1.19 um, not the committed 1.2 um"):
+        design.rebuild({}, committed)
 
 
 def test_views_step_stops_on_other_starting_sizes(tmp_path, monkeypatch, capsys):

@@ -156,6 +156,8 @@ def test_report_has_one_table_per_fanout():
     for corner in kit.CORNERS:
         assert sum(line.startswith(corner.name + " ") for line in lines) == len(loop.FANOUTS)
     assert f"73.0 degrees, at {kit.CORNERS[-1].name} with {loop.FANOUT_TAILS} tails" in text
+    assert f"One bias cell serves {loop.FANOUT_TAILS} drive-1 tails" in text.replace("\n", " ")
+    assert not re.search(r"[{}]", text)
 
 
 def test_replica_tails_load_vbn_in_the_deck():

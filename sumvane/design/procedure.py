@@ -159,4 +159,14 @@ def rebuild(fits, committed, i_ss=20e-6, noise_margin=0.10, gain=2.0, kit_name=k
                              f"mismatch search (commit {revision}) started from: {'; '.join(changed)}. "
                              "Run make size again.")
     result.sizes, result.bias, result.committed = stage, bias, revision
+
+    # bound the centre transistor again at the committed sizes, as the search did
+    try:
+        result.bounds, result.window = bound_centre(stage, result.equations.v_swing, folder, bias)
+    except DesignError as error:
+        raise refuse(result, error) from None
+    centre = choose_centre(*result.window)
+    if centre != stage.w_centre:
+        raise refuse(result, f"the centre window at the committed sizes gives M3 = {centre:g} um, not the "
+                             f"committed {stage.w_centre:g} um (commit {revision}). Run make size again.")
     return finish(result, fits, folder)
