@@ -114,7 +114,7 @@ The bias bench (benches/bias.sp, with its figures computed by benches/bias_figur
      - the bias cell's own supply current
      - reported
 
-The figures below come from the sign-off run of commit f415e14 (`signoff run signoff/core.toml`), on the extracted netlist of pfscl_bias.
+The figures below come from the sign-off run of commit 4672237 (`signoff run signoff/core.toml`), on the extracted netlist of pfscl_bias with two replica stacks.
 
 .. list-table::
    :header-rows: 1
@@ -127,42 +127,42 @@ The figures below come from the sign-off run of commit f415e14 (`signoff run sig
      - supply_ua
      - VBN (V)
    * - typ_1p20V_25C
-     - -0.17
-     - 56
+     - -0.18
+     - 67
      - 0.00
      - 20.2
-     - 48.6
+     - 68.8
      - 0.462
    * - slow_1p08V_125C
-     - -0.27
-     - 356
-     - 0.03
+     - -0.28
+     - 377
+     - 0.04
      - 11.4
-     - 33.9
-     - 0.427
+     - 45.3
+     - 0.428
    * - fast_1p32V_m40C
      - -0.13
      - 0
      - 0.00
      - 32.1
-     - 67.5
+     - 99.6
      - 0.465
    * - slow_1p08V_m40C
-     - -0.22
-     - 83
+     - -0.23
+     - 93
      - 0.00
      - 16.8
-     - 41.8
+     - 58.6
      - 0.504
 
-The replica's error and the separate stack's error differ by less than 0.002% at every corner, because both copy the same devices with no mismatch between them in a corner run. The bias cell's own current is the replica's tail current, the divider's current (about 20 uA at 1.20 V), the amplifier's (about a third of a tail current) and the start-up pull-up's. At the typical corner it is 48.6 uA, which is 7.5% of the 640 uA that 32 tails draw.
+The replica's error and the separate stack's error differ by less than 0.002% at every corner, because both copy the same devices with no mismatch between them in a corner run. The bias cell's own current is the tail current of each replica stack, the divider's current (about 20 uA at 1.20 V), the amplifier's (about a third of a tail current) and the start-up pull-up's. With two stacks it is 68.8 uA at the typical corner, which is 10.8% of the 640 uA that 32 tails draw, against 48.6 uA with one stack (sign-off run of commit f415e14).
 
 Note that the step of half the fan-out pulls VBN far down (the 16 new gates start at VSS), so the recovery is limited by the amplifier's current and is overdamped. The overshoot figure therefore says little about the phase margin, which the report "Bias loop gain" gives. At the fast corner the loop follows the 1 us ramp closely enough that the swing is settled when the ramp ends, so the start-up figure is 0 there. The start-up from the zero-current state is shown by the test that removes the kick device MSK and finds the loop stuck with no swing.
 
 Mismatch
 --------
 
-The levels bench takes VBN from pfscl_bias, so every mismatch sample of the zero_level_mismatch row carries the amplifier's offset and the divider's mismatch as well as the replica's and the buffer's own. The row takes 100 samples at each corner and judges the mean less 3 sigma of the 0 headroom. In the sign-off run of commit 56f5bda the 0 headroom was as follows.
+The levels bench takes VBN from pfscl_bias, so every mismatch sample of the zero_level_mismatch row carries the amplifier's offset and the divider's mismatch as well as the replica's and the buffer's own. The row takes 100 samples at each corner and judges the mean less 3 sigma of the 0 headroom. The stage and the bias cell are sized for it by the mismatch step (make size, Mismatch step), which adds the bias cell's share to the gate's own in quadrature. In the sign-off run of commit 4672237, with two replica stacks, the 0 headroom was as follows.
 
 .. list-table::
    :header-rows: 1
@@ -175,41 +175,39 @@ The levels bench takes VBN from pfscl_bias, so every mismatch sample of the zero
      - Greatest (mV)
      - Skew
    * - typ_1p20V_25C
-     - 69.5
-     - 14.8
-     - 25.2
-     - 37.7
-     - 126.8
-     - +0.64
+     - 72.3
+     - 15.4
+     - 26.1
+     - 35.2
+     - 115.7
+     - +0.28
    * - slow_1p08V_125C
-     - 60.9
-     - 14.8
-     - 16.5
-     - 32.0
-     - 121.1
-     - +0.74
+     - 63.6
+     - 15.9
+     - 15.8
+     - 26.6
+     - 113.2
+     - +0.41
    * - fast_1p32V_m40C
-     - 75.7
-     - 14.1
-     - 33.6
-     - 43.5
-     - 128.3
-     - +0.58
+     - 78.6
+     - 14.5
+     - 35.3
+     - 42.6
+     - 115.7
+     - +0.22
    * - slow_1p08V_m40C
-     - 72.5
-     - 23.1
-     - 3.2
-     - 28.2
-     - 178.8
-     - +1.09
+     - 76.4
+     - 22.9
+     - 7.7
+     - 29.1
+     - 150.3
+     - +0.46
 
-The row passed on this draw, by 3.2 mV at slow_1p08V_m40C. Four other draws of 100 samples at that corner (`signoff sim signoff/core.toml levels` with seeds 777001, 1001, 2002 and 3003, on the same netlists) gave -7.0, -3.5, 1.2 and 1.8 mV, with a sigma of 25.0 to 26.5 mV, so the row is not met with any margin at the cold slow corner. The pending list holds this as design:zero_level_draws. The spread is skewed towards large headroom, so the samples that widen sigma most are those whose 0 sits far below the highest 0.
+Eight other draws of 100 samples at slow_1p08V_m40C (`signoff sim signoff/core.toml levels` with seeds 777001, 1001, 2002, 3003, 4004, 5005, 6006 and 8008, on the same netlists) gave 7.9, 13.4, 14.0, 15.1, 7.1, 17.0, 12.6 and 3.4 mV, with a sigma of 18.9 to 23.3 mV. With one replica stack and sizes set against an ideal loop (commit 56f5bda), the same row gave 3.2 mV and the first four of those seeds -7.0, -3.5, 1.2 and 1.8 mV. Over the nine draws the figure has a mean of 10.9 mV and a standard deviation of 4.5 mV, so the limit lies 2.4 standard deviations below the mean, and a miss on another draw is possible but rare (about 1% if the figure were normal).
 
-With 50 samples in the margin bench (sign-off run of commit f415e14) the sigma was 14.4, 14.4, 13.7 and 21.3 mV at the four corners, and the least mean less 3 sigma was 10.8 mV at slow_1p08V_m40C. With the NMOS output mirror at 0.4 / 2.0 um (sign-off run of commit d0e487e) the sigma was 18.0, 18.1, 17.1 and 27.8 mV, and the row missed by 8.9 mV at slow_1p08V_m40C.
-
-In the run of commit 56f5bda, 59 of the 400 samples (56 of them at slow_1p08V_m40C) reached an operating point only through ngspice's source stepping, after both kinds of gmin stepping had failed. None fell back on a transient, and none settled in the loop's zero-current state, which would hold the output at VDD and the 0 headroom at -0.85 of a swing (-306 mV at 1.08 V).
+The headroom has a long tail where the 0 sits low (skew +0.2 to +0.8), so sigma from 100 or 200 samples scatters more than it would for a normal distribution. Two sets of 200 samples at loads x3.0625 and a tail x1.75 with four stacks, in the batched decks of the mismatch step of commit 06bce5d, gave 20.4 and 25.4 mV at slow_1p08V_m40C because the second set caught three rare samples of 148 to 158 mV of headroom; twelve seed bases of that deck gave 19.5 to 25.4 mV (skew +0.26 to +0.92, excess kurtosis +0.89 over the 2,400 samples), and a ramped check of the first two sets found every sample on the only solution. The mismatch step therefore judges the upper end of the confidence interval and checks a passing step once more on other seeds.
 
 Layout
 ------
 
-The cell is 132.00 um wide (275 sites) and drawn by sumvane/layout/bias.py. From left to right it holds the three divider bars stacked above each other, the PMOS mirrors with the replica load and the start-up pull-up under the ntap, the NMOS strips, and MCAP in five fingers of 1.6 um. Nets between strips run on Metal2 tracks, and VBN, VDD and VSS come from the rails. It passes drc, lvs, pex, lef, original and abutment in the sign-off run above. The divider bars take about a third of the width. The VBN rail passes over the lowest bar (MID to VSS), which couples VBN into MID.
+With two replica stacks the cell is 149.76 um wide (312 sites), against 132.00 um with one, and each further stack adds about 17.8 um, most of it the six 2 um fingers of its tail. It is drawn by sumvane/layout/bias.py. From left to right it holds the three divider bars stacked above each other, the PMOS mirrors with the replica loads in one strip and the start-up pull-up under the ntap, the NMOS strips, the replica's unit stacks in pairs that share their output R, and MCAP in five fingers of 1.6 um. Nets between strips run on Metal2 tracks, and VBN, VDD and VSS come from the rails. It passes drc, lvs, pex, lef, original and abutment in the sign-off run above. The divider bars take about a third of the width. The VBN rail passes over the lowest bar (MID to VSS), which couples VBN into MID.

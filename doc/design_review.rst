@@ -91,7 +91,7 @@ One reviewer with no part in the change read the requirements and the whole plan
      - Simulated in ngspice on the kit's models, with the earlier stand-in bias (a mirror of the replica load's current).
      - high
      - The mismatch step runs at every corner, and the mean is moved at the cold slow corner, not only the sigma. A corner that still misses is listed with its figure.
-     - The design procedure's stand-in bias is now a replica of the two-level stack held one swing below VDD by an ideal loop, which moves the mean 0 at slow_1p08V_m40C to 0.698 V (design report, Mismatch). The mismatch step of the design report then passes at every corner with loads of 0.600/0.780 um and a tail of 4.615/2.000 um, 3.05 bounds of sigma under the highest 0 at slow_1p08V_m40C and 4.39 or more at the others (200 samples a corner on the schematic). The zero_level_mismatch row judges the extracted netlist at every corner in the core sign-off run, with VBN from pfscl_bias.
+     - The mismatch step takes VBN from pfscl_bias and adds the bias cell's share in quadrature (findings 19 to 21). In its run at commit 2549ffb (make size, Mismatch step) it passed at every corner with loads of 0.600/0.780 um, a tail of 4.595/2.000 um and two replica stacks, at 3.56 bounds of sigma under the highest 0 at slow_1p08V_m40C and 4.54 or more at the others (200 samples a corner on the schematics, other seeds than the search). One stack at the same sizes passed the search at 3.02 and missed the final check at 2.97. The zero_level_mismatch row judges the extracted netlist at every corner in the core sign-off run, with VBN from pfscl_bias.
    * - 11
      - Thirty fixed seeds cannot resolve 3 sigma. Three sets of 30 seeds at one size gave 3.41, 4.30 and 3.97 sigma of headroom, and the upper end of the 95% interval of sigma from 30 samples is 1.34 times the estimate.
      - Simulated in ngspice on the kit's models.
@@ -103,13 +103,47 @@ One reviewer with no part in the change read the requirements and the whole plan
      - Worked out from the kit's mismatch parameters for an assumed 1/0.5 um input pair (about 7.8 mV of offset, 3 sigma of 23 mV); not simulated with a built amplifier.
      - medium
      - The margin bench takes VBN from the library's fixture, which becomes pfscl_bias.
-     - The levels bench (benches/levels.sp), which holds the margin bench's circuit up to its operating points, and the sign-off fixture of every cell take VBN from pfscl_bias, so its amplifier's offset and its divider's mismatch are in every sample of the zero_level_mismatch row. In the sign-off run of commit 56f5bda the row passed at every corner with 100 samples, with 3.2 mV at slow_1p08V_m40C, while four other draws of 100 there gave -7.0 to 1.8 mV (bias design note, Mismatch; pending row design:zero_level_draws). The design procedure's mismatch step still samples with its ideal stand-in loop, which the pending list holds (design:standin_loop).
+     - The levels bench (benches/levels.sp), which holds the margin bench's circuit up to its operating points, and the sign-off fixture of every cell take VBN from pfscl_bias, so its amplifier's offset and its divider's mismatch are in every sample of the zero_level_mismatch row. In the sign-off run of commit 4672237 the row passed at every corner with 100 samples, with 7.7 mV at slow_1p08V_m40C, and eight other draws of 100 there gave 3.4 to 17.0 mV (bias design note, Mismatch). The design procedure's mismatch step now samples pfscl_bias too (findings 19 to 21).
    * - 13
      - The critical-charge search could not score the hardening candidates. Eight halvings of a 22 fC bracket do not reach 0.05 fC, interlocked storage never flips on one node, and a single-node strike carries no geometry.
      - The step count worked out (22 fC over 2 to the 8th is 0.086 fC). The review does not record how the other two parts were shown.
      - medium
      - Bracket by doubling to a stated ceiling, bisect to a tolerance, report a bound where nothing flips, and strike close node pairs together.
      - Pending: the critical-charge bench is not built yet.
+
+Findings of the review of the bias replica change
+-------------------------------------------------
+
+One reviewer with no part in the change read the requirements, the plan and the repair that builds the replica of unit stacks, and ran pfscl_bias with a replica of four unit stacks in ngspice on the schematics. The replica did not hurt the loop, and with every device mismatched the 0 headroom at slow_1p08V_m40C had a sigma of 19.6 mV over 200 samples, 16.3 mV of it the gate's own devices and 9.5 mV the bias cell's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 8 24 24
+
+   * - #
+     - Failing case
+     - Shown by
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The quadrature check cannot catch a factor of 2. Switching a device's mismatch off changes the draws, so a run with every device mismatched and the split runs are unpaired, and two sigmas of 200 such samples agree only within 0.85 to 1.18 at 95%. A sum with half the true bias share (17.0 against 19.6 mV) passes.
+     - Simulated in ngspice on the kit's models.
+     - medium
+     - The bias share is also computed as the 0 level's slope in VBN times the spread of VBN sampled on the bias cell alone, a second method that resolves a factor of 2.
+     - The mismatch step (make size) refuses a design whose two ways to the bias share differ by more than 30% at slow_1p08V_m40C. In its run at commit 2549ffb the share was 11.56 mV sampled and 11.41 mV as -9.15 V/V times a VBN sigma of 1.248 mV, a ratio of 1.013, and within 1.015 at the other corners (Mismatch step, Bias share). The unit tests take 40 samples there against a slope from two further operating points 10 mV apart, and refuse shares 1.31 and 0.69 times the product while passing 1.29 and 0.71.
+   * - 20
+     - The real bias in every sample deck breaks the CI budget. A deck of 25 samples with pfscl_bias mismatched takes about 50 s against 2.15 s with the stand-in, because every deck falls back on gmin stepping, and the step's 4,800 samples would take about 80 min on 2 cores.
+     - Timed in ngspice.
+     - high
+     - The ladder search, its final samples and the split run outside CI (make size) and commit the sizes and the step's report as generated files, naming the commit they ran on. CI rebuilds the cells from those sizes, checks that the fit and the equations still give the sizes the search started from, and judges the result in sign-off with 100 samples on the extracted netlists.
+     - make size took 837 s of search and final check on 8 cores at commit 2549ffb, with one bias cell per ngspice process (about 0.6 s of one core a sample). The views step rebuilds from design/sizes.toml and stops when the starting sizes or the centre width move (unit tests with a moved load length, a moved switch width and another centre window). Its time and the whole CI on 2 cores are in the CI budget report.
+   * - 21
+     - Sizing only the amplifier's input pair leaves most of its offset. At slow_1p08V_m40C the pair gives 3.6 mV of the 0 headroom's spread, the NMOS output mirror 3.7 mV and the PMOS mirrors 3.0 mV, so the pair carries 36% of the amplifier's variance.
+     - Simulated in ngspice on the kit's models.
+     - low
+     - The limit is on the amplifier's whole input-referred offset, pair and mirrors together, with the phase margin at the least fan-out as the mirrors' bound.
+     - The mismatch step samples the pair and both mirrors together and holds their variance to a fifth of the gate's own at slow_1p08V_m40C, scaling the mirrors in area until it does, and refuses mirrors that leave under 60 degrees of phase margin at 12 tails at any corner. In the run at commit 2549ffb the amplifier gave 6.26 mV against 15.8 mV of the gate's own, 0.157 of its variance, at the default mirrors, and the split by bias group gave 11.3 mV for the replica of two stacks, 3.2 mV for the pair, 5.0 mV for the mirrors and 1.4 mV for the divider (Mismatch step, Amplifier and Split by group). The least phase margin is 67.4 degrees at slow_1p08V_m40C with 12 tails (Bias loop gain).
 
 Cases of the second review
 --------------------------
@@ -127,7 +161,7 @@ A second review read the plan and the specification without simulating. Each cas
    * - 1
      - Every corner is global, so the bias replica and each gate are identical in simulation, and the 0 level has little room for mismatch. The swing row alone reads only the replica.
      - Thirty fixed-seed mismatch samples of pfscl_buf_1 at the typical corner with the design's sizes of that time (loads 0.150/0.195 um, tail 1.455/1.0 um) and a stand-in bias apart from the cell's, input at the highest 0. The output 0 level had a mean of 0.786 V and a sigma of 47.7 mV against a limit of 0.860 V, so the mean was 1.55 sigma inside the window, and 2 of the 30 samples missed it.
-     - Open at slow_1p08V_m40C. The mismatch step of the design report sizes the loads, the tail and the bias replica (loads 0.600/0.780 um, tail 4.615/2.000 um) on 200 samples a corner. The zero_level_mismatch row runs the levels bench (benches/levels.sp) on the extracted netlist with 100 samples at each corner, with VBN from pfscl_bias. In the sign-off run of commit 56f5bda (bias design note, Mismatch), the 0 headroom had a mean of 69.5, 60.9, 75.7 and 72.5 mV and a sigma of 14.8, 14.8, 14.1 and 23.1 mV at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, so the least mean less 3 sigma was 3.2 mV at slow_1p08V_m40C, and the row passed. Four other draws of 100 samples at slow_1p08V_m40C gave -7.0, -3.5, 1.2 and 1.8 mV, so the row is not met with margin there, and the pending list holds it (design:zero_level_draws). The noise_margin row passed in the same run, at 32.8% of the swing at slow_1p08V_125C and more at the other corners.
+     - Met at every corner. The mismatch step (make size, Mismatch step) sizes the loads, the tail and the replica of pfscl_bias (loads 0.600/0.780 um, tail 4.595/2.000 um, two unit stacks) on 200 samples a corner, with the bias cell's share added in quadrature. The zero_level_mismatch row runs the levels bench (benches/levels.sp) on the extracted netlist with 100 samples at each corner, with VBN from pfscl_bias. In the sign-off run of commit 4672237 (bias design note, Mismatch), the 0 headroom had a mean of 72.3, 63.6, 78.6 and 76.4 mV and a sigma of 15.4, 15.9, 14.5 and 22.9 mV at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C, so the least mean less 3 sigma was 7.7 mV at slow_1p08V_m40C, and the row passed. Eight other draws of 100 samples there gave 3.4 to 17.0 mV. The noise_margin row passed in the same run, at 32.8% of the swing at slow_1p08V_125C and more at the other corners.
    * - 2
      - A strike on VBN or in the bias amplifier takes the tail current from every gate of a row segment, and each latch then settles at random. No row judges a strike in pfscl_bias.
      - Not run. pfscl_bias is built, but the critical-charge bench and the latch it strikes are not.
