@@ -160,17 +160,30 @@ def test_report_has_one_table_per_fanout():
     assert not re.search(r"[{}]", text)
 
 
-def test_replica_tails_load_vbn_in_the_deck():
-    print("12 tails of fan-out with one and with four replica stacks")
+def test_replica_tails_load_vbn_in_the_deck(tmp_path):
+    print("12 tails of fan-out with one and with four replica stacks: a copy of each stack loads VBN")
     corner = kit.corner("slow_1p08V_m40C")
-    counts = {}
     for replicas in (1, 4):
         deck = loop.deck(corner, SIZES, 12, BiasSizes(replicas=replicas))
-        counts[replicas] = re.search(r"^XLOADS VBN VSS sumvane_tails count=(\d+)$", deck, re.M).group(1)
+        assert re.search(r"^XLOADS VBN VSS sumvane_tails count=12$", deck, re.M)
+        copies = [line for line in deck.splitlines() if line.startswith("XCOPY")]
+        assert len(copies) == replicas and all(line.split()[2] == "VBN" for line in copies)
         opened = [line for line in deck.splitlines() if line.startswith("XMRT")]
         assert len(opened) == replicas
         assert all(line.split()[2] == loop.BREAK for line in opened)
-    assert counts == {1: "13", 4: "16"}
+
+    # each copy's tail has the gate capacitance of the replica tail it stands for
+    lines = loop.circuit_lines(corner, SIZES, 12, BiasSizes(replicas=4))
+    terms = ["@n.xb.xmrt1.nsg13_lv_nmos[cgg]", "@n.xcopy4.xtail.nsg13_lv_nmos[cgg]",
+             "@n.xloads.xtail.nsg13_lv_nmos[cgg]"]
+    run = "\n".join(["replica and copy gate capacitance", *lines, ".control", "op",
+                     *[f"let c{index} = {term}" for index, term in enumerate(terms)], "print c0 c1 c2",
+                     ".endc", ".end", ""])
+    values = spice.figures(spice.run(run, tmp_path, name="cgg"), ["c0", "c1", "c2"])
+    print(f"replica tail {values['c0'] * 1e15:.1f} fF, copy {values['c1'] * 1e15:.1f} fF, "
+          f"fan-out tail {values['c2'] / 12 * 1e15:.1f} fF")
+    assert values["c1"] == pytest.approx(values["c0"], rel=0.01)
+    assert values["c2"] / 12 > 1.2 * values["c0"]
 
 
 def test_bias_without_a_replica_stack_is_refused():
@@ -199,6 +212,7 @@ def operating_point(corner, tails, folder):
     cell = cells.build(loop.CELL, SIZES)
     replica_tails = loop.replica_tails(cell)
     terms = [f"@n.xloads.xtail.n{NMOS}[cgg]"]
+    terms += [f"@n.xcopy{index}.xtail.n{NMOS}[cgg]" for index in range(1, len(replica_tails) + 1)]
     for device in cell.devices:
         if not isinstance(device, cells.Device):
             continue
