@@ -11,6 +11,8 @@ import pytest
 from sumvane import cells, design, kit, spice
 from sumvane.cells.bias import BiasSizes
 from sumvane.design import mismatch, report
+from sumvane.layout import bias as layout_bias
+from sumvane.layout.template import LayoutError
 from sumvane.design.mismatch import MismatchError, Spread
 
 SIZES = cells.StageSizes(w_n=1.045, l_n=0.13, w_centre=1.13, l_centre=0.13,
@@ -261,7 +263,7 @@ def stub_amplifier(monkeypatch, sigmas, margin=65.0):
 
 def test_amplifier_takes_the_least_mirror_that_meets_its_share(monkeypatch):
     print("own sigma 20 mV: amplifier 10, 9.5 then 8.5 mV over the mirror ladder")
-    margin = stub_amplifier(monkeypatch, {1.0: 0.010, 1.25: 0.0095, 1.5: 0.0085, 2.0: 0.008})
+    margin = stub_amplifier(monkeypatch, {1.0: 0.010, 1.25: 0.0095, 1.5: 0.0085})
     sizes, trials = mismatch.size_amplifier(SIZES, BiasSizes(), 4, 0.020, -9.0, 0.4, "unused", margin=margin)
     assert mismatch.mirror_factor(sizes) == pytest.approx(1.5, rel=0.01)
     assert sizes.replicas == 4
@@ -271,14 +273,14 @@ def test_amplifier_takes_the_least_mirror_that_meets_its_share(monkeypatch):
 
 def test_amplifier_refused_when_its_mirrors_cost_the_phase_margin(monkeypatch):
     print("the mirrors that meet the share leave 59.9 degrees")
-    margin = stub_amplifier(monkeypatch, {1.0: 0.010, 1.25: 0.0085, 1.5: 0.008, 2.0: 0.008}, margin=59.9)
+    margin = stub_amplifier(monkeypatch, {1.0: 0.010, 1.25: 0.0085, 1.5: 0.008}, margin=59.9)
     with pytest.raises(MismatchError, match="phase margin of 59.9 degrees"):
         mismatch.size_amplifier(SIZES, BiasSizes(), 4, 0.020, -9.0, 0.4, "unused", margin=margin)
 
 
 def test_amplifier_refused_past_the_mirror_ladder(monkeypatch):
-    margin = stub_amplifier(monkeypatch, {1.0: 0.010, 1.25: 0.0095, 1.5: 0.0093, 2.0: 0.0091})
-    with pytest.raises(MismatchError, match="no mirror area up to x2"):
+    margin = stub_amplifier(monkeypatch, {1.0: 0.010, 1.25: 0.0095, 1.5: 0.0093})
+    with pytest.raises(MismatchError, match="no mirror area up to x1.5"):
         mismatch.size_amplifier(SIZES, BiasSizes(), 4, 0.020, -9.0, 0.4, "unused", margin=margin)
 
 
@@ -305,6 +307,20 @@ def test_search_moves_on_where_no_amplifier_serves(monkeypatch, tmp_path):
     assert step.tried[0][0] == (1.0, 1.0, 1) and not first.passes and "58.0 degrees" in first.reason
     assert [trial.replicas for trial in step.amplifier] == [1, 2]
     assert "no amplifier" in report.search_table(step)
+
+
+@pytest.mark.parametrize("factor", mismatch.MIRROR_SCALES)
+def test_every_mirror_of_the_ladder_can_be_drawn(factor):
+    print(f"layout plan of pfscl_bias with mirrors of x{factor:g} the area and 1, 2 and 4 stacks")
+    for replicas in mismatch.REPLICAS:
+        bias = cells.build("pfscl_bias", SIZES, mismatch.mirrors(BiasSizes(), factor, replicas))
+        assert layout_bias.plan(bias).width > 0
+
+
+def test_mirrors_past_the_ladder_do_not_fit():
+    bias = cells.build("pfscl_bias", SIZES, mismatch.mirrors(BiasSizes(), 2.0, 2))
+    with pytest.raises(LayoutError, match="MNM: a finger of 1130 nm rises past the ptap's reach"):
+        layout_bias.plan(bias)
 
 
 def test_mirrors_keep_their_ratio():

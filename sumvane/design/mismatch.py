@@ -47,8 +47,9 @@ REPLICAS = (1, 2, 4)
 # does, while their gate load lowers the loop's second pole, so the phase margin at the
 # least fan-out bounds them. Longer mirrors at a fixed width were tried and dropped:
 # at 1.5 times the length the loop settles at slow_1p08V_m40C with T negative at DC.
+# The ladder ends where the NMOS mirror's single finger still fits the NMOS band.
 AMPLIFIER_SHARE = 0.20
-MIRROR_SCALES = (1.0, 1.25, 1.5, 2.0)
+MIRROR_SCALES = (1.0, 1.25, 1.5)
 PHASE_MARGIN = 60.0
 
 # The bias share by sampling and by slope times the spread of VBN must agree this well
