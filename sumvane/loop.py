@@ -79,17 +79,17 @@ def open_subckt(cell):
 def circuit_lines(corner, sizes, tails, bias_sizes=None):
     """Supply, open bias cell, break and fan-out, without analyses.
 
-    The replica's own tails hang on G once the loop is broken, so VBN carries a copy of each
-    replica stack in their place, or the loop would be measured with less load than it has.
-    A copy's tail sits at the replica tail's operating point, where a tail of the fan-out,
-    with its drain on VSS, has about 40% more gate capacitance.
+    Every tail on VBN is one of a two-level stack at its own operating point, because a tail
+    with its drain on VSS has about 40% more gate capacitance than one in saturation, which
+    lowers the dominant pole and overstates the phase margin. The replica's own tails hang on
+    G once the loop is broken, so VBN carries a copy of each replica stack in their place.
     """
     cell = cells.build(CELL, sizes, bias_sizes)
+    count = tails + len(replica_tails(cell))
     return [
         # the divider only sets REF, which is outside the loop, so its typical section serves
         spice.header(corner, resistors=True).rstrip(),
         open_subckt(cell).rstrip(),
-        bias.tails(sizes).rstrip(),
         bias.stack(sizes).rstrip(),
         f"VSUPPLY VDD 0 {corner.vdd:g}",
         "VGROUND VSS 0 0",
@@ -97,8 +97,7 @@ def circuit_lines(corner, sizes, tails, bias_sizes=None):
         f"LBREAK VBN {BREAK} {BREAK_HENRY:g}",
         f"CINJECT {BREAK} INJECT {INJECTION_FARAD:g}",
         "VINJECT INJECT 0 DC 0 AC 1",
-        f"XLOADS VBN VSS {bias.TAILS} count={tails}",
-        *[f"XCOPY{index} COPY{index} VBN VDD VSS {bias.STACK}" for index in range(1, len(replica_tails(cell)) + 1)],
+        *[f"XFAN{index} FAN{index} VBN VDD VSS {bias.STACK}" for index in range(1, count + 1)],
     ]
 
 
@@ -253,10 +252,12 @@ def report(results, sizes, bias_sizes=None):
     method = [
         "The loop is broken at the gates of the replica's tails (G) and nowhere else. An inductor of "
         f"{BREAK_HENRY / 1e9:g} GH from VBN to G closes the loop for the operating point, and AC is injected "
-        f"at G through a capacitor of {INJECTION_FARAD:g} F. VBN is loaded with the fan-out, drive-1 tails "
-        f"(w = {sizes.w_tail:.3f} um, l = {sizes.l_tail:.3f} um, {tail_fingers(sizes.w_tail)} fingers) "
-        f"whose drains and sources are on VSS, and with {bias_sizes.replicas} copies of a replica stack in place "
-        "of the replica's own, whose tails' gates hang on G once the loop is broken.",
+        f"at G through a capacitor of {INJECTION_FARAD:g} F. VBN is loaded with the fan-out, and with "
+        f"{bias_sizes.replicas} more in place of the replica's own tails, whose gates hang on G once the loop "
+        "is broken. Each is a two-level stack like a replica stack, with a drive-1 tail "
+        f"(w = {sizes.w_tail:.3f} um, l = {sizes.l_tail:.3f} um, {tail_fingers(sizes.w_tail)} fingers) in "
+        "saturation, as the gates' tails are. A tail with its drain and source on VSS has about 40% more "
+        "gate capacitance and would overstate the phase margin.",
 
         "The loop gain is T = -v(VBN)/v(G). It is positive at low frequency for negative feedback, and a "
         f"phase of T more than {DC_PHASE_LIMIT:g} degrees from 0 at the first point stops the run. The phase "

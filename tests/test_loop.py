@@ -6,7 +6,7 @@ import re
 import numpy
 import pytest
 
-from sumvane import cells, kit, loop, spice
+from sumvane import bias, cells, kit, loop, spice
 from sumvane.cells.bias import BiasSizes
 from sumvane.cells.topology import NMOS
 
@@ -161,29 +161,28 @@ def test_report_has_one_table_per_fanout():
 
 
 def test_replica_tails_load_vbn_in_the_deck(tmp_path):
-    print("12 tails of fan-out with one and with four replica stacks: a copy of each stack loads VBN")
+    print("12 tails of fan-out with one and with four replica stacks: a stack on VBN for each")
     corner = kit.corner("slow_1p08V_m40C")
     for replicas in (1, 4):
         deck = loop.deck(corner, SIZES, 12, BiasSizes(replicas=replicas))
-        assert re.search(r"^XLOADS VBN VSS sumvane_tails count=12$", deck, re.M)
-        copies = [line for line in deck.splitlines() if line.startswith("XCOPY")]
-        assert len(copies) == replicas and all(line.split()[2] == "VBN" for line in copies)
+        stacks = [line for line in deck.splitlines() if line.startswith("XFAN")]
+        assert len(stacks) == 12 + replicas and all(line.split()[2] == "VBN" for line in stacks)
         opened = [line for line in deck.splitlines() if line.startswith("XMRT")]
         assert len(opened) == replicas
         assert all(line.split()[2] == loop.BREAK for line in opened)
 
-    # each copy's tail has the gate capacitance of the replica tail it stands for
+    # each stack's tail has the gate capacitance of a replica tail, well under that of a tail on VSS
     lines = loop.circuit_lines(corner, SIZES, 12, BiasSizes(replicas=4))
-    terms = ["@n.xb.xmrt1.nsg13_lv_nmos[cgg]", "@n.xcopy4.xtail.nsg13_lv_nmos[cgg]",
-             "@n.xloads.xtail.nsg13_lv_nmos[cgg]"]
-    run = "\n".join(["replica and copy gate capacitance", *lines, ".control", "op",
-                     *[f"let c{index} = {term}" for index, term in enumerate(terms)], "print c0 c1 c2",
-                     ".endc", ".end", ""])
+    terms = ["@n.xb.xmrt1.nsg13_lv_nmos[cgg]", "@n.xfan16.xtail.nsg13_lv_nmos[cgg]"]
+    run = "\n".join(["replica and fan-out gate capacitance", *lines, bias.tails(SIZES),
+                     "XONVSS VBN VSS sumvane_tails count=1", ".control", "op",
+                     *[f"let c{index} = {term}" for index, term in enumerate(terms)],
+                     "let c2 = @n.xonvss.xtail.nsg13_lv_nmos[cgg]", "print c0 c1 c2", ".endc", ".end", ""])
     values = spice.figures(spice.run(run, tmp_path, name="cgg"), ["c0", "c1", "c2"])
-    print(f"replica tail {values['c0'] * 1e15:.1f} fF, copy {values['c1'] * 1e15:.1f} fF, "
-          f"fan-out tail {values['c2'] / 12 * 1e15:.1f} fF")
+    print(f"replica tail {values['c0'] * 1e15:.1f} fF, fan-out stack's tail {values['c1'] * 1e15:.1f} fF, "
+          f"tail with its drain on VSS {values['c2'] * 1e15:.1f} fF")
     assert values["c1"] == pytest.approx(values["c0"], rel=0.01)
-    assert values["c2"] / 12 > 1.2 * values["c0"]
+    assert values["c2"] > 1.2 * values["c0"]
 
 
 def test_bias_without_a_replica_stack_is_refused():
@@ -211,8 +210,7 @@ def operating_point(corner, tails, folder):
     """VBN, the pair's gm and the summed capacitance on VBN at the closed loop's operating point."""
     cell = cells.build(loop.CELL, SIZES)
     replica_tails = loop.replica_tails(cell)
-    terms = [f"@n.xloads.xtail.n{NMOS}[cgg]"]
-    terms += [f"@n.xcopy{index}.xtail.n{NMOS}[cgg]" for index in range(1, len(replica_tails) + 1)]
+    terms = [f"@n.xfan{index}.xtail.n{NMOS}[cgg]" for index in range(1, tails + len(replica_tails) + 1)]
     for device in cell.devices:
         if not isinstance(device, cells.Device):
             continue
