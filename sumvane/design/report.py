@@ -125,12 +125,15 @@ def search_table(step):
     for (load, tail, *count), spreads in step.tried:
         for item in spreads:
             bias = f"{item.bias.sigma * 1e3:.1f}" if getattr(item, "bias", None) else "not sampled"
-            if getattr(item, "reason", ""):
-                bias = "no amplifier"
             own = item.cell.sigma if hasattr(item, "cell") else item.sigma
             mean, sigma, bound, sigmas = spread_row(item)
+            result = "pass" if item.passes else "fail"
+
+            # a candidate without an amplifier has no total to judge
+            if getattr(item, "reason", ""):
+                bias, sigma, bound, sigmas, result = "no amplifier", "-", "-", "-", "fail, no amplifier"
             rows.append((f"x{load:g}", f"x{tail:g}", str(count[0]) if count else "-", item.corner, mean, sigma,
-                         f"{own * 1e3:.1f} / {bias}", bound, sigmas, "pass" if item.passes else "fail"))
+                         f"{own * 1e3:.1f} / {bias}", bound, sigmas, result))
     return table(rows)
 
 
