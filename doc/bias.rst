@@ -85,7 +85,7 @@ The sign-off fixture of every PFSCL cell instantiates pfscl_bias with the gate l
 Loop
 ----
 
-The loop is broken at the gates of the replica's k tails for its small-signal analysis, and a copy of each replica stack loads VBN in their place, so that VBN carries the gate capacitance of a tail at the replica's operating point. The dominant pole sits at VBN, where the output resistance of the amplifier (MPD in parallel with MNO) meets MCAP and the gates of the fan-out. The second pole comes from the mirror nodes DA, DB and NM, each loaded by two PMOS or NMOS gates. The NMOS mirror path also gives a zero at about twice the frequency of the NM pole, the usual doublet of a mirror path in parallel with a direct path. The gate-drain capacitance of the replica's tails gives a right-half-plane zero at gm / C_gd, far above the unity-gain frequency. The report "Bias loop gain" gives the loop gain, unity-gain frequency, phase margin and pole positions at every corner and at the least and greatest fan-out.
+The loop is broken at the gates of the replica's k tails for its small-signal analysis, and a copy of each replica stack loads VBN in their place. Every tail on VBN in that deck, the fan-out's and the copies', is the tail of a two-level stack in saturation, as the gates' tails are. A tail with its drain and source on VSS has about 40% more gate capacitance (95.1 against 67.1 fF at slow_1p08V_m40C), which lowers the dominant pole and overstated the phase margin by 2 to 4.5 degrees before the deck was changed. The bias bench and the sign-off fixture still load VBN with such tails (sumvane_tails), so their start-up and step figures are taken with more capacitance on VBN than a row has. The dominant pole sits at VBN, where the output resistance of the amplifier (MPD in parallel with MNO) meets MCAP and the gates of the fan-out. The second pole comes from the mirror nodes DA, DB and NM, each loaded by two PMOS or NMOS gates. The NMOS mirror path also gives a zero at about twice the frequency of the NM pole, the usual doublet of a mirror path in parallel with a direct path. The gate-drain capacitance of the replica's tails gives a right-half-plane zero at gm / C_gd, far above the unity-gain frequency. The report "Bias loop gain" gives the loop gain, unity-gain frequency, phase margin and pole positions at every corner and at the least and greatest fan-out.
 
 Bench
 -----

@@ -35,7 +35,7 @@ The run below was made on commit 8bf4246 ("CI budget measured at commit a691255 
 
 An earlier run of the same kind at commit a691255, while ``make size`` ran on the other six cores, took 4 min 29 s for the tests, 42.4 s for the views, 6 min 18 s for sign-off and 12 min 1 s in all, so the two runs differ by about 10% either way from step to step.
 
-The views step no longer runs the mismatch search. The search, its final samples and the split by device group run in ``make size``, outside CI. It took 650 s of search and final check on 8 cores at commit 1794a1b (10 min 51 s in all), and it writes design/sizes.toml and the page Mismatch step, which are committed. At commit 56f5bda, with the search still in it, the views step took 2 min 32 s on 2 cores.
+The views step no longer runs the mismatch search. The search, its final samples and the split by device group run in ``make size``, outside CI. It took 411 s of search and final check on 8 cores at commit dbafe19 (6 min 52 s in all), and it writes design/sizes.toml and the page Mismatch step, which are committed. At commit 56f5bda, with the search still in it, the views step took 2 min 32 s on 2 cores.
 
 In sign-off, the spec check takes 410 s on 2 cores. Most of it is the zero_level_mismatch row, which runs the levels bench 100 times at each of the four corners (400 runs of two operating points each). The margin bench runs once at each corner for the noise margin, and the bias bench once at each corner.
 

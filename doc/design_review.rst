@@ -91,7 +91,7 @@ One reviewer with no part in the change read the requirements and the whole plan
      - Simulated in ngspice on the kit's models, with the earlier stand-in bias (a mirror of the replica load's current).
      - high
      - The mismatch step runs at every corner, and the mean is moved at the cold slow corner, not only the sigma. A corner that still misses is listed with its figure.
-     - The mismatch step takes VBN from pfscl_bias and adds the bias cell's share in quadrature (findings 19 to 21). In its run at commit 1794a1b (make size, Mismatch step) it passed at every corner with loads of 0.600/0.780 um, a tail of 4.595/2.000 um and two replica stacks, at 3.56 bounds of sigma under the highest 0 at slow_1p08V_m40C and 4.54 or more at the others (200 samples a corner on the schematics, other seeds than the search). One stack at the same sizes passed the search at 3.02 and missed the final check at 2.97. The zero_level_mismatch row judges the extracted netlist at every corner in the core sign-off run, with VBN from pfscl_bias.
+     - The mismatch step takes VBN from pfscl_bias and adds the bias cell's share in quadrature (findings 19 to 21). In its run at commit dbafe19 (make size, Mismatch step) it passed at every corner with loads of 0.600/0.780 um, a tail of 4.595/2.000 um and two replica stacks, at 3.56 bounds of sigma under the highest 0 at slow_1p08V_m40C and 4.54 or more at the others (200 samples a corner on the schematics, other seeds than the search). One stack at the same sizes leaves 59.2 degrees of phase margin at 12 tails, under 60, and every count of stacks at loads x3.0625 and a tail x1.75 leaves 59.6 degrees or less. In an earlier run whose loop deck loaded VBN with tails on VSS (commit 54224b7), one stack passed the search at 3.02 and missed the final check on other seeds at 2.97. The zero_level_mismatch row judges the extracted netlist at every corner in the core sign-off run, with VBN from pfscl_bias.
    * - 11
      - Thirty fixed seeds cannot resolve 3 sigma. Three sets of 30 seeds at one size gave 3.41, 4.30 and 3.97 sigma of headroom, and the upper end of the 95% interval of sigma from 30 samples is 1.34 times the estimate.
      - Simulated in ngspice on the kit's models.
@@ -131,19 +131,19 @@ One reviewer with no part in the change read the requirements, the plan and the 
      - Simulated in ngspice on the kit's models.
      - medium
      - The bias share is also computed as the 0 level's slope in VBN times the spread of VBN sampled on the bias cell alone, a second method that resolves a factor of 2.
-     - The mismatch step (make size) refuses a design whose two ways to the bias share differ by more than 30% at slow_1p08V_m40C. In its run at commit 1794a1b the share was 11.56 mV sampled and 11.41 mV as -9.15 V/V times a VBN sigma of 1.248 mV, a ratio of 1.013, and within 1.015 at the other corners (Mismatch step, Bias share). The unit tests take 40 samples there against a slope from two further operating points 10 mV apart, and refuse shares 1.31 and 0.69 times the product while passing 1.29 and 0.71.
+     - The mismatch step (make size) refuses a design whose two ways to the bias share differ by more than 30% at slow_1p08V_m40C. In its run at commit dbafe19 the share was 11.56 mV sampled and 11.41 mV as -9.15 V/V times a VBN sigma of 1.248 mV, a ratio of 1.013, and within 1.015 at the other corners (Mismatch step, Bias share). The unit tests take 40 samples there against a slope from two further operating points 10 mV apart, and refuse shares 1.31 and 0.69 times the product while passing 1.29 and 0.71.
    * - 20
      - The real bias in every sample deck breaks the CI budget. A deck of 25 samples with pfscl_bias mismatched takes about 50 s against 2.15 s with the stand-in, because every deck falls back on gmin stepping, and the step's 4,800 samples would take about 80 min on 2 cores.
      - Timed in ngspice.
      - high
      - The ladder search, its final samples and the split run outside CI (make size) and commit the sizes and the step's report as generated files, naming the commit they ran on. CI rebuilds the cells from those sizes, checks that the fit and the equations still give the sizes the search started from, and judges the result in sign-off with 100 samples on the extracted netlists.
-     - make size took 650 s of search and final check on 8 cores at commit 1794a1b, with one bias cell per ngspice process (about 0.6 s of one core a sample). The views step rebuilds from design/sizes.toml and stops when the starting sizes or the centre width move (unit tests with a moved load length, a moved switch width and another centre window). Its time and the whole CI on 2 cores are in the CI budget report.
+     - make size took 411 s of search and final check on 8 cores at commit dbafe19, with one bias cell per ngspice process (about 0.6 s of one core a sample). The views step rebuilds from design/sizes.toml and stops when the starting sizes or the centre width move (unit tests with a moved load length, a moved switch width and another centre window). Its time and the whole CI on 2 cores are in the CI budget report.
    * - 21
      - Sizing only the amplifier's input pair leaves most of its offset. At slow_1p08V_m40C the pair gives 3.6 mV of the 0 headroom's spread, the NMOS output mirror 3.7 mV and the PMOS mirrors 3.0 mV, so the pair carries 36% of the amplifier's variance.
      - Simulated in ngspice on the kit's models.
      - low
      - The limit is on the amplifier's whole input-referred offset, pair and mirrors together, with the phase margin at the least fan-out as the mirrors' bound.
-     - The mismatch step samples the pair and both mirrors together and holds their variance to a fifth of the gate's own at slow_1p08V_m40C, scaling the mirrors in area until it does, and refuses mirrors that leave under 60 degrees of phase margin at 12 tails at any corner. In the run at commit 1794a1b the amplifier gave 6.26 mV against 15.8 mV of the gate's own, 0.157 of its variance, at the default mirrors, and the split by bias group gave 11.3 mV for the replica of two stacks, 3.2 mV for the pair, 5.0 mV for the mirrors and 1.4 mV for the divider (Mismatch step, Amplifier and Split by group). The least phase margin is 66.8 degrees at slow_1p08V_m40C with 12 tails (Bias loop gain).
+     - The mismatch step samples the pair and both mirrors together and holds their variance to a fifth of the gate's own at slow_1p08V_m40C, scaling the mirrors in area until it does, and refuses mirrors that leave under 60 degrees of phase margin at 12 tails at any corner. In the run at commit dbafe19 the amplifier gave 6.26 mV against 15.8 mV of the gate's own, 0.157 of its variance, at the default mirrors, and the split by bias group gave 11.3 mV for the replica of two stacks, 3.2 mV for the pair, 5.0 mV for the mirrors and 1.4 mV for the divider (Mismatch step, Amplifier and Split by group). The least phase margin is 62.3 degrees at slow_1p08V_m40C with 12 tails (Bias loop gain), with every tail on VBN in saturation.
 
 Cases of the second review
 --------------------------
