@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 from . import bias, cells, kit, spice
+from .cells import bias as bias_topology
 from .cells.bias import FANOUT_LEAST, FANOUT_TAILS, BiasSizes
 from .cells.topology import tail_fingers
 
@@ -57,7 +58,7 @@ class LoopFigures:
 
 def replica_tails(cell):
     """The replica's tail transistors, every one with its gate on VBN."""
-    tails = [device for device in cell.devices if device.role == "replica_tail"]
+    tails = bias_topology.replica_tails(cell)
     if not tails:
         raise LoopError(f"{cell.name} has no replica tail")
     for tail in tails:

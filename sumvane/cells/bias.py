@@ -56,6 +56,11 @@ SIZES = BiasSizes()
 REPLICA_ROLES = ("replica_load", "replica_upper", "replica_lower", "replica_tail")
 
 
+def replica_tails(cell):
+    """The tail transistors of the replica's unit stacks."""
+    return [device for device in cell.devices if device.role == "replica_tail"]
+
+
 def ota_tail_width(stage):
     """One finger of the gates' tail, so the amplifier's current tracks I_SS."""
     return snap(stage.w_tail / tail_fingers(stage.w_tail))

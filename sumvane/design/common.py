@@ -3,7 +3,7 @@
 from dataclasses import dataclass, replace
 
 from .. import cells, kit, spice
-from ..cells.bias import BiasSizes
+from ..cells.bias import BiasSizes, replica_tails
 
 NOISE_MARGIN_SHARE = 0.20
 
@@ -40,14 +40,9 @@ def bias_cell(sizes, bias_sizes=None, fingers=None):
     """pfscl_bias at the stage sizes; fingers overrides the replica tails' finger count."""
     cell = cells.build(BIAS, sizes, bias_sizes or BiasSizes())
     if fingers is not None:
-        cell.devices = [replace(device, fingers=fingers) if device.role == "replica_tail" else device
-                        for device in cell.devices]
+        tails = replica_tails(cell)
+        cell.devices = [replace(device, fingers=fingers) if device in tails else device for device in cell.devices]
     return cell
-
-
-def replica_tails(cell):
-    """Names of the replica's tail transistors in the bias cell."""
-    return [device.name for device in cell.devices if device.role == "replica_tail"]
 
 
 def bias_lines(sizes, level, fingers=None, bias_sizes=None):
@@ -73,7 +68,7 @@ class BiasPoint:
 
 
 def bias_point_deck(corner, sizes, level, bias_sizes=None):
-    tail = replica_tails(bias_cell(sizes, bias_sizes))[0].lower()
+    tail = replica_tails(bias_cell(sizes, bias_sizes))[0].name.lower()
     return "\n".join([
         f"* VBN of {BIAS} at {corner.name}",
         spice.header(corner, resistors=True).rstrip(),

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import cells, kit, loop, spice
-from ..cells.bias import FANOUT_LEAST, BiasSizes
+from ..cells.bias import FANOUT_LEAST, REPLICA_ROLES, BiasSizes
 from ..cells.topology import snap
 from .common import BIAS, BIAS_NODESET, bias_cell, bias_lines, instance, levels, reference, stage_device
 from .tail import fit_tail
@@ -62,7 +62,7 @@ BIAS_CORNER = "slow_1p08V_m40C"
 
 # Device groups of pfscl_bias, by role
 BIAS_GROUPS = (
-    ("replica", ("replica_load", "replica_upper", "replica_lower", "replica_tail")),
+    ("replica", REPLICA_ROLES),
     ("amplifier pair", ("pair_reference", "pair_replica")),
     ("mirrors", ("diode_a", "diode_b", "copy_a", "copy_b", "mirror_diode", "mirror_output")),
     ("divider", ("divider_top", "divider_middle", "divider_bottom")),
@@ -148,8 +148,25 @@ def skewness(values):
     return third / second ** 1.5 * math.sqrt(count * (count - 1)) / (count - 2)
 
 
+class Margin:
+    """Headroom under the highest 0, judged against the upper bound on sigma."""
+
+    @property
+    def headroom(self):
+        return self.limit - self.mean
+
+    @property
+    def sigmas(self):
+        """Headroom in units of the bound on sigma."""
+        return self.headroom / self.bound if self.bound > 0 else math.inf
+
+    @property
+    def passes(self):
+        return self.count >= SAMPLES and self.headroom >= SIGMAS * self.bound
+
+
 @dataclass(frozen=True)
-class Spread:
+class Spread(Margin):
     """Output 0 levels of one corner's samples against the highest 0."""
 
     corner: str
@@ -173,22 +190,9 @@ class Spread:
     def bound(self):
         return sigma_bound(self.sigma, self.count)
 
-    @property
-    def headroom(self):
-        return self.limit - self.mean
-
-    @property
-    def sigmas(self):
-        """Headroom in units of the bound on sigma."""
-        return self.headroom / self.bound if self.bound > 0 else math.inf
-
-    @property
-    def passes(self):
-        return self.count >= SAMPLES and self.headroom >= SIGMAS * self.bound
-
 
 @dataclass(frozen=True)
-class Total:
+class Total(Margin):
     """The cell's own spread at the nominal VBN and the bias cell's share, added in quadrature.
 
     The bias share moves the mean by its samples' mean less the 0 level on the nominal bias.
@@ -226,16 +230,8 @@ class Total:
         return math.hypot(self.cell.bound, self.bias.bound if self.bias else 0.0)
 
     @property
-    def headroom(self):
-        return self.limit - self.mean
-
-    @property
-    def sigmas(self):
-        return self.headroom / self.bound if self.bound > 0 else math.inf
-
-    @property
     def passes(self):
-        return self.bias is not None and self.count >= SAMPLES and self.headroom >= SIGMAS * self.bound
+        return self.bias is not None and super().passes
 
 
 def scale(sizes, step):

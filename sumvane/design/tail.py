@@ -5,7 +5,8 @@ from dataclasses import dataclass, replace
 
 from .. import kit, spice
 from ..cells.topology import NMOS, PMOS, load_fingers, tail_fingers
-from .common import SEARCH_STEPS, DesignError, bias_cell, bias_lines, levels, replica_tails
+from ..cells.bias import replica_tails
+from .common import SEARCH_STEPS, DesignError, bias_cell, bias_lines, levels
 from .equations import W_MIN
 
 # Long channel, drain kept 0.1 V above the model's saturation voltage
@@ -31,7 +32,7 @@ class TailStep:
 def alter_lines(bias):
     """Set the stack's tail, the replica's tails and the amplifier's one-finger tail to const.metres."""
     lines = ["alter @n.xtail.nsg13_lv_nmos[w] = $&metres"]
-    lines += [f"alter @n.xbias.x{name.lower()}.nsg13_lv_nmos[w] = $&metres" for name in replica_tails(bias)]
+    lines += [f"alter @n.xbias.x{tail.name.lower()}.nsg13_lv_nmos[w] = $&metres" for tail in replica_tails(bias)]
     amplifier = bias.device("bias", "amplifier_tail").name.lower()
     return lines + ["let finger = metres / fingers", f"alter @n.xbias.x{amplifier}.nsg13_lv_nmos[w] = $&finger"]
 
