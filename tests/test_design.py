@@ -65,6 +65,34 @@ def test_low_current():
     assert current == pytest.approx(2.88462e-6, rel=1e-5)
 
 
+def test_predicted_gain_reads_equation_37_backwards():
+    print("A_v from equation 37 read backwards, at the switch of test_equation_37 and at four times its width")
+    # x = sqrt(2 x 125 uA/V^2 x 1.04 um / (0.13 um x 20 uA)) x 0.4 V / 2 = sqrt(100) x 0.2 = 2,
+    # so A_v = x / (x - 1) = 2, the gain that test_equation_37 sized the switch for
+    assert equations.predicted_gain(125e-6, 1.04e-6, 0.13e-6, 20e-6, 0.4, p=2) == pytest.approx(2.0, rel=1e-9)
+    # four times the width doubles x to 4: A_v = 4 / 3
+    assert equations.predicted_gain(125e-6, 4.16e-6, 0.13e-6, 20e-6, 0.4, p=2) == pytest.approx(4 / 3, rel=1e-9)
+    # twice the tail current gives x = sqrt(50) x 0.2 = 1.4142: A_v = 1.4142 / 0.4142 = 3.4142
+    assert equations.predicted_gain(125e-6, 1.04e-6, 0.13e-6, 40e-6, 0.4, p=2) == pytest.approx(3.41421, rel=1e-5)
+
+
+def test_predicted_gain_none_at_or_under_x_of_one():
+    print("x = 1 at a quarter of the width: no gain above 1; just over it a large one")
+    assert equations.predicted_gain(125e-6, 0.26e-6, 0.13e-6, 20e-6, 0.4, p=2) is None
+    assert equations.predicted_gain(125e-6, 0.25e-6, 0.13e-6, 20e-6, 0.4, p=2) is None
+    # x = sqrt(0.27 / 0.26) = 1.01905: A_v = 53.49
+    assert equations.predicted_gain(125e-6, 0.27e-6, 0.13e-6, 20e-6, 0.4, p=2) == pytest.approx(53.49, rel=1e-3)
+
+
+def test_predicted_margin_reads_equation_32_backwards():
+    # NM = V_SWING (1 - 1/A_v) / 2: 0.4 x 0.5 / 2 = 0.1 V, the margin that test_equation_32 started from
+    assert equations.predicted_margin(0.4, 2.0) == pytest.approx(0.10, rel=1e-12)
+    # 0.4 x (1 - 3/4) / 2 = 0.05 V
+    assert equations.predicted_margin(0.4, 4 / 3) == pytest.approx(0.05, rel=1e-12)
+    # and back through equation 32
+    assert equations.swing(equations.predicted_margin(0.36, 2.5), 2.5) == pytest.approx(0.36, rel=1e-12)
+
+
 def test_stage_at_plan_values():
     print("sizing the stage from the hand fit")
     stage = equations.size_stage(hand_fit(), 20e-6, 0.10, 2.0)

@@ -65,28 +65,43 @@ def test_missing_load_figure_fails():
 
 
 def test_fitted_load_against_ngspice(tmp_path):
-    print("fitting the typical corner and checking one load in ngspice")
+    print("fitting the typical corner and checking its loads in ngspice")
     corner = kit.TYPICAL
     fit = devices.fit_corner(corner, tmp_path / "fit")
     drop = corner.vdd / 3.0
 
-    # one operating point of a load size that is not a fit point
+    # operating points of a load size that is not a fit point, at a drop of V_SWING, and of the
+    # 0.15/0.2 um load with its drain on VSS
     width, length = 0.15, 0.25
     deck = "\n".join([
-        "* load at a drop of V_SWING",
+        "* loads at a drop of V_SWING and on VSS",
         spice.header(corner).rstrip(),
         f"VDD vdd 0 {corner.vdd:g}",
         f"XLOAD d 0 vdd vdd sg13_lv_pmos w={width}u l={length}u",
         f"VDROP d 0 {corner.vdd - drop:g}",
-        ".control", "op", "let current = i(VDROP)", "print current", ".endc", ".end", "",
+        "XSAT s 0 vdd vdd sg13_lv_pmos w=0.15u l=0.2u",
+        "VSAT s 0 0",
+        ".control", "op", "let current = i(VDROP)", "let saturated = i(VSAT)", "print current saturated",
+        ".endc", ".end", "",
     ])
-    current = spice.figures(spice.run(deck, tmp_path / "point"), ["current"])["current"]
-    measured = drop / current
+    figures = spice.figures(spice.run(deck, tmp_path / "point"), ["current", "saturated"])
+    measured = drop / figures["current"]
     modelled = fit.load_resistance(width, length)
     print(f"R at {width}/{length} um: ngspice {measured / 1e3:.2f} kOhm, fit {modelled / 1e3:.2f} kOhm")
     assert modelled == pytest.approx(measured, rel=0.2)
 
-    # the 0.15/0.2 um load saturates at 26.7 uA in the plan's review
     point = next(item for item in fit.load_points if (item.w, item.l) == (0.15, 0.2))
-    assert point.saturation == pytest.approx(26.7e-6, rel=0.03)
-    assert fit.r_pmin == pytest.approx(fit.load_points[0].resistance)
+    print(f"0.15/0.2 um on VSS: fit point {point.saturation * 1e6:.2f} uA, ngspice {figures['saturated'] * 1e6:.2f} uA")
+    assert figures["saturated"] > 0
+    assert point.saturation == pytest.approx(figures["saturated"], rel=1e-4)
+
+    # R_Pmin is the resistance of the least load, the one of least width and then least length,
+    # whatever the order of the fit points
+    least = min(fit.load_points, key=lambda item: (item.w, item.l))
+    assert (least.w, least.l) == (devices.W_MIN, devices.L_MIN)
+    others = [item for item in fit.load_points if item.w == least.w and item is not least]
+    print(f"R_Pmin {fit.r_pmin / 1e3:.2f} kOhm; the other least-width loads "
+          f"{', '.join(f'{item.resistance / 1e3:.2f}' for item in others)} kOhm")
+    assert fit.r_pmin == least.resistance
+    assert others and all(fit.r_pmin < item.resistance for item in others)
+

@@ -62,12 +62,42 @@ def test_failing_deck(tmp_path):
         spice.run(deck, tmp_path)
 
 
-def test_load_operating_point(tmp_path):
-    print("one load point at the typical corner")
+# Model section and temperature of each corner, written out here from the corner names rather
+# than taken from the package
+HAND_CORNERS = {
+    "typ_1p20V_25C": ("mos_tt", 25),
+    "slow_1p08V_125C": ("mos_ss", 125),
+    "fast_1p32V_m40C": ("mos_ff", -40),
+    "slow_1p08V_m40C": ("mos_ss", -40),
+}
+
+
+def load_current(header, folder):
+    """Current that a 0.15/0.2 um load with its gate on VSS drives into a drain held at 0.8 V."""
     deck = (
         "load point\nVdd vdd 0 1.2\nVd d 0 0.8\nXp d 0 vdd vdd sg13_lv_pmos w=0.15u l=0.2u\n"
-        + spice.header(kit.TYPICAL)
-        + ".control\nop\nlet load = -i(Vd)\nprint load\n.endc\n.end\n"
+        + header
+        + ".control\nop\nlet load = i(Vd)\nprint load\n.endc\n.end\n"
     )
-    current = spice.figures(spice.run(deck, tmp_path), ["load"])["load"]
-    assert 10e-6 < abs(current) < 40e-6
+    return spice.figures(spice.run(deck, folder), ["load"])["load"]
+
+
+def test_load_operating_point(tmp_path):
+    print("one load point at every corner, with the package's model lines and with lines written by hand")
+    library = kit.kit_dir() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    assert [corner.name for corner in kit.CORNERS] == list(HAND_CORNERS)
+    currents = {}
+    for corner in kit.CORNERS:
+        section, temperature = HAND_CORNERS[corner.name]
+        ours = load_current(spice.header(corner), tmp_path / corner.name)
+        hand = load_current(f".lib {library} {section}\n.temp {temperature}\n", tmp_path / f"{corner.name}_hand")
+        print(f"  {corner.name}: {ours * 1e6:.3f} uA with spice.header, {hand * 1e6:.3f} uA by hand")
+        # the same deck twice, so the two agree to the solver's precision; typ_1p20V_25C and
+        # slow_1p08V_m40C differ by under 1% here, so a loose tolerance would let them swap
+        assert ours == pytest.approx(hand, rel=1e-6)
+        currents[corner.name] = ours
+
+    # the load drives current into the drain source's plus node
+    assert all(current > 0 for current in currents.values())
+    # the slow process at 125 C carries clearly less than the typical one
+    assert currents["slow_1p08V_125C"] < 0.8 * currents["typ_1p20V_25C"]

@@ -82,15 +82,19 @@ def test_levels_and_unity_points_against_sweeps(tmp_path):
     figures = run_bench(corner, tmp_path / "bench")
     print(f"  bench: {figures}")
 
-    # the driven 0 against an operating point of the design's own measurement deck
+    # the driven 0 and 1 against operating points of the design's own measurement deck, which
+    # drives the buffer's input from a source at the highest 0 and at the lowest 1
     level = design.levels(corner, 0.4)
     sizes = cells.StageSizes(*schematic_sizes())
     point = common.bias_point(corner, sizes, level, tmp_path / "bias", schematic_bias())
-    hold = spice.figures(spice.run(transfer.measure_deck(corner, sizes, level, point), tmp_path / "measure",
-                                   name="measure"), ["hold"])["hold"]
+    design_levels = spice.figures(spice.run(transfer.measure_deck(corner, sizes, level, point),
+                                            tmp_path / "measure", name="measure"), ["hold", "reach"])
+    hold, reach = design_levels["hold"], design_levels["reach"]
     print(f"  driven 0 {figures['vol']:.4f} V, design sweep {hold:.4f} V")
+    print(f"  driven 1 {figures['voh']:.4f} V, design sweep {reach:.4f} V, driving source at {levels.low_one:.4f} V")
     # Both take VBN from pfscl_bias at the committed sizes, the bench with the fan-out on VBN
     assert figures["vol"] == pytest.approx(hold, abs=0.5e-3)
+    assert figures["voh"] == pytest.approx(reach, abs=1e-3)
 
     # unity-gain points within one sweep step, and the margin as the lesser side
     vil, vih = sweeps(corner, tmp_path / "sweeps")

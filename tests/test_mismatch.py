@@ -396,6 +396,11 @@ def test_delay_refuses_a_crossing_before_its_trigger(monkeypatch):
 
 # Against a second simulation
 
+# Least sigma of the 0 level with mismatch on, at loads x4 and tail x2 (about 10 mV at the typical
+# corner), and least sigma of a device group that holds a mismatched device
+SIGMA_FLOOR = 5e-3
+GROUP_FLOOR = 1e-5
+
 def single_sample(corner, sizes, level, vbn, seed, folder):
     """One buffer on a VBN source in a process of its own."""
     deck = mismatch.cell_deck(corner, sizes, level, vbn, 1, seed)
@@ -414,6 +419,8 @@ def test_sigma_against_single_sample_runs(tmp_path):
     other = Spread.of(corner.name, singles, level.high_zero)
     print(f"batched sigma {batched.sigma * 1e3:.2f} mV, single {other.sigma * 1e3:.2f} mV; "
           f"means {batched.mean:.4f} V and {other.mean:.4f} V")
+    # Mismatch must be on in both: at these sizes sigma is near 10 mV, and a deck without it gives 0
+    assert batched.sigma > SIGMA_FLOOR and other.sigma > SIGMA_FLOOR
     spread_of_difference = batched.sigma * math.sqrt(1 / (2 * 199) + 1 / (2 * 99))
     assert abs(batched.sigma - other.sigma) <= 3 * spread_of_difference
     assert abs(batched.mean - other.mean) <= 3 * batched.sigma * math.sqrt(1 / 200 + 1 / 100)
@@ -431,6 +438,7 @@ def test_groups_add_in_quadrature(tmp_path):
     pairs = mismatch.bias_samples(corner, sizes, bias, level, count, mismatch.SPLIT_SEED, tmp_path / "bias")
     shared = statistics.stdev([zero for zero, _ in pairs])
     groups = mismatch.split(corner, sizes, bias, level, vbn, tmp_path / "split", count)
+    assert len(groups) == 3 + len(mismatch.BIAS_GROUPS)
     for totals, names in ((own, [name for name, _ in groups if not name.startswith("bias cell")]),
                           (shared, [name for name, _ in groups if name.startswith("bias cell")])):
         sigmas = [sigma for name, sigma in groups if name in names]
@@ -438,8 +446,18 @@ def test_groups_add_in_quadrature(tmp_path):
         print(f"total {totals * 1e3:.2f} mV, root sum of squares {math.sqrt(squares) * 1e3:.2f} mV")
         for name in names:
             print(f"  {name}: {dict(groups)[name] * 1e3:.2f} mV")
+        assert totals > 3e-3
 
-        # each variance estimate from n samples has a relative spread of sqrt(2 / (n - 1))
+        # Every group holds a mismatched device, so none may read 0. A group whose lines name no
+        # device of the deck keeps no mismatch at all and reads 0 exactly. The least group here,
+        # the amplifier's tail and start-up, read 0.07 mV in a run of this test at commit 05398e2.
+        assert all(sigma > GROUP_FLOOR for sigma in sigmas)
+
+        # Masking a device's mismatch changes the draws of the others, so the groups and the total
+        # are independent sets of count samples. Each variance estimate from n samples then has a
+        # relative spread of sqrt(2 / (n - 1)), and the spreads of independent estimates add in
+        # quadrature. At 60 samples this allows about half the total variance, so the sum alone
+        # would pass a group that reads 0; the floor above catches that.
         spread_of_difference = math.sqrt(2 / (count - 1)) * math.sqrt(sum(sigma ** 4 for sigma in sigmas) + totals ** 4)
         assert abs(squares - totals ** 2) <= 3 * spread_of_difference
 

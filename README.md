@@ -119,6 +119,18 @@ This rebuilds the library and copies build/views over the committed views. If yo
 
 A new generated view is one line in `GENERATED` (sumvane/views.py), and it needs a [[rebuilt]] entry at the end of signoff/core.toml. tests/test_views.py fails while either is missing.
 
+## Planted faults
+
+Each patch under tests/faults is a deliberate test bug. `signoff run` applies it to a copy of the project through a [[fault]] entry at the end of signoff/core.toml. There it runs the named test, which passes on a clean copy, and the test must fail with the patch applied.
+
+| fault | the patch | the test that must fail |
+| --- | --- | --- |
+| loop_report_rows | the loop report fills both fan-out tables from the first fan-out and swaps two columns | tests/test_loop.py::test_report_has_one_table_per_fanout |
+| header_one_corner | the model lines load the slow section at 125 C at every corner | tests/test_kit.py::test_load_operating_point |
+| load_point_order | the device fit's load points start with the 0.15/0.45 um load, so R_Pmin is not the least load's | tests/test_devices.py::test_fitted_load_against_ngspice |
+
+The two faults of the specification, the latch's feedback pair and the flip-flop's reset, come with those cells (pending list).
+
 ## Layout of the repository
 
 | path | content |
