@@ -396,8 +396,9 @@ def test_delay_refuses_a_crossing_before_its_trigger(monkeypatch):
 
 # Against a second simulation
 
-# Least sigma of the 0 level with mismatch on, at loads x4 and tail x2 (about 10 mV at the typical
-# corner), and least sigma of a device group that holds a mismatched device
+# Floors under the sigma of the 0 level with mismatch on, at loads x4 and tail x2 (9.66 mV at the
+# typical corner in a run of the test below at commit 05398e2), and under the sigma of a device
+# group that holds a mismatched device
 SIGMA_FLOOR = 5e-3
 GROUP_FLOOR = 1e-5
 
