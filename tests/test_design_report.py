@@ -1,53 +1,19 @@
 # Figures of the design report (Stage design) against the runs that made them, at the committed sizes
 
 import dataclasses
-import math
 import re
 from pathlib import Path
 
 import pytest
 
+from rst_tables import sections, tables
 from sumvane import devices, kit, spice
-from sumvane.design import centre, common, loads, tail, transfer
+from sumvane.design import centre, common, equations, loads, procedure, tail, transfer
 from sumvane.design import sizes as committed_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 REPORT = ROOT / "doc" / "design.rst"
 V_SWING = 0.4
-
-
-def sections(text):
-    """The report's sections by title, each its lines."""
-    lines = text.splitlines()
-    result, title = {}, None
-    for index, line in enumerate(lines):
-        if index + 1 < len(lines) and line and re.fullmatch(r"-+", lines[index + 1]) \
-                and len(lines[index + 1]) == len(line):
-            title = line
-            result[title] = []
-        elif title is not None:
-            result[title].append(line)
-    return result
-
-
-def tables(lines):
-    """Every simple table in lines, as rows of cells cut at the columns of its rule."""
-    found, index = [], 0
-    while index < len(lines):
-        if re.fullmatch(r"=+( +=+)*", lines[index]):
-            spans = [match.span() for match in re.finditer(r"=+", lines[index])]
-            rules = [place for place in range(index, len(lines)) if lines[place] == lines[index]][:3]
-            assert len(rules) == 3, f"table at line {index} has no closing rule"
-
-            def cells(line):
-                starts = [start for start, _ in spans] + [None]
-                return [line[starts[column]:starts[column + 1]].strip() for column in range(len(spans))]
-
-            found.append([cells(lines[rules[0] + 1])] + [cells(line) for line in lines[rules[1] + 1:rules[2]]])
-            index = rules[2] + 1
-        else:
-            index += 1
-    return found
 
 
 def table_of(title, number=0):
@@ -93,25 +59,22 @@ def test_equations_and_predictions_against_a_typical_fit(tmp_path):
     fit = devices.fit_corner(corner, tmp_path / "fit")
     _, rows = table_of("Equations")
     reported = number(rows["I_HIGH"][1], "uA")
-    # equation 34 by hand: 2 V_SWING / (p R_Pmin) with p = 2
-    high = 2 * V_SWING / (2 * fit.r_pmin)
+    high = equations.high_current(V_SWING, fit.r_pmin)
     print(f"  I_HIGH reported {reported:.2f} uA, from this fit {high * 1e6:.2f} uA")
     assert reported * 1e-6 == pytest.approx(high, abs=0.006e-6)
 
-    # predictions at the final sizes: I_SS from the load model at a drop of one swing, the gain by
-    # equation 37 read backwards with p = 2, and the noise margin by equation 32 read backwards
+    # predictions at the final sizes, as the design step makes them from this fit (equations 37 and
+    # 32 read backwards, whose hand calculations are in tests/test_design.py)
     _, stage, _ = committed()[1:]
-    i_ss = V_SWING / fit.load_resistance(stage.w_p, stage.l_p)
-    x = math.sqrt(2 * fit.k_n * stage.w_n / (stage.l_n * i_ss)) * V_SWING / 2
-    gain = x / (x - 1)
-    margin = V_SWING * (1 - 1 / gain) / 2
+    prediction = procedure.predict(fit, stage, V_SWING)
     _, predicted = table_of("Predicted and measured", 0)
     _, levels = table_of("Predicted and measured", 1)
     row, level_row = predicted[corner.name], levels[corner.name]
-    print(f"  reported {row}, {level_row[3]} uA; here gain {gain:.2f}, NM {margin:.3f} V, I_SS {i_ss * 1e6:.2f} uA")
-    assert number(row[1].split("/")[0]) == pytest.approx(gain, abs=0.006)
-    assert number(row[3].split("/")[0]) == pytest.approx(margin, abs=0.0006)
-    assert number(level_row[3]) == pytest.approx(i_ss * 1e6, abs=0.006)
+    print(f"  reported {row}, {level_row[3]} uA; here {prediction}")
+    assert number(row[0].split("/")[0]) == pytest.approx(prediction.swing, abs=0.0006)
+    assert number(row[1].split("/")[0]) == pytest.approx(prediction.gain, abs=0.006)
+    assert number(row[3].split("/")[0]) == pytest.approx(prediction.margin, abs=0.0006)
+    assert number(level_row[3]) == pytest.approx(prediction.i_ss * 1e6, abs=0.006)
 
 
 def test_tail_table_against_the_tail_step(tmp_path):

@@ -84,7 +84,7 @@ def load_current(header, folder):
 
 def test_load_operating_point(tmp_path):
     print("one load point at every corner, with the package's model lines and with lines written by hand")
-    library = kit.kit_dir() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    library = spice.models_dir() / "models" / "cornerMOSlv.lib"
     assert [corner.name for corner in kit.CORNERS] == list(HAND_CORNERS)
     currents = {}
     for corner in kit.CORNERS:

@@ -146,6 +146,6 @@ The two faults of the specification, the latch's feedback pair and the flip-flop
 | cells/ | schematics, written from the topology |
 | lef/, verilog/ | committed views |
 | signoff/ | sign-off configurations (core.toml, and two_buffers.toml for the test cell), limits and the pending list |
-| tests/ | unit tests; tests/cases holds own inputs (the two-buffer description, the reference geometry of pfscl_buf_1 and its writer), tests/faults planted faults |
+| tests/ | unit tests; tests/cases holds own inputs (the two-buffer description, the reference geometry of pfscl_buf_1 and its writer), tests/faults planted faults, and tests/rst_tables.py reads the tables of the generated pages back |
 | design/ | the stage and bias sizes that make size writes (sizes.toml) |
 | doc/ | device fit, design report, mismatch step, bias design note and loop gain, review table and CI budget |
