@@ -9,12 +9,12 @@ BHOLD VBN 0 I=v(VBN)*v(hold)*1m
 VIBIAS VDD VDDB 0
 XBIAS VBN VDDB 0 pfscl_bias
 
-* fan-out of 32 drive-1 tails: a stack with its own supply probe, 15 tails always on VBN,
-* and 16 tails whose gates move from VSS onto VBN at 2.2 us
+* fan-out of 32 drive-1 stacks in saturation, as a row's gates load VBN: one with its own
+* supply probe, 15 always on VBN, and 16 whose tail gates move from VSS onto VBN at 2.2 us
 VISTACK VDD VDDS 0
 XSTACK OUT VBN VDDS 0 sumvane_stack
-XON VBN 0 sumvane_tails count=15
-XSTEP GSTEP 0 sumvane_tails count=16
+XON VBN VDD 0 sumvane_stacks count=15
+XSTEP GSTEP VDD 0 sumvane_stacks count=16
 VSTEP step 0 PWL(0 0 2.2u 0 2.201u 1)
 BOFF GSTEP 0 I=v(GSTEP)*(1-v(step))*10m
 BON GSTEP VBN I=v(GSTEP,VBN)*v(step)*10m

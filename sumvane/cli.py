@@ -149,12 +149,16 @@ def step_describe(arguments):
 
 
 def step_loop(arguments):
-    from . import loop
+    from . import extract, loop
 
     kit.kit_dir()
     sizes, bias = load_sizes()
     started = time.monotonic()
-    results = loop.sweep(sizes, BUILD / "loop", log=log, bias_sizes=bias)
+
+    # the drawn cell, matched against the schematic of this build
+    netlist = extract.run(loop.CELL, BUILD / "gds", views.built("cells"), BUILD / "loop" / "extracted")
+    log(f"extracted {netlist}")
+    results = loop.sweep(sizes, BUILD / "loop", log=log, bias_sizes=bias, netlist=loop.read_extracted(netlist))
     log(f"wrote {loop.write_report(results, sizes, views.built('doc/bias_loop.rst'), bias)} "
         f"in {time.monotonic() - started:.1f} s")
     tails, corner = loop.check_margin(results)

@@ -81,3 +81,43 @@ def figures(output, names=None):
             raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
         return {name: values[name.lower()] for name in names}
     return values
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+def number(text):
+    """A SPICE number with its scale suffix (0.765u, 2.3e-15, 57f)."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise SpiceError(f"{text!r} is no SPICE number")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def subckt(text, name):
+    """Ports and element lines (as word lists, continuations joined) of one subcircuit in a netlist."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1] == name]
+    if len(starts) != 1:
+        raise SpiceError(f"the netlist holds {len(starts)} subcircuits named {name}, not one")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if lines[index].split()[0].lower() == ".ends"]
+    if not ends:
+        raise SpiceError(f"the subcircuit {name} has no .ends")
+    ports = [word for word in lines[start].split()[2:] if "=" not in word]
+    body = [line.split() for line in lines[start + 1:ends[0]]]
+    for words in body:
+        if words[0].startswith("."):
+            raise SpiceError(f"the subcircuit {name} holds a control line {' '.join(words)!r}")
+    return ports, body

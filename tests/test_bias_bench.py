@@ -282,7 +282,7 @@ def operating_point(corner, folder):
         "XBIAS VBN VDD 0 pfscl_bias",
         "VISTACK VDD VDDS 0",
         "XSTACK OUT VBN VDDS 0 sumvane_stack",
-        "XON VBN 0 sumvane_tails count=31",
+        "XON VBN VDD 0 sumvane_stacks count=31",
         ".control", "op",
         "let ref = v(xbias.ref)", "let vbn = v(VBN)", "let drain = v(xbias.t1)", "let tail = i(VISTACK)",
         "print ref vbn drain tail",

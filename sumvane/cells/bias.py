@@ -14,9 +14,10 @@ from .topology import NMOS, PMOS, RPPD, Cell, Device, Resistor, load_fingers, sn
 NAMES = ("pfscl_bias",)
 
 # fan-out that one bias cell serves: drive-1 tails, and the VBN rail they sit on.
-# Under the least fan-out the phase margin falls below 60 degrees at slow_1p08V_m40C.
+# Under the least fan-out the drawn loop's phase margin falls below 60 degrees at
+# slow_1p08V_m40C (59.9 degrees at 12 tails).
 FANOUT_TAILS = 32
-FANOUT_LEAST = 12
+FANOUT_LEAST = 14
 FANOUT_RAIL_UM = 800
 
 STAGES = ()

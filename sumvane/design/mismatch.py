@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from .. import cells, kit, loop, spice
+from .. import cells, extract, kit, loop, spice
 from ..cells.bias import FANOUT_LEAST, REPLICA_ROLES, BiasSizes
 from ..cells.topology import snap
 from .common import BIAS, BIAS_NODESET, bias_cell, bias_lines, instance, levels, reference, stage_device
@@ -576,8 +576,14 @@ class AmplifierTrial:
 
 
 def phase_margin(sizes, bias_sizes, folder):
-    """Least phase margin of the loop at the least fan-out over every corner."""
-    return min(loop.measure(corner, sizes, FANOUT_LEAST, Path(folder) / corner.name, bias_sizes).phase_margin
+    """Least phase margin of the drawn loop at the least fan-out over every corner.
+
+    The candidate is drawn and extracted, as the views step judges it, because the wiring of
+    the drawn cell lowers the margin against its schematic, most at the cold slow corner.
+    """
+    folder = Path(folder)
+    netlist = loop.read_extracted(extract.drawn(cells.build(loop.CELL, sizes, bias_sizes), folder / "drawn"))
+    return min(loop.measure(corner, sizes, FANOUT_LEAST, folder / corner.name, bias_sizes, netlist).phase_margin
                for corner in kit.CORNERS)
 
 
