@@ -8,6 +8,7 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
+from rst_tables import tables
 from sumvane import cells, design, kit, spice
 from sumvane.cells.bias import BiasSizes
 from sumvane.design import mismatch, report
@@ -110,6 +111,20 @@ def test_search_answer_past_the_ladder_fails():
     with pytest.raises(MismatchError, match="no step of the mismatch ladder up to loads x6.25, tail x2.5") as error:
         mismatch.search(SIZES, judge)
     assert "slow_1p08V_m40C" in str(error.value)
+
+
+def test_search_refusal_gives_its_figures_in_volts_and_millivolts():
+    print("refusal of a ladder whose hard corner holds 2.5 bounds of a 20 mV sigma")
+    judge, _ = ladder_judge(len(mismatch.LADDER))
+    with pytest.raises(MismatchError) as error:
+        mismatch.search(SIZES, judge)
+
+    # by hand: the bound is 20 mV x sqrt(199 / 161.826) = 22.179 mV, and the mean sits 2.5 bounds
+    # under the highest 0 of 0.8600 V, at 0.8046 V
+    message = str(error.value)
+    print(f"  {message}")
+    assert "with a sigma bound of 22.2 mV (2.50 sigma, 200 samples)" in message
+    assert "the mean is 0.8046 V against 0.8600 V" in message
 
 
 @pytest.mark.parametrize("hard", ["slow_1p08V_m40C", "fast_1p32V_m40C"])
@@ -307,6 +322,19 @@ def test_search_moves_on_where_no_amplifier_serves(monkeypatch, tmp_path):
     assert step.tried[0][0] == (1.0, 1.0, 1) and not first.passes and "58.0 degrees" in first.reason
     assert [trial.replicas for trial in step.amplifier] == [1, 2]
     assert "no amplifier" in report.search_table(step)
+
+
+def test_share_section_states_the_agreement_in_percent():
+    print("bias share section with one corner: the limit of agreement as the page prints it")
+    share = mismatch.BiasShare(Spread("slow_1p08V_m40C", 200, 0.7, 0.0110, LIMIT), 0.0010, -9.4)
+    text = report.share_section(SimpleNamespace(shares={"slow_1p08V_m40C": share}))
+    print(text)
+    assert mismatch.AGREEMENT == 0.30
+    assert "must agree within 30% at slow_1p08V_m40C" in " ".join(text.split())
+
+    # 11.00 mV sampled against 9.40 V/V x 1.000 mV, a ratio of 1.170
+    rows = tables(text.splitlines())[0]
+    assert rows[1] == ["slow_1p08V_m40C", "-9.40", "1.000", "9.40", "11.00", "1.170"]
 
 
 @pytest.mark.parametrize("factor", mismatch.MIRROR_SCALES)

@@ -2,7 +2,7 @@
 
 Sumvane is a cell library in positive feedback source coupled logic (PFSCL) for the IHP SG13G2 process, and the Python package that builds it. It is meant for the digital part of a radiation-tolerant read-out chip, next to sensitive analog blocks. A PFSCL gate draws a constant tail current and switches a small swing, so it disturbs the supply and the substrate far less than static CMOS.
 
-Every signal is single-ended. A logic 1 is VDD and a logic 0 is VDD minus the swing, VDD / 3 (0.40 V at 1.20 V). Outputs must reach VDD - 0.85 x VDD / 3 for a 0 and VDD - 0.05 x VDD / 3 for a 1, and every check drives inputs at exactly those levels, so a chain of cells closes. The tail current of every gate (about 20 uA at drive 1) is set by one bias voltage, VBN, which runs as a Metal1 rail through every cell of a row.
+Every signal is single-ended. A logic 1 is VDD and a logic 0 is VDD minus the swing, VDD / 3 (0.40 V at 1.20 V). Outputs must reach VDD - 0.85 x VDD / 3 for a 0 and VDD - 0.05 x VDD / 3 for a 1, and every check drives inputs at exactly those levels, so a chain of cells closes. The tail current of every gate (20.6 uA at drive 1 at the typical corner, in the design report of the committed sizes) is set by one bias voltage, VBN, which runs as a Metal1 rail through every cell of a row.
 
 The package sizes each stage with the design procedure of "Impact of multi threshold transistor in positive feedback source coupled logic (PFSCL) fundamental cell" (Appendix, equations 32 to 37), from device parameters that it fits to ngspice sweeps of the kit's models. It writes each cell's schematic from its topology, draws the layout by writing a Magic Tcl script and running Magic in batch, and writes the LEF abstract with Magic's `lef write`.
 
@@ -11,12 +11,12 @@ The package sizes each stage with the design procedure of "Impact of multi thres
 | cell | function | state | module |
 | --- | --- | --- | --- |
 | pfscl_buf_1 | X = A | drawn, 17.28 um by 3.78 um | sumvane/cells/buf.py |
-| pfscl_bias | VBN for a row segment of 12 to 32 drive-1 tails | drawn, 132.00 um by 3.78 um | sumvane/cells/bias.py |
+| pfscl_bias | VBN for a row segment of 14 to 32 drive-1 tails | drawn, 149.76 um by 3.78 um | sumvane/cells/bias.py |
 | pfscl_xor2_1 | X = A ^ B | open | |
 | pfscl_dlhq_1 | D latch, transparent while GATE is 1 | open | |
 | pfscl_dfrq_1 | D flip-flop, rising CLK, RESET_B low clears Q | open | |
 
-Every cell has the ports VDD, VSS and VBN besides its signals. The open items of the library are listed in signoff/pending, which CI prints on every run.
+The sizes are those of the committed LEF (lef/sumvane_pfscl.lef), which `make views` writes. Every cell has the ports VDD, VSS and VBN besides its signals. The open items of the library are listed in signoff/pending, which CI prints on every run.
 
 ## Row template
 
@@ -57,7 +57,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic, n
 
 ## Benches
 
-The benches, and the fixture of every cell in sign-off, take VBN from pfscl_bias, with the gate load of the rest of the 32 tails it serves. The circuit, its sizes and its loop are described in doc/bias.rst. The bias bench loads it with generated subcircuits (benches/bias_loads.spice, written by the design step from the stage sizes): sumvane_stack, a two-level stack like the cell's replica on its own supply, and sumvane_tails, the gates of count drive-1 tails on VBN. The rppd divider of pfscl_bias needs the kit's resistor models (cornerRES.lib) next to the MOS models.
+The benches, and the fixture of every cell in sign-off, take VBN from pfscl_bias, loaded with the rest of the 32 tails it serves. The circuit, its sizes and its loop are described in doc/bias.rst. The loads are generated subcircuits (benches/bias_loads.spice, written by the design step from the stage sizes): sumvane_stack, a two-level stack like the cell's replica on its own output, sumvane_stacks, count such stacks in saturation with their outputs joined, as a row's gates load VBN, and sumvane_tails, count drive-1 tails with their drains on VSS. The bias bench and the sign-off fixture take sumvane_stacks, because a tail on VSS has about 40% more gate capacitance than one in saturation. The margin and levels benches keep sumvane_tails, because they judge operating points only, where the load on VBN draws no current, and a change of their element lines would change the draws of the zero_level_mismatch row. The rppd divider of pfscl_bias needs the kit's resistor models (cornerRES.lib) next to the MOS models.
 
 | bench | figures | specification rows |
 | --- | --- | --- |
@@ -69,7 +69,7 @@ The margin bench drives one buffer at the highest 0 and then at the lowest 1, an
 
 The levels bench holds the same circuit as the margin bench, element for element and with the same options, and stops after its two operating points. It prints the 0 headroom (the highest 0 less the delivered 0) and the 1 headroom (the delivered 1 less the lowest 1). The zero_level_mismatch row samples it 100 times at every corner, which costs two operating points a sample instead of the margin bench's two sweeps of 600 points. Because both decks list the same devices in the same order, a seeded sample draws the same mismatch in both: at seeds 777001 and 4242, two samples at each corner gave the same 0 headroom in both decks to every printed digit (`signoff sim`, extracted netlists, this bench against the margin bench of commit d4870e8). Keep the two decks' element lines and options alike when you change either.
 
-The bias bench ramps VDD from 0 to its full value in 1 us, with VBN held at VSS until the ramp starts, so the loop must leave its zero-current state. pfscl_bias drives a fan-out of 32 drive-1 tails: one sumvane_stack, 15 tails always on VBN, and 16 tails whose gates move from VSS onto VBN at 2.2 us. The deck writes its waveforms to bias_waves.txt in the run folder, and benches/bias_figures.py reads them and prints the figures below. A missing, garbled or short file, time that does not increase, or a step that does not pull VBN down makes the script exit non-zero.
+The bias bench ramps VDD from 0 to its full value in 1 us, with VBN held at VSS until the ramp starts, so the loop must leave its zero-current state. pfscl_bias drives a fan-out of 32 drive-1 tails: one sumvane_stack, 15 stacks always on VBN, and 16 stacks whose tail gates move from VSS onto VBN at 2.2 us. The deck writes its waveforms to bias_waves.txt in the run folder, and benches/bias_figures.py reads them and prints the figures below. A missing, garbled or short file, time that does not increase, or a step that does not pull VBN down makes the script exit non-zero.
 
 | figure | meaning |
 | --- | --- |
@@ -80,7 +80,7 @@ The bias bench ramps VDD from 0 to its full value in 1 us, with VBN held at VSS 
 
 The replica's output is probed as v(xbias.r). The net R is labelled in the top cell of pfscl_bias, so the probe also reaches it under a layout fault.
 
-`python -m sumvane loop` opens the loop at the gates of the replica's tails and writes the loop gain, unity-gain frequency, phase margin and poles at every corner, at the least and greatest fan-out, to doc/bias_loop.rst. `make views` runs it with the other steps, and it stops the build when the phase margin falls under 60 degrees at any corner and fan-out.
+`python -m sumvane loop` extracts the drawn pfscl_bias with `signoff extract` (matched against the schematic of the same build, under build/loop/extracted), opens the loop at the gates of the replica's tails in the extracted netlist, and writes the loop gain, unity-gain frequency, phase margin and poles at every corner, at the least and greatest fan-out, to doc/bias_loop.rst. `make views` runs it after the layout step, and it stops the build when the phase margin falls under 60 degrees at any corner and fan-out, or when the extracted netlist is missing or cannot be read.
 
 ## Use
 
@@ -128,6 +128,8 @@ Each patch under tests/faults is a deliberate test bug. `signoff run` applies it
 | loop_report_rows | the loop report fills both fan-out tables from the first fan-out and swaps two columns | tests/test_loop.py::test_report_has_one_table_per_fanout |
 | header_one_corner | the model lines load the slow section at 125 C at every corner | tests/test_kit.py::test_load_operating_point |
 | load_point_order | the device fit's load points start with the 0.15/0.45 um load, so R_Pmin is not the least load's | tests/test_devices.py::test_fitted_load_against_ngspice |
+| refusal_sigma_scale | the refusal of a mismatch ladder with no passing step prints its sigma bound with a factor of 1e6 in place of 1e3 | tests/test_mismatch.py::test_search_refusal_gives_its_figures_in_volts_and_millivolts |
+| agreement_percent | the mismatch page prints the limit of agreement of the two bias shares without its factor of 100 | tests/test_mismatch.py::test_share_section_states_the_agreement_in_percent |
 
 The two faults of the specification, the latch's feedback pair and the flip-flop's reset, come with those cells (pending list).
 
@@ -140,7 +142,7 @@ The two faults of the specification, the latch's feedback pair and the flip-flop
 | sumvane/layout/ | the row template and kit rules (template.py), transistor strips (strip.py), the fundamental stage (stage.py), the steps that draw a cell (cell.py), the Magic script and run (drawing.py, magic.py), LEF (lef.py), the bias cell (bias.py), layers added to its GDS (gds.py), KLayout in batch (klayout.py) and the wells of kit neighbours (neighbours.py) |
 | sumvane/devices.py | device fit at every corner |
 | sumvane/bias.py | the loads of the bias bench |
-| sumvane/loop.py | loop gain of pfscl_bias |
+| sumvane/loop.py, sumvane/extract.py | loop gain of pfscl_bias, and the extraction of a drawn cell by `signoff extract` |
 | sumvane/verilog.py, sumvane/views.py, sumvane/cli.py | Verilog models, generated views, the command line |
 | benches/ | sign-off benches (margin.sp, levels.sp, bias.sp), the bias bench's figure script and its generated loads |
 | cells/ | schematics, written from the topology |
