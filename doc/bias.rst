@@ -78,14 +78,20 @@ The random offset of the amplifier and the mismatch of the divider move every ga
 Fan-out
 -------
 
-One bias cell serves 12 to 32 drive-1 tails (a drive-2 tail counts twice) on up to 800 um of VBN rail. The gates of the tails are part of the VBN capacitance and so of the dominant pole. With fewer than 12 tails the phase margin falls below 60 degrees at the cold slow corner (report "Bias loop gain"). The VBN rail carries no DC current, so its resistance (Metal1, 0.30 um wide) adds no offset, and along 800 um its RC time constant is well under a nanosecond.
+One bias cell serves 14 to 32 drive-1 tails (a drive-2 tail counts twice) on up to 800 um of VBN rail. The gates of the tails are part of the VBN capacitance and so of the dominant pole, so the phase margin falls with the fan-out. The VBN rail carries no DC current, so its resistance (Metal1, 0.30 um wide) adds no offset, and along 800 um its RC time constant is well under a nanosecond.
 
-The sign-off fixture of every PFSCL cell instantiates pfscl_bias with the gate load of 31 more drive-1 tails (sumvane_tails in benches/bias_loads.spice), so every cell is judged at the greatest fan-out.
+The least fan-out was 12 tails while the loop was judged on the schematic, where it gave 62.3 degrees at slow_1p08V_m40C. The drawn cell gives 59.9 degrees there, because the extracted wiring loads the replica's output R (18.1 fF, half of it coupling to the start-up node SU), the mirror nodes DA, DB and NM (2.5, 9.5 and 8.3 fF) and REF and TO, which slows the second pole more than the 41.7 fF on VBN slows the first. The least fan-out was raised to 14 tails, which gives 62.4 degrees and costs neither area nor current. The other changes that were measured cost more, each at slow_1p08V_m40C with 12 tails on the schematic with the extracted capacitance of each net lumped to VSS (58.4 degrees as drawn): MCAP in 8 fingers in place of 5 gives 62.7 degrees but widens the cell from 149.76 to 166.08 um, and PMOS mirrors of 0.75/1.5 um give 63.3 degrees but raise the amplifier's offset, which the mismatch step holds to a fifth of the gate's own variance. A longer input pair lowers the unity-gain frequency and the second pole together and gained under a degree (59.1 degrees at 6 um). These runs were made on the extracted netlist of the views step at commit 405a552, whose sizes are those of today.
+
+The sign-off fixture of every PFSCL cell instantiates pfscl_bias with 31 more drive-1 tails, each in a two-level stack in saturation (sumvane_stacks in benches/bias_loads.spice), so every cell is judged at the greatest fan-out and with the gate capacitance that a row puts on VBN.
 
 Loop
 ----
 
-The loop is broken at the gates of the replica's k tails for its small-signal analysis, and a copy of each replica stack loads VBN in their place. Every tail on VBN in that deck, the fan-out's and the copies', is the tail of a two-level stack in saturation, as the gates' tails are. A tail with its drain and source on VSS has about 40% more gate capacitance (95.1 against 67.1 fF at slow_1p08V_m40C), which lowers the dominant pole and overstated the phase margin by 2 to 4.5 degrees before the deck was changed. The bias bench and the sign-off fixture still load VBN with such tails (sumvane_tails), so their start-up and step figures are taken with more capacitance on VBN than a row has. The dominant pole sits at VBN, where the output resistance of the amplifier (MPD in parallel with MNO) meets MCAP and the gates of the fan-out. The second pole comes from the mirror nodes DA, DB and NM, each loaded by two PMOS or NMOS gates. The NMOS mirror path also gives a zero at about twice the frequency of the NM pole, the usual doublet of a mirror path in parallel with a direct path. The gate-drain capacitance of the replica's tails gives a right-half-plane zero at gm / C_gd, far above the unity-gain frequency. The report "Bias loop gain" gives the loop gain, unity-gain frequency, phase margin and pole positions at every corner and at the least and greatest fan-out.
+The loop is judged on the drawn cell. The views step extracts pfscl_bias with ``signoff extract``, matched against the schematic of the same build, and breaks the loop in the extracted netlist at the gates of the replica's k tails, so the capacitance of the wiring between every pair of nets is in the loop. Extraction keeps no device names, so the replica's tails are found by their place in the stack (an NMOS finger with its gate on VBN between VSS and a net that a switch held on by VDD also takes), and their fingers must add up to the schematic's k tails. A copy of each replica stack loads VBN in their place. Every tail on VBN in that deck, the fan-out's and the copies', is the tail of a two-level stack in saturation, as the gates' tails are. A tail with its drain and source on VSS has about 40% more gate capacitance (95.1 against 67.1 fF at slow_1p08V_m40C), which lowers the dominant pole and overstates the phase margin. The mismatch step draws and extracts each candidate bias cell in the same way before it judges the candidate's phase margin at the least fan-out.
+
+As a second method, the schematic's loop deck with each named net's total extracted capacitance added to VSS gives 0.6 to 1.5 degrees less than the extracted loop at every corner and at 12 to 16 and 32 tails, and 61.0 against 62.4 degrees at slow_1p08V_m40C with 14 tails (extracted netlist of the views step at commit 405a552, whose layout and sizes are those of today). The coupling capacitors of the extracted netlist are lumped to ground there, including those between two nets that move together, which reads slightly low. The unit tests compare the two at slow_1p08V_m40C and the least fan-out within 2 degrees, and show that the capacitance on R raised tenfold lowers the margin in both by more than 2 degrees (62.4 to 49.8 degrees extracted).
+
+The dominant pole sits at VBN, where the output resistance of the amplifier (MPD in parallel with MNO) meets MCAP and the gates of the fan-out. The second pole comes from the mirror nodes DA, DB and NM, each loaded by two PMOS or NMOS gates. The NMOS mirror path also gives a zero at about twice the frequency of the NM pole, the usual doublet of a mirror path in parallel with a direct path. The gate-drain capacitance of the replica's tails gives a right-half-plane zero at gm / C_gd, far above the unity-gain frequency. The report "Bias loop gain" gives the loop gain, unity-gain frequency, phase margin and pole positions at every corner and at the least and greatest fan-out.
 
 Bench
 -----
@@ -114,7 +120,7 @@ The bias bench (benches/bias.sp, with its figures computed by benches/bias_figur
      - the bias cell's own supply current
      - reported
 
-The figures below come from the sign-off run of commit 4672237 (`signoff run signoff/core.toml`), on the extracted netlist of pfscl_bias with two replica stacks.
+The figures below come from the sign-off run of commit 4a93f6f (`signoff run signoff/core.toml`), on the extracted netlist of pfscl_bias with two replica stacks, with the fan-out in two-level stacks in saturation (sumvane_stacks).
 
 .. list-table::
    :header-rows: 1
@@ -127,21 +133,21 @@ The figures below come from the sign-off run of commit 4672237 (`signoff run sig
      - supply_ua
      - VBN (V)
    * - typ_1p20V_25C
-     - -0.18
-     - 67
+     - -0.17
+     - 15
      - 0.00
      - 20.2
      - 68.8
      - 0.462
    * - slow_1p08V_125C
-     - -0.28
-     - 377
-     - 0.04
+     - -0.27
+     - 256
+     - 0.00
      - 11.4
      - 45.3
      - 0.428
    * - fast_1p32V_m40C
-     - -0.13
+     - -0.12
      - 0
      - 0.00
      - 32.1
@@ -149,11 +155,13 @@ The figures below come from the sign-off run of commit 4672237 (`signoff run sig
      - 0.465
    * - slow_1p08V_m40C
      - -0.23
-     - 93
+     - 39
      - 0.00
      - 16.8
      - 58.6
      - 0.504
+
+With the fan-out as bare tails whose drains sit on VSS (sumvane_tails, 95.1 fF of gate capacitance a tail against 67.1 fF in saturation), the sign-off run of commit 4672237 gave start-up times of 67, 377, 0 and 93 ns at the same corners, an overshoot of 0.04% at slow_1p08V_125C, swing errors 0.01% larger in magnitude, and the same currents and VBN to the printed digits. A row puts less capacitance on VBN than that load did, so the loop starts faster.
 
 The replica's error and the separate stack's error differ by less than 0.002% at every corner, because both copy the same devices with no mismatch between them in a corner run. The bias cell's own current is the tail current of each replica stack, the divider's current (about 20 uA at 1.20 V), the amplifier's (about a third of a tail current) and the start-up pull-up's. With two stacks it is 68.8 uA at the typical corner, which is 10.8% of the 640 uA that 32 tails draw, against 48.6 uA with one stack (sign-off run of commit f415e14).
 

@@ -91,7 +91,7 @@ One reviewer with no part in the change read the requirements and the whole plan
      - Simulated in ngspice on the kit's models, with the earlier stand-in bias (a mirror of the replica load's current).
      - high
      - The mismatch step runs at every corner, and the mean is moved at the cold slow corner, not only the sigma. A corner that still misses is listed with its figure.
-     - The mismatch step takes VBN from pfscl_bias and adds the bias cell's share in quadrature (findings 19 to 21). In its run at commit dbafe19 (make size, Mismatch step) it passed at every corner with loads of 0.600/0.780 um, a tail of 4.595/2.000 um and two replica stacks, at 3.56 bounds of sigma under the highest 0 at slow_1p08V_m40C and 4.54 or more at the others (200 samples a corner on the schematics, other seeds than the search). One stack at the same sizes leaves 59.2 degrees of phase margin at 12 tails, under 60, and every count of stacks at loads x3.0625 and a tail x1.75 leaves 59.6 degrees or less. In an earlier run whose loop deck loaded VBN with tails on VSS (commit 54224b7), one stack passed the search at 3.02 and missed the final check on other seeds at 2.97. The zero_level_mismatch row judges the extracted netlist at every corner in the core sign-off run, with VBN from pfscl_bias.
+     - The mismatch step takes VBN from pfscl_bias and adds the bias cell's share in quadrature (findings 19 to 21). In its runs at commits dbafe19 and 6e1b384 (make size, Mismatch step) it passed at every corner with loads of 0.600/0.780 um, a tail of 4.595/2.000 um and two replica stacks, at 3.56 bounds of sigma under the highest 0 at slow_1p08V_m40C and 4.54 or more at the others (200 samples a corner on the schematics, other seeds than the search). In the run at 6e1b384, which judges the phase margin of each candidate drawn and extracted at 14 tails (finding 22), one stack at the same sizes leaves 58.3 degrees, under 60, and four stacks at loads x3.0625 and a tail x1.75 leave 60.5 degrees but miss the search at 2.91 bounds. In an earlier run whose loop deck loaded VBN with tails on VSS (commit 54224b7), one stack passed the search at 3.02 and missed the final check on other seeds at 2.97. The zero_level_mismatch row judges the extracted netlist at every corner in the core sign-off run, with VBN from pfscl_bias.
    * - 11
      - Thirty fixed seeds cannot resolve 3 sigma. Three sets of 30 seeds at one size gave 3.41, 4.30 and 3.97 sigma of headroom, and the upper end of the 95% interval of sigma from 30 samples is 1.34 times the estimate.
      - Simulated in ngspice on the kit's models.
@@ -143,7 +143,29 @@ One reviewer with no part in the change read the requirements, the plan and the 
      - Simulated in ngspice on the kit's models.
      - low
      - The limit is on the amplifier's whole input-referred offset, pair and mirrors together, with the phase margin at the least fan-out as the mirrors' bound.
-     - The mismatch step samples the pair and both mirrors together and holds their variance to a fifth of the gate's own at slow_1p08V_m40C, scaling the mirrors in area until it does, and refuses mirrors that leave under 60 degrees of phase margin at 12 tails at any corner. In the run at commit dbafe19 the amplifier gave 6.26 mV against 15.8 mV of the gate's own, 0.157 of its variance, at the default mirrors, and the split by bias group gave 11.3 mV for the replica of two stacks, 3.2 mV for the pair, 5.0 mV for the mirrors and 1.4 mV for the divider (Mismatch step, Amplifier and Split by group). The least phase margin is 62.3 degrees at slow_1p08V_m40C with 12 tails (Bias loop gain), with every tail on VBN in saturation.
+     - The mismatch step samples the pair and both mirrors together and holds their variance to a fifth of the gate's own at slow_1p08V_m40C, scaling the mirrors in area until it does, and refuses mirrors that leave under 60 degrees of phase margin at the least fan-out at any corner (14 tails, on the drawn and extracted candidate since finding 22). In the run at commit dbafe19 the amplifier gave 6.26 mV against 15.8 mV of the gate's own, 0.157 of its variance, at the default mirrors, and the split by bias group gave 11.3 mV for the replica of two stacks, 3.2 mV for the pair, 5.0 mV for the mirrors and 1.4 mV for the divider (Mismatch step, Amplifier and Split by group). The least phase margin was 62.3 degrees at slow_1p08V_m40C with 12 tails on the schematic, with every tail on VBN in saturation, and is 62.4 degrees with 14 tails on the drawn cell (Bias loop gain, finding 22).
+
+Findings of the review of the bias cell as drawn
+------------------------------------------------
+
+The loop deck of the views step was run in ngspice with the capacitance that the extracted pfscl_bias gives each net of the loop, lumped to ground (commit 405a552).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 8 24 24
+
+   * - #
+     - Failing case
+     - Shown by
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The wiring of the drawn bias cell lowers the phase margin at the cold slow corner under 60 degrees. The loop was judged on the schematic only, where it gave 62.3 degrees at slow_1p08V_m40C with 12 tails. The extracted capacitance (R 18.1 fF, DB 9.5 fF, NM 8.3 fF, REF 8.1 fF, DA 2.5 fF, TO 1.6 fF, VBN 41.7 fF) lowers it to 58.4 degrees when lumped to ground, and the loop broken in the extracted netlist gives 59.9 degrees. In the loop broken in the extracted netlist the other corners lose 1.0 to 1.3 degrees at 12 tails and keep 69.0 degrees or more.
+     - Simulated in ngspice on the kit's models, on the netlist that ``signoff extract`` writes.
+     - medium
+     - The loop report and the build's 60 degree stop judge the drawn cell: the views step extracts pfscl_bias and breaks the loop in the extracted netlist. The mismatch step draws and extracts each candidate before it judges its phase margin. The least fan-out is raised from 12 to 14 tails, which costs no area or current, where 8 MCAP fingers would widen the cell by 16.3 um and smaller PMOS mirrors would raise the amplifier's offset (bias design note, Fan-out). The bias bench and the sign-off fixture load VBN with two-level stacks in saturation, as a row does.
+     - The loop report of the views step at commit 4a93f6f (Bias loop gain): 62.4 degrees at slow_1p08V_m40C with 14 tails, the least of every corner and both fan-outs. make size at commit 6e1b384 kept the sizes, with 62.4 degrees for two stacks at loads x4 and 58.3 for one (Mismatch step, Amplifier). The unit tests compare the report with the schematic carrying each net's extracted capacitance (61.0 degrees, within 2), show that ten times the capacitance on R lowers both, and stop the loop step on a missing or garbled netlist (tests/test_loop_drawn.py). The bias rows passed at every corner with the row's load in the sign-off run of commit 4a93f6f, with start-up times of 15 to 256 ns (bias design note, Bench).
 
 Cases of the second review
 --------------------------

@@ -267,8 +267,14 @@ def test_startup_needs_the_kick(tmp_path):
     vbn = figures.average(waves, "vbn", start, step)
     print(f"  without XMSK: swing {swing * 1e3:.2f} mV, VBN {vbn * 1e3:.1f} mV; script: {result.stderr.strip()}")
     assert swing < 0.02 * COLD_SLOW.vdd / 3
-    assert result.returncode != 0 and "no dip" in result.stderr
-    assert spice.figures(result.stdout)["startup_ns"] > 1000
+
+    # the stuck loop fails the swing and start-up rows as sign-off judges them; the stacks that
+    # join VBN at the step still pull it down by more than the script's least dip
+    assert result.returncode == 0, result.stderr
+    values = spice.figures(result.stdout)
+    print(f"  without XMSK: startup_ns {values['startup_ns']:.1f}, rows failed {sorted(failed_rows(values))}")
+    assert values["startup_ns"] > 1000
+    assert {"bias_swing", "bias_startup"} <= failed_rows(values)
 
 
 def operating_point(corner, folder):
