@@ -6,7 +6,7 @@ CI runs ``bash .ci/run`` in a fresh clone, which installs the package into build
 Measured figures
 ----------------
 
-The run below was made on commit 1b267b9 ("Six tests that let a real fault through, mended (issue 23): ..."), in a fresh clone with an empty HOME, on 2026-12-20, pinned to 2 cores with ``taskset -c 0,1``. It printed "ci: started 2026-12-20T14:24:11Z on 2 cores" and "ci: finished 2026-12-20T14:36:26Z", and sign-off ended with SIGNOFF OPEN. Times are the wall-clock ``real`` figures that ``make check`` prints for each step, and the checks' own times from the sign-off log. Nothing else ran on the machine.
+The run below was made on commit 6804d54 ("Bias note, review table (finding 22) and README with the drawn loop ..."), in a fresh clone with an empty HOME, on 2026-12-20, pinned to 2 cores with ``taskset -c 0,1``. It printed "ci: started 2026-12-20T17:10:29Z on 2 cores" and "ci: finished 2026-12-20T17:39:18Z", and sign-off ended with SIGNOFF OPEN. Times are the wall-clock ``real`` figures that ``make check`` prints for each step, and the checks' own times from the sign-off log. Nothing else ran on the two cores.
 
 .. list-table::
    :header-rows: 1
@@ -16,28 +16,30 @@ The run below was made on commit 1b267b9 ("Six tests that let a real fault throu
      - 2 cores
    * - install
      - pip install of the package, numpy and pytest into build/venv
-     - 7.3 s
+     - 18.2 s
    * - tests
-     - 303 unit tests, with ngspice, Magic and KLayout runs
-     - 4 min 10 s
+     - 338 unit tests, with ngspice, Magic, KLayout and ``signoff extract`` runs
+     - 10 min 46 s
    * - views
-     - device fit, the design procedure's cheap steps against design/sizes.toml (equations, tail step, centre window at the starting and at the committed sizes, load headroom, the report's transfer at four corners), two Magic runs, the bias loop gain at four corners and two fan-outs
-     - 46.4 s
+     - device fit, the design procedure's cheap steps against design/sizes.toml (equations, tail step, centre window at the starting and at the committed sizes, load headroom, the report's transfer at four corners), two Magic runs, ``signoff extract`` of pfscl_bias, and the bias loop gain on the extracted netlist at four corners and two fan-outs
+     - 1 min 50 s
    * - stages
      - the two-buffer test cell drawn with Magic, and ``signoff run signoff/two_buffers.toml --only drc,lvs``
-     - 11.4 s
+     - 28.8 s
    * - sign-off
      - ``signoff run signoff/core.toml``, verdict SIGNOFF OPEN
-     - 6 min 55 s
+     - 15 min 14 s
    * - whole CI
      - from "ci: started" to "ci: finished"
-     - 12 min 15 s
+     - 28 min 49 s
 
-The run before it, on commit e9e37c8, gave 10.2 s to install, 4 min 20 s for 291 tests, 39.5 s for the views, 10.6 s for the stages, 6 min 18 s for sign-off (spec check 377 s) and 11 min 44 s in all. Since then the tests grew by 12, which check the design report's tables against the runs that made them and mend six tests that let a real fault through, and sign-off gained the faults check, which took 8 s for its three planted faults. Two earlier runs of the same kind gave 5 min 6 s for 287 tests, 37.3 s for the views, 6 min 51 s for sign-off and 12 min 58 s in all (commit 8bf4246), and 4 min 29 s, 42.4 s, 6 min 18 s and 12 min 1 s while ``make size`` ran on the other six cores (commit a691255), so the figures move by about 10% from run to run. Since commit 8bf4246 the loop deck loads VBN with two-level stacks in place of bare tails, which the views step absorbs within that spread.
+Every step took longer than in the run of commit 1b267b9 below, and most of that is the machine, not the change. Two fresh clones were run side by side on two cores each of the same machine right after it, one at commit 405a552 (before this change) and one at 6804d54: the views step took 1 min 39 s and 1 min 47 s, and ``signoff run signoff/core.toml --only spec`` took 812 s and 810 s. The slowest test, tests/test_mismatch.py::test_groups_add_in_quadrature, took 180 s at both commits on two cores. The loop step on the extracted netlist costs about 8 s more than on the schematic. The faults check took 19 s for its five planted faults.
 
-The views step no longer runs the mismatch search. The search, its final samples and the split by device group run in ``make size``, outside CI. It took 411 s of search and final check on 8 cores at commit dbafe19 (6 min 52 s in all), and it writes design/sizes.toml and the page Mismatch step, which are committed. At commit 56f5bda, with the search still in it, the views step took 2 min 32 s on 2 cores.
+The run before it, on commit 1b267b9 on another day, gave 7.3 s to install, 4 min 10 s for 303 tests, 46.4 s for the views, 11.4 s for the stages, 6 min 55 s for sign-off (spec check 407 s, faults 8 s) and 12 min 15 s in all. The run on commit e9e37c8 gave 10.2 s to install, 4 min 20 s for 291 tests, 39.5 s for the views, 10.6 s for the stages, 6 min 18 s for sign-off (spec check 377 s) and 11 min 44 s in all. Two earlier runs of the same kind gave 5 min 6 s for 287 tests, 37.3 s for the views, 6 min 51 s for sign-off and 12 min 58 s in all (commit 8bf4246), and 4 min 29 s, 42.4 s, 6 min 18 s and 12 min 1 s while ``make size`` ran on the other six cores (commit a691255), so the figures move by about 10% from run to run on one machine, and by a factor of two between machines.
 
-In sign-off, the spec check takes 407 s on 2 cores. Most of it is the zero_level_mismatch row, which runs the levels bench 100 times at each of the four corners (400 runs of two operating points each). The margin bench runs once at each corner for the noise margin, and the bias bench once at each corner.
+The views step no longer runs the mismatch search. The search, its final samples and the split by device group run in ``make size``, outside CI. It took 411 s of search and final check on 8 cores at commit dbafe19 (6 min 52 s in all), and 855 s (14 min 17 s in all) at commit 6e1b384, where each candidate whose amplifier meets its share is drawn with Magic and extracted before its phase margin is judged, and the unit tests ran beside it. It writes design/sizes.toml and the page Mismatch step, which are committed. At commit 56f5bda, with the search still in it, the views step took 2 min 32 s on 2 cores.
+
+In sign-off, the spec check took 894 s on 2 cores in the run of commit 6804d54. Most of it is the zero_level_mismatch row, which runs the levels bench 100 times at each of the four corners (400 runs of two operating points each). The margin bench runs once at each corner for the noise margin, and the bias bench once at each corner.
 
 The previous measurement, at commit 56f5bda, took 7.2 s to install, 2 min 26 s for 239 tests, 2 min 32 s for the views, 5 min 21 s for sign-off (spec check 321 s) and 10 min 41 s in all, without a job beside it. The tests grew by 48, several of them sampling pfscl_bias under mismatch (the three slowest take 38, 24 and 21 s on 8 cores).
 
@@ -66,9 +68,9 @@ Only pfscl_buf_1 and pfscl_bias are drawn, and sign-off has little to simulate y
      - not built
    * - sign-off of the core with its faults
      - 20 min
-     - 6 min 55 s without three of the cells, arcs or the specification's two faults, of which the spec check takes 407 s, most of it the levels bench's 400 samples, and the project's three planted faults 8 s
+     - 15 min 14 s without three of the cells, arcs or the specification's two faults, of which the spec check takes 894 s, most of it the levels bench's 400 samples, and the project's five planted faults 19 s (commit 6804d54)
 
-The library plan's lines for the core stage now add up to 58 minutes, with a views line of 3 minutes, which the views step now meets at 46.4 s with the mismatch search in make size, and a sign-off line of 20 minutes. The stages step (11.4 s) has no line of its own. The steps that are not built yet are budgeted but not measured, so the core stage's fit within 60 minutes on 2 cores is still open (``ci:budget_core`` in the pending list) until each of them is measured the same way.
+The library plan's lines for the core stage now add up to 58 minutes, with a tests line of 4 minutes, which the tests now miss at 10 min 46 s on the slower machine of commit 6804d54's run, a views line of 3 minutes, which the views step meets at 1 min 50 s with the mismatch search in make size, and a sign-off line of 20 minutes. The stages step (28.8 s) has no line of its own. The steps that are not built yet are budgeted but not measured, so the core stage's fit within 60 minutes on 2 cores is still open (``ci:budget_core`` in the pending list) until each of them is measured the same way.
 
 Full library
 ------------
