@@ -88,7 +88,7 @@ On a fresh machine, build the library (installs the package in build/venv, fits 
 
     make library
 
-The stage and bias sizes come from design/sizes.toml, which the mismatch step writes. That step samples the gate and pfscl_bias under mismatch at every corner, took 6 min 52 s on 8 cores at commit dbafe19, and does not run in CI. Run it after a change to the design procedure, the kit's models or the bias cell, and commit design/sizes.toml and doc/mismatch.rst, which it writes, with the commit it names:
+The stage and bias sizes come from design/sizes.toml, which the mismatch step writes. That step samples the gate and pfscl_bias under mismatch at every corner, and draws and extracts each candidate bias cell whose phase margin it judges. It took 14 min 17 s on 8 cores at commit 6e1b384, with the unit tests running beside it, and does not run in CI. Run it after a change to the design procedure, the kit's models or the bias cell, and commit design/sizes.toml and doc/mismatch.rst, which it writes, with the commit it names:
 
     make size
 
