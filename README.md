@@ -57,7 +57,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic, n
 
 ## Benches
 
-The benches, and the fixture of every cell in sign-off, take VBN from pfscl_bias, loaded with the rest of the 32 tails it serves. The circuit, its sizes and its loop are described in doc/bias.rst. The loads are generated subcircuits (benches/bias_loads.spice, written by the design step from the stage sizes): sumvane_stack, a two-level stack like the cell's replica on its own output, sumvane_stacks, count such stacks in saturation with their outputs joined, as a row's gates load VBN, and sumvane_tails, count drive-1 tails with their drains on VSS. The bias bench and the sign-off fixture take sumvane_stacks, because a tail on VSS has about 40% more gate capacitance than one in saturation. The margin and levels benches keep sumvane_tails, because they judge operating points only, where the load on VBN draws no current, and a change of their element lines would change the draws of the zero_level_mismatch row. The rppd divider of pfscl_bias needs the kit's resistor models (cornerRES.lib) next to the MOS models.
+The benches, and the fixture of every cell in sign-off, take VBN from pfscl_bias, loaded with the rest of the 32 tails it serves. The circuit, its sizes and its loop are described in doc/bias.rst. The loads are generated subcircuits (benches/bias_loads.spice, written by the design step from the stage sizes): sumvane_stack, a two-level stack like the cell's replica on its own output, sumvane_stacks, count such stacks in saturation with their outputs joined, as a row's gates load VBN, and sumvane_tails, count drive-1 tails with their drains on VSS. The bias bench and the sign-off fixture take sumvane_stacks, because a tail on VSS has about 40% more gate capacitance than one in saturation (95.1 against 67.1 fF for a 4.615/2.0 um tail at slow_1p08V_m40C, printed by tests/test_loop.py::test_replica_tails_load_vbn_in_the_deck). The margin and levels benches keep sumvane_tails, because they judge operating points only, where the load on VBN draws no current, and a change of their element lines would change the draws of the zero_level_mismatch row. The rppd divider of pfscl_bias needs the kit's resistor models (cornerRES.lib) next to the MOS models.
 
 | bench | figures | specification rows |
 | --- | --- | --- |
