@@ -103,8 +103,10 @@ def step_schematic(arguments):
 def step_verilog(arguments):
     from . import verilog
 
-    for cell in library_cells(arguments.cells):
-        log(f"wrote {verilog.write(cell, views.built('verilog'))}")
+    found = library_cells(arguments.cells)
+    delays = verilog.read_delays(found)
+    for cell in found:
+        log(f"wrote {verilog.write(cell, views.built('verilog'), delays.get(cell.name, ()))}")
 
 
 def step_layout(arguments):
@@ -117,12 +119,36 @@ def step_layout(arguments):
     log(f"wrote {layout.write_library_lef(cells.CELLS, BUILD, views.built('lef/sumvane_pfscl.lef'))}")
 
 
+def step_characterise(arguments):
+    """Liberty files of the named cells and pfscl_bias, from their extracted netlists."""
+    from . import characterise, extract
+
+    kit.kit_dir()
+    names = [name for name in cells.CELLS if name in arguments.cells or name == characterise.BIAS]
+    folder = BUILD / "characterise"
+    netlists = {}
+    for name in names:
+        netlists[name] = extract.run(name, BUILD / "gds", views.built("cells"), folder / "extracted")
+        log(f"extracted {netlists[name]}")
+    lef = views.built("lef/sumvane_pfscl.lef")
+    if not lef.is_file():
+        lef = Path("lef") / "sumvane_pfscl.lef"
+    corners = arguments.corner or list(characterise.CORNERS)
+    started = time.monotonic()
+    paths = characterise.write(library_cells(names), corners, netlists, lef, views.built("lib"), folder=folder,
+                               workers=arguments.workers, log=log)
+    for path in paths:
+        log(f"wrote {path}")
+    log(f"characterised {', '.join(names)} at {', '.join(corners)} in {time.monotonic() - started:.1f} s")
+
+
 def step_all(arguments):
     step_design(arguments)
     step_schematic(arguments)
-    step_verilog(arguments)
     step_layout(arguments)
     step_loop(arguments)
+    step_characterise(arguments)
+    step_verilog(arguments)
 
 
 def step_commit(arguments):
@@ -175,6 +201,7 @@ STEPS = {
     "commit": step_commit,
     "describe": step_describe,
     "loop": step_loop,
+    "characterise": step_characterise,
 }
 
 
@@ -183,6 +210,10 @@ def main(argv=None):
     parser.add_argument("step", choices=sorted(STEPS))
     parser.add_argument("cells", nargs="*", default=None,
                         help="library cells (every cell if none), or cell descriptions for describe")
+    parser.add_argument("--corner", action="append", choices=[corner.name for corner in kit.CORNERS],
+                        help="characterise: a corner to characterise (every corner of the Liberty files if none)")
+    parser.add_argument("--workers", type=int, default=None,
+                        help="characterise: ngspice processes at a time (default: one per core)")
     arguments = parser.parse_args(argv)
     if arguments.step == "describe":
         if not arguments.cells:

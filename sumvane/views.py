@@ -15,6 +15,8 @@ GENERATED = (
     "doc/design.rst",
     "benches/bias_loads.spice",
     "doc/bias_loop.rst",
+    "lib/sumvane_pfscl_typ_1p20V_25C.lib",
+    "lib/sumvane_pfscl_slow_1p08V_125C.lib",
 )
 
 

@@ -95,5 +95,5 @@ def test_missing_description_and_unknown_kind_fail(tmp_path):
     path = tmp_path / "cell.toml"
     path.write_text("name = 'x'\ninputs = ['A']\noutputs = ['X']\n"
                     "[[stage]]\nname = 'a'\nkind = 'nokind'\ninputs = ['A']\noutput = 'X'\n")
-    with pytest.raises(ValueError, match="no stage kind 'nokind'; known kinds: fundamental"):
+    with pytest.raises(ValueError, match="no stage kind .nokind.; known kinds: ao21, fundamental, nor2"):
         description.cell(description.load(path), SIZES)

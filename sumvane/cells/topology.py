@@ -123,9 +123,15 @@ class Stage:
     inputs: tuple
     output: str
     suffix: str = ""
+    # the net name of YN where another stage or a port takes it
+    complement: str = ""
+    # layout plan: the stage drawn mirrored, its inputs and YN at its right edge
+    mirrored: bool = False
 
     def net(self, node):
         """A node inside the stage, named apart from the other stages' nodes."""
+        if node == "YN" and self.complement:
+            return self.complement
         return f"{node}_{self.suffix}" if self.suffix else node
 
     def device(self, name):

@@ -2,31 +2,38 @@
 
 from dataclasses import dataclass
 
-from . import template
+from . import metal2, template
 from .drawing import Box, Drawing
-from .stage import JOIN_VIA_ROW, narrowest
+from .stage import narrowest
 from .template import LayoutError
 
 
 @dataclass
 class Placed:
-    """A stage's layout and the x of its left edge in the cell."""
+    """A stage's layout, the x of its left edge in the cell, and whether it is drawn mirrored."""
 
     layout: object
     offset: int
+    mirrored: bool = False
 
     @property
     def stage(self):
         return self.layout.stage
 
+    def span(self, x0, x1):
+        """A span of the stage's own x in the cell."""
+        if self.mirrored:
+            x0, x1 = self.layout.width - x1, self.layout.width - x0
+        return x0 + self.offset, x1 + self.offset
 
-def moved(box, offset):
-    return Box(box.layer, box.x0 + offset, box.y0, box.x1 + offset, box.y1)
+    def box(self, box):
+        x0, x1 = self.span(box.x0, box.x1)
+        return Box(box.layer, x0, box.y0, x1, box.y1)
 
 
-def shift(drawing, boxes, offset):
+def shift(drawing, boxes, item):
     for box in boxes:
-        drawing.boxes.append(moved(box, offset))
+        drawing.boxes.append(item.box(box))
 
 
 def check_devices(cell):
@@ -89,14 +96,23 @@ class CellLayout:
             getattr(self, step)()
         return self.drawing
 
+    def via_nets(self, stage):
+        """Inputs of a stage whose pins take a Via1: joined ones, and cell inputs that other stages take too."""
+        cell = self.cell
+        nets = {join.net for join in cell.joins if join.target == stage.name}
+        for net in stage.inputs:
+            if net in cell.inputs and sum(net in other.inputs for other in cell.stages) > 1:
+                nets.add(net)
+        return nets
+
     def place_columns(self):
         """Each stage at its narrowest, left to right in the order of the plan."""
         check_devices(self.cell)
-        targets = {join.target for join in self.cell.joins}
         offset = 0
         for stage in self.cell.stages:
-            layout = narrowest(self.cell, stage, joined=stage.name in targets)
-            self.placed.append(Placed(layout, offset))
+            vias = self.via_nets(stage)
+            layout = narrowest(self.cell, stage, joined=bool(vias), vias=vias)
+            self.placed.append(Placed(layout, offset, stage.mirrored))
             offset += layout.width
         self.drawing.width = template.check_width(offset)
 
@@ -110,36 +126,56 @@ class CellLayout:
 
     def draw_devices(self):
         for item in self.placed:
-            shift(self.drawing, item.layout.device_boxes, item.offset)
+            shift(self.drawing, item.layout.device_boxes, item)
 
     def wire_stages(self):
         self.pins = {}
         for item in self.placed:
-            shift(self.drawing, item.layout.wiring_boxes, item.offset)
-            self.pins[(item.stage.name, "input")] = moved(item.layout.input_box, item.offset)
-            self.pins[(item.stage.name, "output")] = moved(item.layout.output_box, item.offset)
+            layout = item.layout
+            shift(self.drawing, layout.wiring_boxes, item)
+            boxes = getattr(layout, "input_boxes", {item.stage.inputs[0]: layout.input_box})
+            for net, box in boxes.items():
+                self.pins[(item.stage.name, net)] = item.box(box)
+            self.pins[(item.stage.name, "input")] = item.box(layout.input_box)
+            self.pins[(item.stage.name, "output")] = item.box(layout.output_box)
+            if hasattr(layout, "yn_box"):
+                self.pins[(item.stage.name, "complement")] = item.box(layout.yn_box)
+
+    def strap_landing(self, stage, net):
+        """The Via1 on the strap of a stage's output or of its YN, and the tracks the strap reaches."""
+        kind = "output" if self.cell.stage(stage).output == net else "complement"
+        strap = self.pins.get((stage, kind))
+        if strap is None:
+            raise LayoutError(f"{self.cell.name}: stage {stage} has no strap for {net}")
+        x = template.snap_down((strap.x0 + strap.x1) // 2 - template.VIA1 // 2)
+        levels = tuple(level for level in range(metal2.TRACK_COUNT)
+                       if strap.y0 <= metal2.track_bottom(level) + template.VIA1_IN_METAL - template.VIA1_ENDCAP
+                       and metal2.track_bottom(level) + template.VIA1_IN_METAL + template.VIA1
+                       + template.VIA1_ENDCAP <= strap.y1)
+        if x - strap.x0 < template.VIA1_IN_METAL or not levels:
+            raise LayoutError(f"{self.cell.name}: the strap of {net} in {stage} has no room for its Via1")
+        return metal2.Landing(x, levels)
+
+    def pin_landing(self, item, net):
+        layout = item.layout
+        if hasattr(layout, "via_x"):
+            x = layout.via_x[net]
+        else:
+            x = layout.join_via
+        return metal2.Landing(item.span(x, x + template.VIA1)[0], (0,))
 
     def wire_joins(self):
-        """Via1 on the driving stage's output strap and on the taking stage's input pin, Metal2 between."""
+        """Via1 on each strap and pin of a net that crosses stages, and Metal2 between on free tracks."""
         stages = {item.stage.name: item for item in self.placed}
-        rows = (JOIN_VIA_ROW, JOIN_VIA_ROW + template.VIA1)
+        routes = []
         for join in self.cell.joins:
-            strap = self.pins[(join.source, "output")]
-            target = stages[join.target].layout.join_via + stages[join.target].offset
-            source = template.snap_down((strap.x0 + strap.x1) // 2 - template.VIA1 // 2)
-            if source - strap.x0 < template.VIA1_IN_METAL or strap.y0 > rows[0] - template.VIA1_ENDCAP \
-                    or strap.y1 < rows[1] + template.VIA1_ENDCAP:
-                raise LayoutError(f"{self.cell.name}: the output strap of {join.source} has no room for "
-                                  f"the Via1 of {join.net}")
-            for x in (source, target):
-                self.drawing.add("via1", x, rows[0], x + template.VIA1, rows[1])
-
-            # Metal2 between, long enough for M2.d
-            low = min(source, target) - template.VIA1_ENDCAP
-            high = max(source, target) + template.VIA1 + template.VIA1_ENDCAP
-            bottom, top = rows[0] - template.VIA1_IN_METAL, rows[1] + template.VIA1_IN_METAL
-            high = max(high, low + template.snap_up(-(-template.METAL2_AREA // (top - bottom))))
-            self.drawing.add("metal2", low, bottom, high, top)
+            routes.append(metal2.Route(join.net, [self.strap_landing(join.source, join.net),
+                                                  self.pin_landing(stages[join.target], join.net)]))
+        for net in self.cell.inputs:
+            taking = [item for item in self.placed if net in item.stage.inputs]
+            if len(taking) > 1:
+                routes.append(metal2.Route(net, [self.pin_landing(item, net) for item in taking]))
+        metal2.draw(self.drawing, metal2.assign(routes))
 
     def draw_rails_and_taps(self):
         drawing, width = self.drawing, self.drawing.width
@@ -148,11 +184,10 @@ class CellLayout:
         # the NWell over each stage's loads
         for item in self.placed:
             layout = item.layout
-            drawing.add("nwell", layout.pdiff[0] - template.NWELL_OVER_PDIFF + item.offset, layout.nwell_bottom,
-                        layout.pdiff[1] + template.NWELL_OVER_PDIFF + item.offset, template.NWELL_TOP)
+            x0, x1 = item.span(layout.pdiff[0] - template.NWELL_OVER_PDIFF, layout.pdiff[1] + template.NWELL_OVER_PDIFF)
+            drawing.add("nwell", x0, layout.nwell_bottom, x1, template.NWELL_TOP)
 
-        tabs = [(column.tab[0] + item.offset, column.tab[1] + item.offset)
-                for item in self.placed for column in item.layout.sources]
+        tabs = [item.span(*column.tab) for item in self.placed for column in item.layout.sources]
         self.rails = taps_and_rails(drawing, tabs)
 
     def label_pins(self):
@@ -165,9 +200,11 @@ class CellLayout:
         for stage in cell.stages:
             for net in stage.inputs:
                 if (stage.name, net) not in joined and net in cell.inputs:
-                    ports.setdefault(net, (self.pins[(stage.name, "input")], "input", "signal", ""))
+                    ports.setdefault(net, (self.pins[(stage.name, net)], "input", "signal", ""))
             if stage.output in cell.outputs:
                 ports[stage.output] = (self.pins[(stage.name, "output")], "output", "signal", "")
+            if stage.complement and stage.complement in cell.outputs:
+                ports[stage.complement] = (self.pins[(stage.name, "complement")], "output", "signal", "")
         if set(ports) != set(cell.ports):
             raise LayoutError(f"{cell.name}: ports {' '.join(cell.ports)} are not the drawn "
                               f"{' '.join(sorted(ports))}")

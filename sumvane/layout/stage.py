@@ -411,14 +411,25 @@ class StageLayout:
         return self.drawing.width
 
 
-def narrowest(cell, stage, joined=False):
-    """The narrowest layout of a stage over every height of its NMOS band."""
+def narrowest(cell, stage, joined=False, vias=()):
+    """The narrowest layout of a stage over every height of its NMOS band.
+
+    A stage of one input takes a Via1 on its pin where joined; a stage of more
+    inputs takes one on the pin of each net in vias.
+    """
+    from .gates import GateStageLayout
+
+    def layout_at(top, extra):
+        if stage.kind == FUNDAMENTAL:
+            return StageLayout(cell, stage, top, extra, joined)
+        return GateStageLayout(cell, stage, top, extra, vias)
+
     best, reasons = None, set()
     for top in range(TOP_LOW, TOP_HIGH + 1, template.GRID):
         extra, layout = 0, None
         for _ in range(4):
             try:
-                layout = StageLayout(cell, stage, top, extra, joined)
+                layout = layout_at(top, extra)
                 layout.draw()
                 break
             except Deficit as error:

@@ -1,0 +1,121 @@
+# Liberty cells from the measured figures
+
+import re
+from pathlib import Path
+
+from . import liberty, logic
+from .decks import BIAS
+from .tables import grid
+
+MACRO = re.compile(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\b", re.M | re.S)
+SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.M)
+
+
+class LibraryError(RuntimeError):
+    pass
+
+
+def areas(lef):
+    """Cell areas in um2 from the SIZE of each MACRO of a LEF file."""
+    lef = Path(lef)
+    try:
+        text = lef.read_text()
+    except OSError as error:
+        raise LibraryError(f"cannot read {lef}: {error}") from None
+    found = {}
+    for match in MACRO.finditer(text):
+        size = SIZE.search(match.group(2))
+        if size is None:
+            raise LibraryError(f"{lef}: MACRO {match.group(1)} has no SIZE")
+        found[match.group(1)] = round(float(size.group(1)) * float(size.group(2)), 6)
+    return found
+
+
+def slowest(edges):
+    """The edge of greatest delay among side states; the first of equals."""
+    if not edges:
+        raise LibraryError("no side state to choose the slowest from")
+    best = edges[0]
+    for edge in edges[1:]:
+        if edge.delay > best.delay:
+            best = edge
+    return best
+
+
+def greatest(values):
+    if not values:
+        raise LibraryError("no value to choose the greatest from")
+    return max(values)
+
+
+def grid_rows(figures, flat):
+    """Rows by slew of a list that runs slew by slew over the loads."""
+    slews = sorted({point.slew for point in figures.points})
+    loads = sorted({point.load for point in figures.points})
+    if [(point.slew, point.load) for point in figures.points] != [(slew, load) for slew in slews for load in loads] \
+            or len(flat) != len(figures.points):
+        raise LibraryError(f"{len(flat)} figures do not fill a table of {len(slews)} slews by {len(loads)} loads")
+    return [flat[row * len(loads):(row + 1) * len(loads)] for row in range(len(slews))]
+
+
+def timing(figures, arc, states, when, sense):
+    """One timing group: each entry from the slowest of the given side states."""
+    group = liberty.Timing(related=arc.input, sense=sense, when=when)
+    for input_edge in ("rise", "fall"):
+        output_edge = logic.output_edge(sense, input_edge)
+        chosen = []
+        for index in range(len(figures.points)):
+            candidates = []
+            for state in states:
+                key = (arc.input, state.side, input_edge)
+                if key not in figures.edges:
+                    raise LibraryError(f"{figures.cell.name} at {figures.corner}: no runs of {arc.input} "
+                                       f"{input_edge} with {dict(state.side) or 'no side inputs'}")
+                candidates.append(figures.edges[key][index][arc.output])
+            chosen.append(slowest(candidates))
+        setattr(group, f"cell_{output_edge}", grid_rows(figures, [edge.delay for edge in chosen]))
+        setattr(group, f"{output_edge}_transition", grid_rows(figures, [edge.slew for edge in chosen]))
+        setattr(group, f"{output_edge}_power", grid_rows(figures, [edge.energy for edge in chosen]))
+    return group
+
+
+def logic_cell(figures, area):
+    cell = figures.cell
+    groups = {}
+    for arc in logic.arcs(cell.inputs, cell.function):
+        if arc.conditional:
+            found = [timing(figures, arc, [state], logic.when(state.side), state.sense) for state in arc.states]
+        else:
+            found = [timing(figures, arc, arc.states, "", arc.sense)]
+        groups.setdefault(arc.output, []).extend(found)
+
+    # pin capacitance: the greatest over side states, rise and fall apart
+    inputs = {}
+    for pin in cell.inputs:
+        rises = [value for (name, _, edge), value in figures.charges.items() if name == pin and edge == "rise"]
+        falls = [value for (name, _, edge), value in figures.charges.items() if name == pin and edge == "fall"]
+        if not rises or not falls:
+            raise LibraryError(f"{cell.name}: no run gives the capacitance of input {pin}")
+        inputs[pin] = (greatest(rises), greatest(falls))
+    return liberty.Cell(name=cell.name, area=area, leakage=dict(figures.leakage), inputs=inputs,
+                        outputs=liberty.function_text(cell.function), timing=groups,
+                        vbn_capacitance=figures.vbn_capacitance)
+
+
+def bias_cell(area, leakage):
+    return liberty.Cell(name=BIAS, area=area, leakage={"": leakage}, outputs={"VBN": ""})
+
+
+def cells(names, figures, bias_leakage, cell_areas):
+    """Liberty cells of one corner in the order of names."""
+    found = []
+    for cell_name in names:
+        if cell_name not in cell_areas:
+            raise LibraryError(f"the LEF has no MACRO {cell_name}, so its area is unknown")
+        if cell_name == BIAS:
+            found.append(bias_cell(cell_areas[cell_name], bias_leakage))
+            continue
+        if tuple(figures[cell_name].points) != tuple(grid()):
+            raise LibraryError(f"{cell_name} was run on other points than the table's grid")
+        found.append(logic_cell(figures[cell_name], cell_areas[cell_name]))
+    return found
