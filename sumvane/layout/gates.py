@@ -1,12 +1,10 @@
 # Layout of the stages with more than one input
 
-from ..cells.stages import AO21, NOR2, STRIPS
-from ..cells.topology import NMOS, PMOS
+from ..cells.stages import AO21, NOR2
 from . import template
-from .stage import (BAR, BUTT_ROW, DRAIN_ROW, JOIN_TOP_LOW, PDIFF_CEILING, PIN_BOTTOM, PMOS_FLOOR, PMOS_TOP,
-                    S_ROW, SWITCH_FLOOR, T1, T2, T3, TAIL_FLOOR, TIE_LINE, TIE_PAD, TIE_ROW, YN_STRAP,
-                    StageLayout, nm)
-from .strip import Column, fingers, link, place, split
+from .stage import (BAR, DRAIN_ROW, JOIN_TOP_LOW, PIN_BOTTOM, S_ROW, SWITCH_FLOOR, T1, TAIL_FLOOR, YN_STRAP,
+                    StageLayout, check_loads, nm, stage_roles)
+from .strip import Column, fingers
 from .template import LayoutError
 
 # Input switches left of the tail, each one finger, from the stage's S at the far left
@@ -32,22 +30,7 @@ def stage_devices(cell, stage):
     """The devices of a multi-input stage by role, checked against its strips."""
     if stage.kind not in CHAINS:
         raise LayoutError(f"{cell.name}: no layout for stage {stage.name} of kind {stage.kind!r}")
-    roles = {}
-    for strip in STRIPS[stage.kind].values():
-        for role in strip.roles:
-            try:
-                roles[role] = cell.device(stage.name, role)
-            except KeyError as error:
-                raise LayoutError(f"{cell.name}: no layout plan for stage {stage.name}: {error}") from None
-    for device in cell.devices:
-        if device.stage == stage.name and device.role not in roles:
-            raise LayoutError(f"{cell.name}: no layout plan for {device.name}, whose role {device.role!r} "
-                              f"is in no strip of stage {stage.name}")
-    for device in roles.values():
-        if device.model not in (NMOS, PMOS):
-            raise LayoutError(f"{cell.name}: only {NMOS} and {PMOS} can be drawn, not {device.model}")
-        if device.model == NMOS and device.bulk != "VSS":
-            raise LayoutError(f"{cell.name}: {device.name} must have its bulk on VSS")
+    roles = stage_roles(cell, stage)
 
     # one tail, the centre switch on YN, the loads on YN and the output
     tail, centre = roles["tail"], roles["centre"]
@@ -55,10 +38,7 @@ def stage_devices(cell, stage):
     if tail.gate != "VBN" or tail.source != "VSS" or centre.source != tail.drain or centre.gate != yn:
         raise LayoutError(f"{cell.name}: stage {stage.name} is not on one tail with its centre switch's "
                           "gate on YN")
-    for load, drain in ((roles["input_load"], yn), (roles["output_load"], centre.drain)):
-        if load.model != PMOS or (load.gate, load.source, load.bulk) != ("VSS", "VDD", "VDD") or load.drain != drain:
-            raise LayoutError(f"{cell.name}: the loads must be two PMOS from VDD with gates on VSS, "
-                              f"on {yn} and on {centre.drain}")
+    check_loads(cell, roles, yn)
     return roles
 
 
@@ -89,7 +69,6 @@ class GateStageLayout(StageLayout):
         self.cell, self.stage, self.top, self.extra = cell, stage, top, extra
         self.vias, self.joined = set(vias), bool(vias)
         roles = stage_devices(cell, stage)
-        self.roles = roles
         self.tail, self.switch, self.centre = roles["tail"], roles["input"], roles["centre"]
         self.yn_load, self.out_load = roles["input_load"], roles["output_load"]
         self.s, self.yn, self.out = self.tail.drain, self.switch.drain, self.centre.drain
@@ -111,27 +90,15 @@ class GateStageLayout(StageLayout):
                 raise LayoutError(f"{device.name} does not fit the NMOS band in one finger")
         if not (tail_parts and centre_parts):
             raise LayoutError("the NMOS fingers do not fit under the loads")
-
-        # the loads as in the fundamental stage
-        load_width = max(nm(load, load.w, "w") for load in (self.yn_load, self.out_load))
-        load_count = self.out_load.fingers
-        if self.yn_load.fingers != load_count or load_count not in (1, 2):
-            raise LayoutError(f"no layout plan for loads of {self.yn_load.fingers} and {load_count} fingers")
-        last = T3 if load_count == 2 else T2
-        self.load_row = max(top + last + template.CONTACT + template.METAL1_SPACE,
-                            top + PMOS_FLOOR + template.CONTACT_IN_ACTIVE)
-        if PMOS_TOP - max(split(load_width, load_count)) < top + PMOS_FLOOR \
-                or self.load_row + template.CONTACT + template.CONTACT_IN_ACTIVE > PDIFF_CEILING:
-            raise LayoutError("the loads do not fit over the NMOS")
-        self.load_count = load_count
+        self.fit_loads()
         self.notes.update(top=top, tail_fingers=len(tail_parts), switch_fingers=len(self.chain),
-                          centre_fingers=len(centre_parts), load_fingers=load_count,
-                          fingers=len(tail_parts) + len(self.chain) + len(centre_parts) + 2 * load_count)
+                          centre_fingers=len(centre_parts), load_fingers=self.load_count,
+                          fingers=len(tail_parts) + len(self.chain) + len(centre_parts) + 2 * self.load_count)
 
         # widen the columns between gates until every pad and pin fits
         widen = {}
         for _ in range(12):
-            self.place_nmos(tail_parts, centre_parts, widen)
+            self.place_inputs(tail_parts, centre_parts, widen)
             need = self.place_pads()
             if need is None:
                 break
@@ -141,7 +108,7 @@ class GateStageLayout(StageLayout):
             raise LayoutError("the input pads do not fit between the gates")
         self.place_pmos()
 
-    def place_nmos(self, tail_parts, centre_parts, widen):
+    def place_inputs(self, tail_parts, centre_parts, widen):
         """The input chain, the tail and the centre switch in one strip."""
         items = []
         for index, device in enumerate(self.chain):
@@ -149,41 +116,15 @@ class GateStageLayout(StageLayout):
             rows = [S_ROW] if net == self.s else [DRAIN_ROW] if net == self.yn else []
             items += [Column(net, rows, extra=widen.get(index, 0)),
                       self.switch_gate(device, nm(device, device.w, "w"))]
-        for index, width in enumerate(tail_parts):
-            items += [Column(self.s, [S_ROW]) if index % 2 == 0 else Column("VSS", [BUTT_ROW], BUTT_ROW),
-                      self.tail_gate(self.tail, width)]
-        for index, width in enumerate(centre_parts):
-            items += [Column(self.s if index % 2 == 0 else self.out, [DRAIN_ROW]),
-                      self.switch_gate(self.centre, width)]
-        items.append(Column(self.out, [DRAIN_ROW]))
-        self.columns = [item for item in items if isinstance(item, Column)]
-        for column in self.columns:
-            if column.net == self.s:
-                column.rows = [S_ROW]
-        chain_columns = len(self.chain)
-        if chain_columns in widen:
-            self.columns[chain_columns].extra = widen[chain_columns]
-        self.sources = [column for column in self.columns if column.butt]
-        self.sources[len(self.sources) // 2].extra = self.extra
-        link(items)
-
-        # place it clear of the tie pad and out of the left edge zone
-        low = self.columns[0].span()[0]
-        left = TIE_PAD[1] if low < TIE_ROW + template.CONTACT + template.POLY_CONTACT_TO_ACTIVE else TIE_LINE[1]
-        self.nmos_right = place(items, max(left + template.POLY_TO_ACTIVE, template.EDGE_ZONE))
-        self.gates = [item for item in items if not isinstance(item, Column)]
+        self.place_strip(items, tail_parts, centre_parts, widen.get(len(self.chain), 0))
         names = {device.name for device in self.chain}
         self.input_gates = [gate for gate in self.gates if gate.device in names]
         self.switch_gates = self.input_gates
-        self.tail_gates = [gate for gate in self.gates if gate.device == self.tail.name]
-        self.centre_gates = [gate for gate in self.gates if gate.device == self.centre.name]
 
     def place_pads(self):
         """Pads and pins on T1, left to right; the column to widen and by how much where one does not fit."""
         top = self.top
-        out_column = self.columns_of(self.out)[-1]
-        self.out_strap = (out_column.contact_box(DRAIN_ROW)[0] - template.METAL1_ENDCAP,
-                          out_column.contact_box(DRAIN_ROW)[1] + template.METAL1_ENDCAP)
+        self.place_out_strap()
         pin_top = top + T1 + template.CONTACT
         area_width = template.snap_up(-(-template.METAL1_AREA // (pin_top - PIN_BOTTOM)))
 
@@ -207,10 +148,8 @@ class GateStageLayout(StageLayout):
             pad = (contact - template.CONTACT_IN_POLY, contact + template.CONTACT + template.CONTACT_IN_POLY)
             if pad[0] >= gate.x1 - template.GRID:
                 return index, pad[0] - gate.x1 + template.POLY_WIDTH
-            if pad[1] + template.POLY_SPACE > following.x0:
-                return index + 1, pad[1] + template.POLY_SPACE - following.x0
             pad = (min(pad[0], gate.x0), max(pad[1], gate.x1))
-            if index + 1 < len(self.input_gates) and pad[1] + template.POLY_SPACE > following.x0:
+            if pad[1] + template.POLY_SPACE > following.x0:
                 return index + 1, pad[1] + template.POLY_SPACE - following.x0
 
             pin = (contact - margin[0], contact + max(margin[1], area_width - margin[0]))
@@ -221,28 +160,11 @@ class GateStageLayout(StageLayout):
             pin_right = pin[1]
         if pin_right + template.METAL1_SPACE > self.out_strap[0]:
             raise LayoutError("the input pins do not clear the output strap")
-
-        # put the centre switch's pad on T2, left of the output strap
-        stem = self.centre_gates[-1]
-        contact = min(template.snap_down((stem.x0 + stem.x1) // 2) - template.CONTACT // 2,
-                      self.out_strap[0] - template.METAL1_SPACE - template.METAL1_ENDCAP - template.CONTACT)
-        self.centre_contact = contact
-        self.centre_pad = (min(contact - template.CONTACT_IN_POLY, stem.x0),
-                           max(contact + template.CONTACT + template.CONTACT_IN_POLY, stem.x1))
+        self.place_centre_pad()
         return None
 
-    def devices(self, drawing):
-        top = self.top
-        for column in self.columns:
-            column.draw(drawing, "ndiff", "ndc")
-        for gate in self.gates:
-            gate.draw(drawing, "ndiff")
-        group = self.centre_gates
-        drawing.add("poly", group[0].x0, top + BAR[0], group[-1].x1, top + BAR[1])
-        for column in self.load_columns:
-            column.draw(drawing, "pdiff", "pdc")
-        for gate in self.load_gates:
-            gate.draw(drawing, "pdiff")
+    def bar_groups(self):
+        return [[gate] for gate in self.input_gates] + [self.centre_gates]
 
     def wire_inputs(self, drawing):
         top = self.top
@@ -254,16 +176,4 @@ class GateStageLayout(StageLayout):
             drawing.add("pc", contact, top + T1, contact + template.CONTACT, top + T1 + template.CONTACT)
             self.input_boxes[net] = drawing.add("metal1", *self.pins[net])
         self.input_box = self.input_boxes[self.chain[0].gate]
-
-        # centre pad on T2
-        stem = self.centre_gates[-1]
-        contact = self.centre_contact
-        drawing.add("poly", stem.x0, top + BAR[1], stem.x1, top + T2 - template.CONTACT_IN_POLY)
-        drawing.add("poly", self.centre_pad[0], top + T2 - template.CONTACT_IN_POLY, self.centre_pad[1],
-                    top + T2 + template.CONTACT + template.CONTACT_IN_POLY)
-        drawing.add("pc", contact, top + T2, contact + template.CONTACT, top + T2 + template.CONTACT)
-
-        # run YN up the left edge and along T2 to the centre pad
-        self.yn_box = drawing.add("metal1", YN_STRAP[0], DRAIN_ROW, YN_STRAP[1], top + T2 + template.CONTACT)
-        drawing.add("metal1", YN_STRAP[0], top + T2, contact + template.CONTACT + template.METAL1_ENDCAP,
-                    top + T2 + template.CONTACT)
+        self.wire_centre(drawing)

@@ -66,8 +66,24 @@ def stage_devices(cell, stage):
     """The devices of a fundamental stage by role, checked against its strips."""
     if stage.kind != FUNDAMENTAL:
         raise LayoutError(f"{cell.name}: no layout for stage {stage.name} of kind {stage.kind!r}")
+    roles = stage_roles(cell, stage)
+
+    # the NMOS strip shares S at its joints, and the loads pull up YN and the output
+    tail, switch, centre = roles["tail"], roles["input"], roles["centre"]
+    shared = STRIPS[FUNDAMENTAL]["nmos"].shared
+    if tail.gate != "VBN" or tail.source != "VSS" \
+            or {switch.source, centre.source, tail.drain} != {stage.net(shared[0])} \
+            or centre.gate != switch.drain:
+        raise LayoutError(f"{cell.name}: stage {stage.name} is not a fundamental stage on one tail "
+                          "(input and centre switch on S, the centre switch's gate on YN)")
+    check_loads(cell, roles, switch.drain)
+    return roles
+
+
+def stage_roles(cell, stage):
+    """The devices of a stage by the roles of its kind's strips, each drawable."""
     roles = {}
-    for strip in STRIPS[FUNDAMENTAL].values():
+    for strip in STRIPS[stage.kind].values():
         for role in strip.roles:
             try:
                 roles[role] = cell.device(stage.name, role)
@@ -82,20 +98,16 @@ def stage_devices(cell, stage):
             raise LayoutError(f"{cell.name}: only {NMOS} and {PMOS} can be drawn, not {device.model}")
         if device.model == NMOS and device.bulk != "VSS":
             raise LayoutError(f"{cell.name}: {device.name} must have its bulk on VSS")
+    return roles
 
-    # the NMOS strip shares S at its joints, and the loads pull up YN and the output
-    tail, switch, centre = roles["tail"], roles["input"], roles["centre"]
-    shared = STRIPS[FUNDAMENTAL]["nmos"].shared
-    if tail.gate != "VBN" or tail.source != "VSS" \
-            or {switch.source, centre.source, tail.drain} != {stage.net(shared[0])} \
-            or centre.gate != switch.drain:
-        raise LayoutError(f"{cell.name}: stage {stage.name} is not a fundamental stage on one tail "
-                          "(input and centre switch on S, the centre switch's gate on YN)")
-    for load, drain in ((roles["input_load"], switch.drain), (roles["output_load"], centre.drain)):
+
+def check_loads(cell, roles, yn):
+    """Two PMOS loads from VDD with their gates on VSS, on YN and on the centre switch's drain."""
+    out = roles["centre"].drain
+    for load, drain in ((roles["input_load"], yn), (roles["output_load"], out)):
         if load.model != PMOS or (load.gate, load.source, load.bulk) != ("VSS", "VDD", "VDD") or load.drain != drain:
             raise LayoutError(f"{cell.name}: the loads must be two PMOS from VDD with gates on VSS, "
-                              f"on {switch.drain} and on {centre.drain}")
-    return roles
+                              f"on {yn} and on {out}")
 
 
 class StageLayout:
@@ -129,6 +141,18 @@ class StageLayout:
         centre_parts = fingers(nm(self.centre, self.centre.w, "w"), top - SWITCH_FLOOR, odd)
         if not (tail_parts and switch_parts and centre_parts):
             raise LayoutError("the NMOS fingers do not fit under the loads")
+        self.fit_loads()
+        self.notes.update(top=top, tail_fingers=len(tail_parts), switch_fingers=len(switch_parts),
+                          centre_fingers=len(centre_parts), load_fingers=self.load_count,
+                          fingers=len(tail_parts) + len(switch_parts) + len(centre_parts) + 2 * self.load_count)
+
+        self.place_nmos(tail_parts, switch_parts, centre_parts)
+        self.place_pads()
+        self.place_pmos()
+
+    def fit_loads(self):
+        """The load row and finger count, checked against the PMOS band over this NMOS band."""
+        top = self.top
         # the topology sets the load fingers, which the bias replica copies
         load_width = max(nm(load, load.w, "w") for load in (self.yn_load, self.out_load))
         load_count = self.out_load.fingers
@@ -141,13 +165,6 @@ class StageLayout:
                 or self.load_row + template.CONTACT + template.CONTACT_IN_ACTIVE > PDIFF_CEILING:
             raise LayoutError("the loads do not fit over the NMOS")
         self.load_count = load_count
-        self.notes.update(top=top, tail_fingers=len(tail_parts), switch_fingers=len(switch_parts),
-                          centre_fingers=len(centre_parts), load_fingers=load_count,
-                          fingers=len(tail_parts) + len(switch_parts) + len(centre_parts) + 2 * load_count)
-
-        self.place_nmos(tail_parts, switch_parts, centre_parts)
-        self.place_pads()
-        self.place_pmos()
 
     def switch_gate(self, device, width):
         top = self.top
@@ -174,9 +191,18 @@ class StageLayout:
         for index, width in enumerate(switch_parts):
             items += [Column(self.yn if index % 2 == 0 else self.s, [DRAIN_ROW]),
                       self.switch_gate(self.switch, width)]
+        self.place_strip(items, tail_parts, centre_parts)
+        self.switch_gates = [gate for gate in self.gates if gate.device == self.switch.name]
+
+    def place_strip(self, items, tail_parts, centre_parts, first_extra=0):
+        """The tail and the centre switch right of the input items, and the whole strip placed.
+
+        first_extra widens the tail's first S column.
+        """
+        items = list(items)
         for index, width in enumerate(tail_parts):
-            items += [Column(self.s, [S_ROW]) if index % 2 == 0 else Column("VSS", [BUTT_ROW], BUTT_ROW),
-                      self.tail_gate(self.tail, width)]
+            items += [Column(self.s, [S_ROW], extra=first_extra if index == 0 else 0) if index % 2 == 0
+                      else Column("VSS", [BUTT_ROW], BUTT_ROW), self.tail_gate(self.tail, width)]
         for index, width in enumerate(centre_parts):
             items += [Column(self.s if index % 2 == 0 else self.out, [DRAIN_ROW]),
                       self.switch_gate(self.centre, width)]
@@ -194,19 +220,30 @@ class StageLayout:
         left = TIE_PAD[1] if low < TIE_ROW + template.CONTACT + template.POLY_CONTACT_TO_ACTIVE else TIE_LINE[1]
         self.nmos_right = place(items, max(left + template.POLY_TO_ACTIVE, template.EDGE_ZONE))
         self.gates = [item for item in items if isinstance(item, Gate)]
-        self.switch_gates = [gate for gate in self.gates if gate.device == self.switch.name]
         self.tail_gates = [gate for gate in self.gates if gate.device == self.tail.name]
         self.centre_gates = [gate for gate in self.gates if gate.device == self.centre.name]
 
     def columns_of(self, net):
         return [column for column in self.columns if column.net == net]
 
-    def place_pads(self):
-        """Input pad and pin on T1, the centre pad on T2, and the output strap."""
-        top = self.top
+    def place_out_strap(self):
         out_column = self.columns_of(self.out)[-1]
         self.out_strap = (out_column.contact_box(DRAIN_ROW)[0] - template.METAL1_ENDCAP,
                           out_column.contact_box(DRAIN_ROW)[1] + template.METAL1_ENDCAP)
+
+    def place_centre_pad(self):
+        """The centre switch's pad on T2, left of the output strap."""
+        stem = self.centre_gates[-1]
+        contact = min(template.snap_down((stem.x0 + stem.x1) // 2) - template.CONTACT // 2,
+                      self.out_strap[0] - template.METAL1_SPACE - template.METAL1_ENDCAP - template.CONTACT)
+        self.centre_contact = contact
+        self.centre_pad = (min(contact - template.CONTACT_IN_POLY, stem.x0),
+                           max(contact + template.CONTACT + template.CONTACT_IN_POLY, stem.x1))
+
+    def place_pads(self):
+        """Input pad and pin on T1, the centre pad on T2, and the output strap."""
+        top = self.top
+        self.place_out_strap()
 
         # put the input pad on T1, right of the YN strap
         first = self.switch_gates[0]
@@ -229,13 +266,7 @@ class StageLayout:
         if pin_right + template.METAL1_SPACE > self.out_strap[0]:
             raise LayoutError("the input pin does not clear the output strap")
 
-        # put the centre switch's pad on T2, left of the output strap
-        stem = self.centre_gates[-1]
-        contact = min(template.snap_down((stem.x0 + stem.x1) // 2) - template.CONTACT // 2,
-                      self.out_strap[0] - template.METAL1_SPACE - template.METAL1_ENDCAP - template.CONTACT)
-        self.centre_contact = contact
-        self.centre_pad = (min(contact - template.CONTACT_IN_POLY, stem.x0),
-                           max(contact + template.CONTACT + template.CONTACT_IN_POLY, stem.x1))
+        self.place_centre_pad()
         if pin_left - template.METAL1_SPACE < YN_STRAP[1]:
             raise LayoutError("the input pin does not clear the YN strap")
 
@@ -282,12 +313,16 @@ class StageLayout:
             column.draw(drawing, "ndiff", "ndc")
         for gate in self.gates:
             gate.draw(drawing, "ndiff")
-        for group in (self.switch_gates, self.centre_gates):
+        for group in self.bar_groups():
             drawing.add("poly", group[0].x0, top + BAR[0], group[-1].x1, top + BAR[1])
         for column in self.load_columns:
             column.draw(drawing, "pdiff", "pdc")
         for gate in self.load_gates:
             gate.draw(drawing, "pdiff")
+
+    def bar_groups(self):
+        """Gates joined by a poly bar over the NMOS channels: the input's fingers, the centre's."""
+        return [self.switch_gates, self.centre_gates]
 
     # wire the stage
 
@@ -327,8 +362,11 @@ class StageLayout:
                     top + T1 + template.CONTACT + template.CONTACT_IN_POLY)
         drawing.add("pc", contact, top + T1, contact + template.CONTACT, top + T1 + template.CONTACT)
         self.input_box = drawing.add("metal1", *self.input_pin)
+        self.wire_centre(drawing)
 
-        # centre pad on T2
+    def wire_centre(self, drawing):
+        """The centre pad on T2, and YN up the left edge and along T2 to it."""
+        top = self.top
         stem = self.centre_gates[-1]
         contact = self.centre_contact
         drawing.add("poly", stem.x0, top + BAR[1], stem.x1, top + T2 - template.CONTACT_IN_POLY)
@@ -337,7 +375,7 @@ class StageLayout:
         drawing.add("pc", contact, top + T2, contact + template.CONTACT, top + T2 + template.CONTACT)
 
         # run YN up the left edge and along T2 to the centre pad
-        drawing.add("metal1", YN_STRAP[0], DRAIN_ROW, YN_STRAP[1], top + T2 + template.CONTACT)
+        self.yn_box = drawing.add("metal1", YN_STRAP[0], DRAIN_ROW, YN_STRAP[1], top + T2 + template.CONTACT)
         drawing.add("metal1", YN_STRAP[0], top + T2, contact + template.CONTACT + template.METAL1_ENDCAP,
                     top + T2 + template.CONTACT)
 
