@@ -76,15 +76,15 @@ Every table holds 5 input slews by 5 loads.
      - Values
      - Reason
    * - input slew (ns)
-     - 0.05, 0.12, 0.3, 0.7, 1.5
-     - the quickest PFSCL output is about 130 ps (pfscl_buf_1 falling into 1 fF at fast_1p32V_m40C), and the slowest is about 1.5 ns (pfscl_buf_1 falling into 20 fF at slow_1p08V_125C), with even steps in log between
+     - 0.05, 0.15, 0.4, 1.2, 3.2
+     - the quickest PFSCL output is about 130 ps (pfscl_buf_1 falling into 1 fF at fast_1p32V_m40C), and the slowest 3.05 ns (pfscl_xor2_1 falling into 20 fF at slow_1p08V_125C with its other input at 1), with about even steps in log between
    * - load (pF)
      - 0.001, 0.0025, 0.005, 0.01, 0.02
      - up to about nine drive-1 inputs of 2.2 fF
 
-Each output states max_capacitance 0.02 pF and max_transition 1.5 ns. The characteriser refuses a point outside these ranges before it runs anything.
+Every pin states max_transition 3.2 ns, the top of the slew index. Each output states as max_capacitance the greatest table load at and under which every one of its output slews at that corner stays within 3.2 ns, and a cell whose output is slower than that even at 1 fF is refused. The characteriser refuses a point outside the ranges of the index before it runs anything.
 
-The Verilog models take their specify delays from the Liberty file of the typical corner, at the middle slew and load (0.3 ns and 0.005 pF), with ``if`` conditions for ``when`` arcs.
+The Verilog models take their specify delays from the Liberty file of the typical corner, at the middle slew and load (0.4 ns and 0.005 pF), with ``if`` conditions for ``when`` arcs.
 
 Runs
 ----

@@ -87,7 +87,7 @@ The LEF that Magic writes gives each pin all the metal of its net, so A and B ca
 Against the kit's cell
 ----------------------
 
-The figures below are from the Liberty files of the typical corner, the library's as committed with this page (lib/sumvane_pfscl_typ_1p20V_25C.lib) and the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew near 0.1 ns and a load of 1 fF.
+The figures below are from the Liberty files of the typical corner, the library's as committed with this page (lib/sumvane_pfscl_typ_1p20V_25C.lib) and the kit's sg13g2_stdcell_typ_1p20V_25C.lib, at an input slew near 0.15 ns and a load of 1 fF.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ The figures below are from the Liberty files of the typical corner, the library'
      - 36.00
      - 3.84
    * - slowest delay, rise and fall (ns)
-     - 0.69 and 0.83 (A with B at 0, slew 0.12 ns)
+     - 0.70 and 0.83 (A with B at 0, slew 0.15 ns)
      - 0.11 (rise, slew 0.097 ns)
    * - static power
      - 49.3 uW, the two tails
@@ -109,3 +109,5 @@ The figures below are from the Liberty files of the typical corner, the library'
      - 5.7
 
 The cell is slow and large against static CMOS because each stage switches its 20 uA tail through a 20 kOhm load, and the XOR takes two stages in series. Its worth is the constant supply current, which the supply study compares with the kit's cell.
+
+The slowest edge is X falling while the other input is 1, when the series pair takes the tail current from the centre switch of the second stage. At slow_1p08V_125C its slew is 1.2 ns into 1 fF and 3.05 ns into 20 fF, about twice that of X falling through the NOR switch, because the pair is the weaker branch of that stage (see the margin of the input rising on the pair above). The slew index of the Liberty files runs to 3.2 ns to hold it, and at slow_1p08V_125C the cell states a max_capacitance of 10 fF, where every slew of X stays within 3.2 ns (Characterisation, Tables). pfscl_buf_1 states 20 fF at both corners.

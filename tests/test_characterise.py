@@ -410,3 +410,42 @@ def test_characterise_step_without_a_drawn_cell_stops(tmp_path, monkeypatch, cap
     error = capsys.readouterr().err
     print(f"  {error.strip()}")
     assert "build/gds/pfscl_bias.gds is missing; draw pfscl_bias first" in error
+
+
+# The greatest load that keeps every output slew within the input slew range
+
+def slews_group(rows):
+    group = liberty_timing()
+    group.rise_transition = rows
+    group.fall_transition = [[value * 0.5 for value in row] for row in rows]
+    return group
+
+
+def liberty_timing():
+    from sumvane.characterise import liberty
+
+    return liberty.Timing(related="A", sense="positive_unate")
+
+
+@pytest.mark.parametrize("top, expected", [(1.5, 0.02), (1.5001, 0.01)])
+def test_greatest_load_stops_just_past_the_slew_limit(top, expected):
+    loads = list(tables.LOADS_PF)
+    rows = [[0.2, 0.3, 0.5, 0.9, top], [0.3, 0.4, 0.6, 1.0, 1.2]]
+    found = library.greatest_load(loads, [slews_group(rows)], 1.5)
+    print(f"slowest entry at 20 fF {top} ns: max_capacitance {found} pF")
+    assert found == expected
+
+
+def test_greatest_load_takes_the_slowest_group_in_either_order():
+    loads = list(tables.LOADS_PF)
+    quick = slews_group([[0.2, 0.3, 0.5, 0.9, 1.2]])
+    slow = slews_group([[0.2, 0.3, 1.6, 2.0, 3.0]])
+    assert library.greatest_load(loads, [quick, slow], 1.5) == 0.0025
+    assert library.greatest_load(loads, [slow, quick], 1.5) == 0.0025
+
+
+def test_output_slower_than_the_limit_at_the_least_load_is_refused():
+    with pytest.raises(library.LibraryError, match="exceeds 1.5 ns even at the least load of 0.001 pF"):
+        library.greatest_load(list(tables.LOADS_PF), [slews_group([[1.6, 2.0, 2.5, 3.0, 4.0]])], 1.5)
+    with pytest.raises(library.LibraryError, match="exceeds"):
+        library.greatest_load(list(tables.LOADS_PF), [], 1.5)

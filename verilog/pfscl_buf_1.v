@@ -17,9 +17,9 @@ module pfscl_buf_1 (
     inout wire VSS;
 `endif
     assign X = A;
-    // typ_1p20V_25C Liberty entries at input slew 0.3 ns and load 0.005 pF
+    // typ_1p20V_25C Liberty entries at input slew 0.4 ns and load 0.005 pF
     specify
-        (A => X) = (0.327, 0.294);
+        (A => X) = (0.364, 0.326);
     endspecify
 endmodule
 `default_nettype wire

@@ -19,12 +19,12 @@ module pfscl_xor2_1 (
     inout wire VSS;
 `endif
     assign X = A ^ B;
-    // typ_1p20V_25C Liberty entries at input slew 0.3 ns and load 0.005 pF
+    // typ_1p20V_25C Liberty entries at input slew 0.4 ns and load 0.005 pF
     specify
-        if (!B) (A => X) = (0.856, 0.982);
-        if (B) (A => X) = (0.375, 0.711);
-        if (!A) (B => X) = (0.803, 0.960);
-        if (A) (B => X) = (0.418, 0.805);
+        if (!B) (A => X) = (0.894, 1.018);
+        if (B) (A => X) = (0.413, 0.737);
+        if (!A) (B => X) = (0.845, 0.995);
+        if (A) (B => X) = (0.454, 0.840);
     endspecify
 endmodule
 `default_nettype wire

@@ -72,6 +72,8 @@ class Cell:
     outputs: dict = field(default_factory=dict)
     timing: dict = field(default_factory=dict)
     vbn_capacitance: float = None
+    # greatest load of each output, in pF, where every slew stays within max_transition
+    max_load: dict = field(default_factory=dict)
 
     @property
     def mean_leakage(self):
@@ -172,7 +174,8 @@ def cell_lines(cell):
     for pin, function in cell.outputs.items():
         lines += [f"    pin ({pin}) {{", "      direction : output;", *related_supplies(6)]
         if function:
-            lines += [f'      function : "{function}";', f"      max_capacitance : {number(LOADS_PF[-1])};",
+            lines += [f'      function : "{function}";',
+                      f"      max_capacitance : {number(cell.max_load.get(pin, LOADS_PF[-1]))};",
                       f"      max_transition : {number(SLEWS_NS[-1])};"]
         for timing in cell.timing.get(pin, []):
             lines += ["      timing () {", f'        related_pin : "{timing.related}";',

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import liberty, logic
 from .decks import BIAS
-from .tables import grid
+from .tables import SLEWS_NS, grid
 
 MACRO = re.compile(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\b", re.M | re.S)
 SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.M)
@@ -79,6 +79,22 @@ def timing(figures, arc, states, when, sense):
     return group
 
 
+def greatest_load(loads, groups, limit):
+    """The greatest table load at and under which every transition entry is within the limit.
+
+    A cell whose output is slower than the limit even at the least load is refused.
+    """
+    fits = []
+    for column, load in enumerate(loads):
+        entries = [row[column] for group in groups for kind in ("rise_transition", "fall_transition")
+                   for row in getattr(group, kind)]
+        fits.append(bool(entries) and max(entries) <= limit)
+    if not fits or not fits[0]:
+        raise LibraryError(f"an output slew exceeds {limit:g} ns even at the least load of {loads[0]:g} pF")
+    count = fits.index(False) if False in fits else len(fits)
+    return loads[count - 1]
+
+
 def logic_cell(figures, area):
     cell = figures.cell
     groups = {}
@@ -97,9 +113,15 @@ def logic_cell(figures, area):
         if not rises or not falls:
             raise LibraryError(f"{cell.name}: no run gives the capacitance of input {pin}")
         inputs[pin] = (greatest(rises), greatest(falls))
+    # the greatest load that keeps the output's slews within the input slew range
+    loads = sorted({point.load for point in figures.points})
+    try:
+        max_load = {output: greatest_load(loads, found, SLEWS_NS[-1]) for output, found in groups.items()}
+    except LibraryError as error:
+        raise LibraryError(f"{cell.name} at {figures.corner}: {error}") from None
     return liberty.Cell(name=cell.name, area=area, leakage=dict(figures.leakage), inputs=inputs,
                         outputs=liberty.function_text(cell.function), timing=groups,
-                        vbn_capacitance=figures.vbn_capacitance)
+                        vbn_capacitance=figures.vbn_capacitance, max_load=max_load)
 
 
 def bias_cell(area, leakage):

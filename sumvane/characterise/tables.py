@@ -4,10 +4,12 @@ from dataclasses import dataclass
 
 # Input slews (ns, 20% to 80% of the drive levels). The quickest PFSCL output is
 # about 130 ps (pfscl_buf_1 falling into 1 fF at fast_1p32V_m40C), so the table
-# starts below it at 50 ps. It ends at 1.5 ns, the output slew of pfscl_buf_1
-# falling into 20 fF at slow_1p08V_125C when its input has that same slew (1.43 ns
-# from a 20 ps edge, 1.53 ns from 1.8 ns). The three between are spaced evenly in log.
-SLEWS_NS = (0.05, 0.12, 0.3, 0.7, 1.5)
+# starts below it at 50 ps. It ends at 3.2 ns, above the slowest output of the
+# library: pfscl_xor2_1 falling into 20 fF at slow_1p08V_125C with its other input
+# at 1 (3.05 ns from input slews up to 1.5 ns). A top of 1.5 ns, the slowest output
+# of pfscl_buf_1, left pfscl_xor2_1 a max_capacitance of 2.5 fF at that corner, and
+# 3.2 ns leaves it 10 fF. The three between are spaced about evenly in log.
+SLEWS_NS = (0.05, 0.15, 0.4, 1.2, 3.2)
 
 # Output loads (pF), up to about nine drive-1 inputs of 2.2 fF each
 LOADS_PF = (0.001, 0.0025, 0.005, 0.01, 0.02)
