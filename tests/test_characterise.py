@@ -449,3 +449,10 @@ def test_output_slower_than_the_limit_at_the_least_load_is_refused():
         library.greatest_load(list(tables.LOADS_PF), [slews_group([[1.6, 2.0, 2.5, 3.0, 4.0]])], 1.5)
     with pytest.raises(library.LibraryError, match="exceeds"):
         library.greatest_load(list(tables.LOADS_PF), [], 1.5)
+
+
+def test_workers_follow_the_cores_this_process_may_use(monkeypatch):
+    monkeypatch.setattr(run.os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    monkeypatch.setattr(run.os, "cpu_count", lambda: 8)
+    print("two cores of eight allowed")
+    assert run.workers_default() == 2

@@ -145,7 +145,11 @@ def run_bias(setting, folder):
 
 
 def workers_default():
-    return os.cpu_count() or 1
+    """The cores that this process may run on, which taskset and CI's limits narrow."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def characterise(cells, corners, netlists, folder=FOLDER, workers=None, points=None, config=decks.CONFIG,
