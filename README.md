@@ -4,7 +4,7 @@ Sumvane is a cell library in positive feedback source coupled logic (PFSCL) for 
 
 Every signal is single-ended. A logic 1 is VDD and a logic 0 is VDD minus the swing, VDD / 3 (0.40 V at 1.20 V). Outputs must reach VDD - 0.85 x VDD / 3 for a 0 and VDD - 0.05 x VDD / 3 for a 1, and every check drives inputs at exactly those levels, so a chain of cells closes. The tail current of every gate (20.6 uA at drive 1 at the typical corner, in the design report of the committed sizes) is set by one bias voltage, VBN, which runs as a Metal1 rail through every cell of a row.
 
-The package sizes each stage with the design procedure of "Impact of multi threshold transistor in positive feedback source coupled logic (PFSCL) fundamental cell" (Appendix, equations 32 to 37), from device parameters that it fits to ngspice sweeps of the kit's models. It writes each cell's schematic from its topology, draws the layout by writing a Magic Tcl script and running Magic in batch, and writes the LEF abstract with Magic's `lef write`.
+The package sizes each stage with the design procedure of "Impact of multi threshold transistor in positive feedback source coupled logic (PFSCL) fundamental cell" (Appendix, equations 32 to 37), from device parameters that it fits to ngspice sweeps of the kit's models. It writes each cell's schematic from its topology, draws the layout by writing a Magic Tcl script and running Magic in batch, and writes the LEF abstract with Magic's `lef write`. It characterises every cell on its extracted netlist in ngspice and writes the Liberty files and the Verilog models' specify delays from them (doc/characterisation.rst).
 
 ## Cells
 
@@ -12,7 +12,7 @@ The package sizes each stage with the design procedure of "Impact of multi thres
 | --- | --- | --- | --- |
 | pfscl_buf_1 | X = A | drawn, 17.28 um by 3.78 um | sumvane/cells/buf.py |
 | pfscl_bias | VBN for a row segment of 14 to 32 drive-1 tails | drawn, 149.76 um by 3.78 um | sumvane/cells/bias.py |
-| pfscl_xor2_1 | X = A ^ B | open | |
+| pfscl_xor2_1 | X = A ^ B | drawn, 36.00 um by 3.78 um (doc/xor2.rst) | sumvane/cells/xor2.py |
 | pfscl_dlhq_1 | D latch, transparent while GATE is 1 | open | |
 | pfscl_dfrq_1 | D flip-flop, rising CLK, RESET_B low clears Q | open | |
 
@@ -32,14 +32,22 @@ PFSCL cells are placed only in rows of PfsclSite, which carry the VBN rail, and 
 
 ## Cells and stages
 
-Every cell is one module under sumvane/cells, named in the cells table above. The module lists the cell's stages from left to right, the joins between them, and the sizes each stage takes from the design procedure. The devices of a stage come from its kind in sumvane/cells/stages.py, and each device carries its stage and its role (tail, input, centre, input_load, output_load). A stage kind also fixes its strips: the fundamental stage has the input switch, the tail and the centre switch in one NMOS strip that shares S, and the two loads in one PMOS strip that shares VDD. The registry in `sumvane/cells/__init__.py` maps each cell name to its module. The schematic and Verilog writers, the layout generator and the design procedure all take a cell from it, and an unknown name fails with the list of known cells.
+Every cell is one module under sumvane/cells, named in the cells table above. The module lists the cell's stages from left to right, the joins between them, and the sizes each stage takes from the design procedure. The devices of a stage come from its kind in sumvane/cells/stages.py, and each device carries its stage and its role (tail, input, input_b, upper, lower, centre, input_load, output_load). A stage kind also fixes its strips: the fundamental stage has the input switch, the tail and the centre switch in one NMOS strip that shares S, and the two loads in one PMOS strip that shares VDD.
+
+| stage kind | inputs | Y | YN |
+| --- | --- | --- | --- |
+| fundamental | I0 | I0 | !I0 |
+| nor2 | I0, I1 in parallel | I0 + I1 | !(I0 + I1) |
+| ao21 | I0 in parallel with the series pair I1 over I2 | I0 + I1 I2 | !(I0 + I1 I2) |
+
+A stage names its Y node by its output and, where another stage or a port takes it, its YN node by its complement. The switches of a series pair are 1.4 x W_N wide (STACK_SCALE), for the reason given in doc/xor2.rst. A stage can be drawn mirrored, so that the inputs of two stages meet at their common edge. The registry in `sumvane/cells/__init__.py` maps each cell name to its module. The schematic and Verilog writers, the layout generator and the design procedure all take a cell from it, and an unknown name fails with the list of known cells.
 
 The layout generator (sumvane/layout/cell.py) draws a cell in six steps:
 
 1. place the columns, each stage at the narrowest height of its NMOS band, side by side;
 2. draw the diffusion and poly;
 3. wire each stage;
-4. wire between stages, with a Via1 on the driving stage's output strap and on the taking stage's input pin and Metal2 between them;
+4. wire between stages: every join, and every cell input that more than one stage takes, gets a Via1 on its strap or pins and a horizontal Metal2 track, the shortest net on the lowest track that clashes with no other net's track, via or jog (sumvane/layout/metal2.py);
 5. draw the wells, taps and rails;
 6. label the pins in the schematic's order.
 
@@ -65,9 +73,9 @@ The benches, and the fixture of every cell in sign-off, take VBN from pfscl_bias
 | levels (benches/levels.sp) | levels.zero_headroom_mv, levels.one_headroom_mv | zero_level_mismatch |
 | bias (benches/bias.sp, figures by benches/bias_figures.py) | bias.swing_error_pct, bias.startup_ns, bias.overshoot_pct | bias_swing, bias_startup, bias_overshoot |
 
-The margin bench drives one buffer at the highest 0 and then at the lowest 1, and sweeps a second buffer up and down across one and a half swings below VDD. The noise margin is the lesser of V_IL less the 0 that the driven buffer delivers and that 1 less V_IH, from the unity-gain points of both sweeps, so the levels close on a real buffer's output. A DC level does not depend on the PFSCL inputs that a buffer drives, so the bench loads neither buffer. Run it while you design with `signoff sim signoff/core.toml margin`.
+The margin bench drives one buffer at the highest 0 and then at the lowest 1, and sweeps a second buffer up and down across one and a half swings below VDD. It sweeps pfscl_xor2_1 over the same range, on A in one copy and on B in another, with the other input held at 0 and then at 1 by a third buffer. V_IL and V_IH are the least and greatest inputs at which the magnitude of the slope reaches 1, because the XOR inverts while its other input is 1. The highest 0 and the lowest 1 are taken over what the driving buffer delivers and what the XOR delivers with its inputs at those levels, which the bench reads from the XOR's sweeps. Each cell's margin is the lesser of its V_IL less that 0 and that 1 less its V_IH, and nm_pct is the least over both cells, so the levels close on real outputs. The buffer's figures keep their names (vil, vih, vol, voh), the XOR's and the worst over both cells carry the prefixes xor_ and worst_, and buf_nm_pct and xor_nm_pct give each cell's margin. A sweep in which a cell never reaches unity gain stops the run with an error. A DC level does not depend on the PFSCL inputs that a cell drives, so the bench loads no output. Run it while you design with `signoff sim signoff/core.toml margin`, which takes 19 s (slow_1p08V_125C) to 172 s (slow_1p08V_m40C) of ngspice time a corner on the extracted netlists, against 3 to 21 s for the buffer alone.
 
-The levels bench holds the same circuit as the margin bench, element for element and with the same options, and stops after its two operating points. It prints the 0 headroom (the highest 0 less the delivered 0) and the 1 headroom (the delivered 1 less the lowest 1). The zero_level_mismatch row samples it 100 times at every corner, which costs two operating points a sample instead of the margin bench's two sweeps of 600 points. Because both decks list the same devices in the same order, a seeded sample draws the same mismatch in both: at seeds 777001 and 4242, two samples at each corner gave the same 0 headroom in both decks to every printed digit (`signoff sim`, extracted netlists, this bench against the margin bench of commit d4870e8). Keep the two decks' element lines and options alike when you change either.
+The levels bench holds the margin bench's circuit up to the buffer under test, element for element and with the same options, and stops after its two operating points. It prints the 0 headroom (the highest 0 less the delivered 0) and the 1 headroom (the delivered 1 less the lowest 1). The zero_level_mismatch row samples it 100 times at every corner, which costs two operating points a sample instead of the margin bench's ten sweeps of 600 points. Because both decks list the same devices in the same order up to there, a seeded sample draws the same mismatch in both: at seeds 777001 and 4242, two samples at each corner gave the same 0 headroom in both decks to every printed digit (`signoff sim`, extracted netlists, this bench against the margin bench of commit d4870e8). The margin bench's third buffer and its two XOR copies follow those elements and are left out of the levels bench. With them appended the 0 headroom of the 100 samples at each corner moved by at most 0.54 mV (median 6 uV, within ngspice's tolerance), and the row took about four times as long (21 min 38 s against 5 min 45 s with `signoff sim signoff/core.toml levels -j 4`), which the CI budget cannot hold. Keep the shared element lines and options of the two decks alike when you change either.
 
 The bias bench ramps VDD from 0 to its full value in 1 us, with VBN held at VSS until the ramp starts, so the loop must leave its zero-current state. pfscl_bias drives a fan-out of 32 drive-1 tails: one sumvane_stack, 15 stacks always on VBN, and 16 stacks whose tail gates move from VSS onto VBN at 2.2 us. The deck writes its waveforms to bias_waves.txt in the run folder, and benches/bias_figures.py reads them and prints the figures below. A missing, garbled or short file, time that does not increase, or a step that does not pull VBN down makes the script exit non-zero.
 
@@ -84,7 +92,7 @@ The replica's output is probed as v(xbias.r). The net R is labelled in the top c
 
 ## Use
 
-On a fresh machine, build the library (installs the package in build/venv, fits the devices, sizes the stages, writes schematics, Verilog, layouts and LEF):
+On a fresh machine, build the library (installs the package in build/venv, fits the devices, sizes the stages, writes schematics, layouts and LEF, characterises every cell into the Liberty files and writes the Verilog models with their specify delays):
 
     make library
 
@@ -110,6 +118,7 @@ The build (`make views`, which runs `python -m sumvane all`) writes every genera
 | doc/devices.rst, doc/design.rst | build/views/doc/devices.rst, build/views/doc/design.rst |
 | benches/bias_loads.spice | build/views/benches/bias_loads.spice |
 | doc/bias_loop.rst | build/views/doc/bias_loop.rst |
+| lib/sumvane_pfscl_CORNER.lib, for typ_1p20V_25C and slow_1p08V_125C | build/views/lib/sumvane_pfscl_CORNER.lib |
 
 After a change that moves a view, refresh the committed views and commit them with the change:
 
@@ -130,6 +139,8 @@ Each patch under tests/faults is a deliberate test bug. `signoff run` applies it
 | load_point_order | the device fit's load points start with the 0.15/0.45 um load, so R_Pmin is not the least load's | tests/test_devices.py::test_fitted_load_against_ngspice |
 | refusal_sigma_scale | the refusal of a mismatch ladder with no passing step prints its sigma bound with a factor of 1e6 in place of 1e3 | tests/test_mismatch.py::test_search_refusal_gives_its_figures_in_volts_and_millivolts |
 | agreement_percent | the mismatch page prints the limit of agreement of the two bias shares without its factor of 100 | tests/test_mismatch.py::test_share_section_states_the_agreement_in_percent |
+| slowest_side_state | the characteriser writes the quickest side state of a plain arc in place of the slowest | tests/test_characterise.py::test_plain_arc_takes_the_slowest_side_state |
+| router_jogs | the Metal2 router judges only the tracks for clashes, not the jogs from a via up to its track | tests/test_metal2.py::test_jog_through_a_track_is_a_clash |
 
 The two faults of the specification, the latch's feedback pair and the flip-flop's reset, come with those cells (pending list).
 
@@ -137,17 +148,18 @@ The two faults of the specification, the latch's feedback pair and the flip-flop
 
 | path | content |
 | --- | --- |
-| sumvane/cells/ | one module per cell topology (buf.py), the stage kinds (stages.py), devices and stages (topology.py), cells described in TOML (description.py), and the registry (`__init__.py`) |
+| sumvane/cells/ | one module per cell topology (buf.py, xor2.py), the stage kinds (stages.py), devices and stages (topology.py), cells described in TOML (description.py), and the registry (`__init__.py`) |
 | sumvane/design/ | the design procedure: equations 32 to 37 (equations.py), one module per sizing step (tail.py, centre.py, mismatch.py, loads.py), the transfer measurement (transfer.py), the procedure (procedure.py), the committed sizes (sizes.py), and the report (report.py, with its text in templates/) |
-| sumvane/layout/ | the row template and kit rules (template.py), transistor strips (strip.py), the fundamental stage (stage.py), the steps that draw a cell (cell.py), the Magic script and run (drawing.py, magic.py), LEF (lef.py), the bias cell (bias.py), layers added to its GDS (gds.py), KLayout in batch (klayout.py) and the wells of kit neighbours (neighbours.py) |
+| sumvane/layout/ | the row template and kit rules (template.py), transistor strips (strip.py), the fundamental stage (stage.py), stages of more than one input (gates.py), Metal2 between stages (metal2.py), the steps that draw a cell (cell.py), the Magic script and run (drawing.py, magic.py), LEF (lef.py), the bias cell (bias.py), layers added to its GDS (gds.py), KLayout in batch (klayout.py) and the wells of kit neighbours (neighbours.py) |
 | sumvane/devices.py | device fit at every corner |
 | sumvane/bias.py | the loads of the bias bench |
 | sumvane/loop.py, sumvane/extract.py | loop gain of pfscl_bias, and the extraction of a drawn cell by `signoff extract` |
-| sumvane/verilog.py, sumvane/views.py, sumvane/cli.py | Verilog models, generated views, the command line |
+| sumvane/characterise/ | the characteriser: arcs from the function (logic.py), table indices and run lengths (tables.py), decks (decks.py), measurement (measure.py), jobs and workers (run.py), the Liberty writer and reader (liberty.py, library.py) |
+| sumvane/verilog.py, sumvane/views.py, sumvane/cli.py | Verilog models with specify delays from the Liberty file, generated views, the command line |
 | benches/ | sign-off benches (margin.sp, levels.sp, bias.sp), the bias bench's figure script and its generated loads |
 | cells/ | schematics, written from the topology |
-| lef/, verilog/ | committed views |
+| lef/, lib/, verilog/ | committed views |
 | signoff/ | sign-off configurations (core.toml, and two_buffers.toml for the test cell), limits and the pending list |
 | tests/ | unit tests; tests/cases holds own inputs (the two-buffer description, the reference geometry of pfscl_buf_1 and its writer), tests/faults planted faults, and tests/rst_tables.py reads the tables of the generated pages back |
 | design/ | the stage and bias sizes that make size writes (sizes.toml) |
-| doc/ | device fit, design report, mismatch step, bias design note and loop gain, review table and CI budget |
+| doc/ | device fit, design report, mismatch step, bias design note and loop gain, pfscl_xor2_1, characterisation, review table and CI budget |
