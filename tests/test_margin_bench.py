@@ -69,20 +69,19 @@ def run_deck(corner, folder, text, names, bench="margin", cells=(BIAS, SCHEMATIC
     return spice.figures(spice.run(deck, folder, name=bench), names)
 
 
+def schematic_head(title, corner):
+    """Title, models, the committed schematics and VBN from pfscl_bias on its own."""
+    return [title, spice.header(corner, resistors=True).rstrip(), SCHEMATIC.read_text(), XOR.read_text(),
+            BIAS.read_text(), f"VDD VDD 0 {corner.vdd:g}", "XBIAS VBN VDD 0 pfscl_bias", ".nodeset v(VBN)=0.45"]
+
+
 def sweep_deck(corner, cell_lines):
     """Rising and falling DC sweeps of VIN, with each output written to rise.txt and fall.txt."""
     levels = kit.Levels(corner.vdd)
     step = levels.swing / 400
     low = levels.vdd - 1.5 * levels.swing
     return "\n".join([
-        "transfer by DC sweeps",
-        spice.header(corner, resistors=True).rstrip(),
-        SCHEMATIC.read_text(),
-        XOR.read_text(),
-        BIAS.read_text(),
-        f"VDD VDD 0 {corner.vdd:g}",
-        "XBIAS VBN VDD 0 pfscl_bias",
-        ".nodeset v(VBN)=0.45",
+        *schematic_head("transfer by DC sweeps", corner),
         f"VIN IN 0 {corner.vdd:g}",
         *cell_lines,
         ".options itl2=400",
@@ -145,14 +144,7 @@ def xor_levels(corner, folder):
         control += [f"alter VDA dc = {drives[a]:.6g}", f"alter VDB dc = {drives[b]:.6g}", "op",
                     f"let x_{a}{b} = v(x)", f"print x_{a}{b}"]
     deck = "\n".join([
-        "XOR levels by operating points",
-        spice.header(corner, resistors=True).rstrip(),
-        SCHEMATIC.read_text(),
-        XOR.read_text(),
-        BIAS.read_text(),
-        f"VDD VDD 0 {corner.vdd:g}",
-        "XBIAS VBN VDD 0 pfscl_bias",
-        ".nodeset v(VBN)=0.45",
+        *schematic_head("XOR levels by operating points", corner),
         f"VDA IA 0 {levels.high_zero:.6g}",
         "XBA IA A VBN VDD 0 pfscl_buf_1",
         f"VDB IB 0 {levels.high_zero:.6g}",
