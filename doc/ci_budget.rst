@@ -1,12 +1,44 @@
 CI budget
 =========
 
-CI runs ``bash .ci/run`` in a fresh clone, which installs the package into build/venv and runs ``make check``. That target runs the unit tests, builds every view from source (device fit, design procedure, schematics, Verilog, layout and LEF), draws the two-stage test cell and runs the kit's DRC and LVS on it, prints the pending list and runs ``signoff run signoff/core.toml``. The whole of CI must end within 60 minutes on a machine with 2 cores.
+CI runs ``bash .ci/run`` in a fresh clone, which installs the package into build/venv and runs ``make check``. That target runs the unit tests, builds every view from source (device fit, design procedure, schematics, layout and LEF, the Liberty files and the Verilog models), draws the two-stage test cell and runs the kit's DRC and LVS on it, prints the pending list and runs ``signoff run signoff/core.toml``. The whole of CI must end within 60 minutes on a machine with 2 cores.
 
 Measured figures
 ----------------
 
-The run below was made on commit 6804d54 ("Bias note, review table (finding 22) and README with the drawn loop ..."), in a fresh clone with an empty HOME, on 2026-12-20, pinned to 2 cores with ``taskset -c 0,1``. It printed "ci: started 2026-12-20T17:10:29Z on 2 cores" and "ci: finished 2026-12-20T17:39:18Z", and sign-off ended with SIGNOFF OPEN. Times are the wall-clock ``real`` figures that ``make check`` prints for each step, and the checks' own times from the sign-off log. Nothing else ran on the two cores.
+The run below was made on commit dc4c805 ("Margin bench judges pfscl_xor2_1 too ..."), in a fresh clone with an empty HOME, on 2026-12-20, pinned to 2 cores with ``taskset -c 0,1``. It printed "ci: started 2026-12-20T21:52:12Z on 2 cores" and "ci: finished 2026-12-20T22:33:15Z", and sign-off ended with SIGNOFF OPEN. Times are the wall-clock ``real`` figures that ``make check`` prints for each step, and the checks' own times from the sign-off log. Another sign-off run and one test file ran on the other six cores during its tests and views steps, for about 9 minutes in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What it runs
+     - 2 cores
+   * - install
+     - pip install of the package, numpy and pytest into build/venv
+     - 13.5 s
+   * - tests
+     - 438 unit tests, with ngspice, Magic, KLayout and ``signoff extract`` runs
+     - 7 min 44 s
+   * - views
+     - as in the run below, with pfscl_xor2_1 drawn and three extractions for the characteriser, then the characterisation and the Verilog models
+     - 14 min 2 s
+   * - of it, characterisation
+     - pfscl_buf_1 and pfscl_xor2_1 at typ_1p20V_25C and slow_1p08V_125C: 500 transient points in 20 ngspice processes, 11 of them run again twice as long in one more process, and 6 processes of operating points (leakage of each cell and of pfscl_bias), on 2 workers
+     - 12 min 48 s
+   * - stages
+     - the two-buffer test cell drawn with Magic, and ``signoff run signoff/two_buffers.toml --only drc,lvs``
+     - 23.4 s
+   * - sign-off
+     - ``signoff run signoff/core.toml``, verdict SIGNOFF OPEN; spec check 1084 s (the margin bench now sweeps pfscl_xor2_1 as well), arcs 246 s, logic 136 s, drc 72 s, abutment 58 s, the seven planted faults 24 s
+     - 18 min 30 s
+   * - whole CI
+     - from "ci: started" to "ci: finished"
+     - 41 min 3 s
+
+Of the characterisation, pfscl_xor2_1 takes most: it has eight run families of 25 points against the buffer's two, on a netlist about twice as large, and two stages in series lengthen its runs. The same step at commit d18d44a, with the slew index ending at 1.5 ns and eight ngspice processes on the two cores (the worker count then followed the machine's cores, not the process's), took 843.6 s, and that whole run 38 min 58 s. The spec check grew from 788 s in that run to 1084 s, the margin bench's eight sweeps of pfscl_xor2_1 at each corner. The Liberty file of fast_1p32V_m40C would add half again to the characterisation and is not built (``lib:fast_corner`` in the pending list).
+
+The previous run was made on commit 6804d54 ("Bias note, review table (finding 22) and README with the drawn loop ..."), in a fresh clone with an empty HOME, on 2026-12-20, pinned to 2 cores with ``taskset -c 0,1``. It printed "ci: started 2026-12-20T17:10:29Z on 2 cores" and "ci: finished 2026-12-20T17:39:18Z", and sign-off ended with SIGNOFF OPEN. Times are the wall-clock ``real`` figures that ``make check`` prints for each step, and the checks' own times from the sign-off log. Nothing else ran on the two cores.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +78,7 @@ The previous measurement, at commit 56f5bda, took 7.2 s to install, 2 min 26 s f
 Steps not built yet
 -------------------
 
-Only pfscl_buf_1 and pfscl_bias are drawn, and sign-off has little to simulate yet, so the figures above cover a small part of the final run. The remaining steps of the core stage keep the budget of the library plan until they are measured the same way.
+pfscl_bias, pfscl_buf_1 and pfscl_xor2_1 are drawn and characterised, and the latch and the flip-flop are not, so the figures above cover part of the final run. The remaining steps of the core stage keep the budget of the library plan until they are measured the same way.
 
 .. list-table::
    :header-rows: 1
@@ -56,10 +88,10 @@ Only pfscl_buf_1 and pfscl_bias are drawn, and sign-off has little to simulate y
      - State
    * - layout and extraction of the five core cells
      - 3 min
-     - pfscl_buf_1 and pfscl_bias: two Magic runs of under 10 s together
+     - pfscl_bias, pfscl_buf_1 and pfscl_xor2_1: three Magic runs of under 10 s together, and one extraction for the loop and three for the characteriser
    * - characterisation of the core cells at two corners, about 3,000 points in about 40 processes
      - 12 min
-     - not built
+     - 12 min 48 s for pfscl_buf_1 and pfscl_xor2_1 alone (511 points in 21 processes, commit dc4c805), over its line before the latch and the flip-flop come
    * - critical charge of the core and kit cells at the typical corner, about 1,100 strikes of at most 8 steps
      - 8 min
      - not built
@@ -68,9 +100,9 @@ Only pfscl_buf_1 and pfscl_bias are drawn, and sign-off has little to simulate y
      - not built
    * - sign-off of the core with its faults
      - 20 min
-     - 15 min 14 s without three of the cells, arcs or the specification's two faults, of which the spec check takes 894 s, most of it the levels bench's 400 samples, and the project's five planted faults 19 s (commit 6804d54)
+     - 18 min 30 s without the latch, the flip-flop or the specification's two faults, of which the spec check takes 1084 s, and the project's seven planted faults 24 s (commit dc4c805)
 
-The library plan's lines for the core stage now add up to 58 minutes, with a tests line of 4 minutes, which the tests now miss at 10 min 46 s on the slower machine of commit 6804d54's run, a views line of 3 minutes, which the views step meets at 1 min 50 s with the mismatch search in make size, and a sign-off line of 20 minutes. The stages step (28.8 s) has no line of its own. The steps that are not built yet are budgeted but not measured, so the core stage's fit within 60 minutes on 2 cores is still open (``ci:budget_core`` in the pending list) until each of them is measured the same way.
+The library plan's lines for the core stage add up to 58 minutes, with a tests line of 4 minutes, which the tests miss at 7 min 44 s, a views line of 3 minutes, which the views step meets at about 1 min 14 s without the characterisation, a characterisation line of 12 minutes, which two of the four logic cells already pass at 12 min 48 s, and a sign-off line of 20 minutes. The stages step (23.4 s) has no line of its own. The steps that are not built yet are budgeted but not measured, so the core stage's fit within 60 minutes on 2 cores is still open (``ci:budget_core`` in the pending list) until each of them is measured the same way.
 
 Full library
 ------------
