@@ -130,9 +130,10 @@ def step_characterise(arguments):
     for name in names:
         netlists[name] = extract.run(name, BUILD / "gds", views.built("cells"), folder / "extracted")
         log(f"extracted {netlists[name]}")
+    # take the areas from this build's LEF, never from the committed one, which may be older
     lef = views.built("lef/sumvane_pfscl.lef")
     if not lef.is_file():
-        lef = Path("lef") / "sumvane_pfscl.lef"
+        raise RuntimeError(f"{lef} is missing; run 'python -m sumvane layout' first")
     corners = arguments.corner or list(characterise.CORNERS)
     started = time.monotonic()
     paths = characterise.write(library_cells(names), corners, netlists, lef, views.built("lib"), folder=folder,

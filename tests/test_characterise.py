@@ -412,6 +412,22 @@ def test_characterise_step_without_a_drawn_cell_stops(tmp_path, monkeypatch, cap
     assert "build/gds/pfscl_bias.gds is missing; draw pfscl_bias first" in error
 
 
+def test_characterise_step_without_the_built_lef_stops(tmp_path, monkeypatch, capsys):
+    print("python -m sumvane characterise pfscl_buf_1 with the cells extracted but no LEF of this build")
+    _, _, stage, bias_sizes = committed_sizes.read()
+    monkeypatch.chdir(tmp_path)
+    cli.SIZES.parent.mkdir(parents=True)
+    cli.SIZES.write_text(json.dumps({"stage": dataclasses.asdict(stage), "bias": dataclasses.asdict(bias_sizes)}))
+    Path("lef").mkdir()
+    Path("lef/sumvane_pfscl.lef").write_text("committed\n")
+    from sumvane import extract
+    monkeypatch.setattr(extract, "run", lambda name, *arguments: tmp_path / f"{name}.spice")
+    assert cli.main(["characterise", "pfscl_buf_1"]) == 1
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}")
+    assert "build/views/lef/sumvane_pfscl.lef is missing; run 'python -m sumvane layout' first" in error
+
+
 # The greatest load that keeps every output slew within the input slew range
 
 def slews_group(rows):

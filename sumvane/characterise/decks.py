@@ -87,7 +87,7 @@ def setting(corner_name, cell_netlist, bias_netlist, config=CONFIG):
                    tuple(include.resolve() for include in includes))
 
 
-def head(title, setting, with_cell=True):
+def head(title, setting):
     """Title, models, options, netlists, fixture and supplies."""
     lines = [
         f"* {title}",
@@ -96,8 +96,7 @@ def head(title, setting, with_cell=True):
         SEED,
         OPTIONS,
     ]
-    if with_cell:
-        lines.append(f'.include "{setting.cell_netlist}"')
+    lines.append(f'.include "{setting.cell_netlist}"')
     lines.append(f'.include "{setting.bias_netlist}"')
     lines += [f'.include "{include}"' for include in setting.includes]
     lines += [
@@ -158,7 +157,7 @@ def family(cell, setting, pin, side, edge, points, stretch=1):
     for index, point in enumerate(points):
         lines.append(f"alter @{source(pin)}[pwl] = [ {pwl(ramp(levels, edge, point))} ]")
         lines += [f"alter {load(name)} = {point.load * 1e-12:.6g}" for name in cell.outputs]
-        stop = stretch * point.run_length(max(1, len(getattr(cell, "stages", ())) or 1))
+        stop = stretch * point.run_length(max(1, len(getattr(cell, "stages", ()))))
         lines.append(f"tran {point.max_step * 1e-9:.4e} {stop * 1e-9:.6e} 0 {point.max_step * 1e-9:.4e}")
         lines.append(f"wrdata point{index}.txt {vectors}")
         lines.append("destroy all")

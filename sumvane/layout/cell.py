@@ -133,13 +133,10 @@ class CellLayout:
         for item in self.placed:
             layout = item.layout
             shift(self.drawing, layout.wiring_boxes, item)
-            boxes = getattr(layout, "input_boxes", {item.stage.inputs[0]: layout.input_box})
-            for net, box in boxes.items():
+            for net, box in layout.input_boxes.items():
                 self.pins[(item.stage.name, net)] = item.box(box)
-            self.pins[(item.stage.name, "input")] = item.box(layout.input_box)
             self.pins[(item.stage.name, "output")] = item.box(layout.output_box)
-            if hasattr(layout, "yn_box"):
-                self.pins[(item.stage.name, "complement")] = item.box(layout.yn_box)
+            self.pins[(item.stage.name, "complement")] = item.box(layout.yn_box)
 
     def strap_landing(self, stage, net):
         """The Via1 on the strap of a stage's output or of its YN, and the tracks the strap reaches."""
@@ -157,11 +154,7 @@ class CellLayout:
         return metal2.Landing(x, levels)
 
     def pin_landing(self, item, net):
-        layout = item.layout
-        if hasattr(layout, "via_x"):
-            x = layout.via_x[net]
-        else:
-            x = layout.join_via
+        x = item.layout.via_x[net]
         return metal2.Landing(item.span(x, x + template.VIA1)[0], (0,))
 
     def wire_joins(self):

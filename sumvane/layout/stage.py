@@ -259,8 +259,10 @@ class StageLayout:
         pin_right = max(contact + template.CONTACT + template.METAL1_ENDCAP,
                         pin_left + template.snap_up(-(-template.METAL1_AREA // (pin_top - PIN_BOTTOM))))
         self.join_via = None
+        self.via_x = {}
         if self.joined:
             self.join_via = contact + template.CONTACT + template.VIA1_ENDCAP
+            self.via_x = {self.switch.gate: self.join_via}
             pin_right = max(pin_right, self.join_via + template.VIA1 + template.VIA1_ENDCAP)
         self.input_pin = (pin_left, PIN_BOTTOM, pin_right, pin_top)
         if pin_right + template.METAL1_SPACE > self.out_strap[0]:
@@ -362,6 +364,7 @@ class StageLayout:
                     top + T1 + template.CONTACT + template.CONTACT_IN_POLY)
         drawing.add("pc", contact, top + T1, contact + template.CONTACT, top + T1 + template.CONTACT)
         self.input_box = drawing.add("metal1", *self.input_pin)
+        self.input_boxes = {self.switch.gate: self.input_box}
         self.wire_centre(drawing)
 
     def wire_centre(self, drawing):
