@@ -10,7 +10,7 @@ ifneq ($(wildcard $(VENV)/bin/python),)
 PYTHON := $(VENV)/bin/python
 endif
 
-.PHONY: library install design size views commit-views layout stages test signoff pending check clean
+.PHONY: library install design size views commit-views layout stages test signoff pending check clean latch-node
 
 # main job: install the package and build every cell
 library: install
@@ -63,3 +63,19 @@ check: install
 clean:
 	rm -rf build/views build/design build/size build/fit build/magic build/gds build/mag build/lef build/extracted build/signoff \
 		build/described build/loop
+
+# storage-node capacitance of the latch on its schematic as built, without its
+# capacitors, and with their channels on VSS, for the latch design note
+LATCH_SCHEMATIC = build/views/cells/pfscl_dlhq_1.spice
+latch-node:
+	mkdir -p build/latch_node
+	$(PYTHON) -c "from sumvane import spice; from pathlib import Path; Path('build/latch_node/.spiceinit').write_text(spice.spiceinit())"
+	cp $(LATCH_SCHEMATIC) build/latch_node/built.spice
+	grep -v "^XMC" $(LATCH_SCHEMATIC) > build/latch_node/bare.spice
+	sed -E 's/^(XMC[0-9_]+) S_2 (\S+) S_2/\1 VSS \2 VSS/' $(LATCH_SCHEMATIC) > build/latch_node/vss.spice
+	for variant in built bare vss; do for case in "Q {hi}" "Q {lo}" "XL.YN_2 {hi}" "XL.YN_2 {lo}"; do \
+	  set -- $$case; \
+	  sed "s/NODE/$$1/g;s/DATA/$$2/g;s#CELL#$$variant.spice#;s#\"build/#\"$(CURDIR)/build/#;s#\"benches/#\"$(CURDIR)/benches/#" \
+	    benches/latch_node.sp > build/latch_node/deck.sp; \
+	  echo -n "$$variant: "; (cd build/latch_node && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1 | grep -E "^node"); \
+	done; done

@@ -1,10 +1,10 @@
 # Cell topologies and their registry
 
-from . import bias, buf, xor2
+from . import bias, buf, dfrq, dlhq, xor2
 from .topology import Cell, Device, Join, Resistor, Stage, StageSizes, Strip, load_fingers, tail_fingers, write_schematic
 
 # library cell name to the module that gives its devices, layout plan and sizing
-TOPOLOGIES = {name: module for module in (bias, buf, xor2) for name in module.NAMES}
+TOPOLOGIES = {name: module for module in (bias, buf, xor2, dlhq, dfrq) for name in module.NAMES}
 CELLS = tuple(TOPOLOGIES)
 
 # the cell that the design procedure sizes the fundamental stage on

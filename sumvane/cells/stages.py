@@ -35,7 +35,28 @@ STRIPS = {
 }
 
 
-INPUT_COUNTS = {FUNDAMENTAL: 1, NOR2: 2, AO21: 3}
+# A latch on one tail: a clock pair (first level) steers the current to the
+# tracking pair (input switch and centre switch, as in the fundamental stage) or
+# to the cross-coupled storage pair (second level). Inputs: data, the clock
+# that opens the latch, the clock that closes it. The storage nodes YN and Y
+# carry a MOS capacitor each, gate on the node and channel on the tail node.
+LATCH = "latch"
+
+# The latch with an active-high clear R as a switch in parallel on the storage
+# side, pulling Y low while the latch is closed (master of pfscl_dfrq_1)
+LATCH_CLEAR_CLOSED = "latch_clear_closed"
+
+# The latch with an active-high clear R in parallel on both sides, pulling YN
+# low whether the latch is open or closed (slave of pfscl_dfrq_1)
+LATCH_CLEAR = "latch_clear"
+
+LATCHES = (LATCH, LATCH_CLEAR_CLOSED, LATCH_CLEAR)
+
+INPUT_COUNTS = {FUNDAMENTAL: 1, NOR2: 2, AO21: 3, LATCH: 3, LATCH_CLEAR_CLOSED: 4, LATCH_CLEAR: 4}
+
+# Storage-node capacitor of every latch, W and L in um. It raises the charge
+# that a strike must remove from a storage node; see the latch design note.
+STORAGE_CAP_UM = (1.0, 1.0)
 
 
 def stack_width(sizes):
@@ -95,7 +116,57 @@ def ao21(stage, sizes):
         ("M5", middle, stage.inputs[2], tail, stack_width(sizes), "lower")])
 
 
-BUILDERS = {FUNDAMENTAL: fundamental, NOR2: nor2, AO21: ao21}
+def latch(stage, sizes):
+    """Tail, clock pair, tracking pair, storage pair, clear switches and storage capacitors of a latch."""
+    count = INPUT_COUNTS[stage.kind]
+    if len(stage.inputs) != count:
+        raise ValueError(f"stage {stage.name}: a {stage.kind} stage has {count} inputs, not {len(stage.inputs)}")
+    data, opens, closes = stage.inputs[:3]
+    clear = stage.inputs[3] if count == 4 else None
+    tail, open_side, closed_side = stage.net("S"), stage.net("ST"), stage.net("SS")
+    yn, y = stage.net("YN"), stage.output
+
+    def device(name, model, drain, gate, source, bulk, width, length, fingers=1, role=""):
+        return Device(stage.device(name), model, drain, gate, source, bulk, width, length, fingers,
+                      stage.name, role)
+
+    # tail on VBN and the clock pair above it
+    devices = [device("MT", NMOS, tail, "VBN", "VSS", "VSS", sizes.w_tail, sizes.l_tail,
+                      tail_fingers(sizes.w_tail), "tail"),
+               device("MK1", NMOS, open_side, opens, tail, "VSS", stack_width(sizes), sizes.l_n, role="open"),
+               device("MK2", NMOS, closed_side, closes, tail, "VSS", stack_width(sizes), sizes.l_n, role="close")]
+
+    # tracking pair, as the fundamental stage
+    devices.append(device("M1", NMOS, yn, data, open_side, "VSS", sizes.w_n, sizes.l_n, role="input"))
+    devices.append(device("M3", NMOS, y, yn, open_side, "VSS", sizes.w_centre, sizes.l_centre, role="centre"))
+
+    # storage pair, cross-coupled between Y and YN
+    devices.append(device("M5", NMOS, yn, y, closed_side, "VSS", sizes.w_n, sizes.l_n, role="keep_yn"))
+    devices.append(device("M6", NMOS, y, yn, closed_side, "VSS", sizes.w_n, sizes.l_n, role="keep_y"))
+
+    # clear switches at the second level, never a third
+    if stage.kind == LATCH_CLEAR:
+        devices.append(device("M7", NMOS, yn, clear, open_side, "VSS", sizes.w_n, sizes.l_n, role="clear_open"))
+        devices.append(device("M8", NMOS, yn, clear, closed_side, "VSS", sizes.w_n, sizes.l_n,
+                              role="clear_closed"))
+    elif stage.kind == LATCH_CLEAR_CLOSED:
+        devices.append(device("M8", NMOS, y, clear, closed_side, "VSS", sizes.w_n, sizes.l_n,
+                              role="clear_closed"))
+
+    # storage-node capacitors on the tail node
+    width, length = STORAGE_CAP_UM
+    devices.append(device("MC1", NMOS, tail, yn, tail, "VSS", width, length, role="cap_yn"))
+    devices.append(device("MC2", NMOS, tail, y, tail, "VSS", width, length, role="cap_y"))
+
+    # PMOS loads with their gates on VSS
+    loads = load_fingers(sizes.w_p)
+    devices.append(device("MR1", PMOS, yn, "VSS", "VDD", "VDD", sizes.w_p, sizes.l_p, loads, "input_load"))
+    devices.append(device("MR2", PMOS, y, "VSS", "VDD", "VDD", sizes.w_p, sizes.l_p, loads, "output_load"))
+    return devices
+
+
+BUILDERS = {FUNDAMENTAL: fundamental, NOR2: nor2, AO21: ao21, LATCH: latch, LATCH_CLEAR_CLOSED: latch,
+            LATCH_CLEAR: latch}
 
 
 def build(stage, sizes):

@@ -159,6 +159,8 @@ class Cell:
     joins: list = field(default_factory=list)
     # "stages" draws the cell from its stages and joins; a cell of its own kind names its layout
     layout: str = "stages"
+    # a sequential cell's storage as Liberty states it: kind ("latch" or "ff") and its controls
+    storage: dict = field(default_factory=dict)
 
     def stage(self, name):
         for stage in self.stages:

@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from . import metal2, template
+from ..cells.stages import LATCHES
+from . import latch, metal2, template
 from .drawing import Box, Drawing
 from .stage import narrowest
 from .template import LayoutError
@@ -110,8 +111,11 @@ class CellLayout:
         check_devices(self.cell)
         offset = 0
         for stage in self.cell.stages:
-            vias = self.via_nets(stage)
-            layout = narrowest(self.cell, stage, joined=bool(vias), vias=vias)
+            if stage.kind in LATCHES:
+                layout = latch.narrowest(self.cell, stage)
+            else:
+                vias = self.via_nets(stage)
+                layout = narrowest(self.cell, stage, joined=bool(vias), vias=vias)
             self.placed.append(Placed(layout, offset, stage.mirrored))
             offset += layout.width
         self.drawing.width = template.check_width(offset)
@@ -123,6 +127,9 @@ class CellLayout:
         if len(self.placed) == 1:
             self.drawing.notes.update({key: value for key, value in self.placed[0].layout.notes.items()})
         self.drawing.notes["fingers"] = sum(item.layout.notes["fingers"] for item in self.placed)
+        spaces = {item.stage.name: item.layout.storage_space for item in self.placed if item.stage.kind in LATCHES}
+        if spaces:
+            self.drawing.notes["storage_space"] = spaces
 
     def draw_devices(self):
         for item in self.placed:
@@ -157,18 +164,74 @@ class CellLayout:
         x = item.layout.via_x[net]
         return metal2.Landing(item.span(x, x + template.VIA1)[0], (0,))
 
+    def stub_landings(self, item, net):
+        """The stubs of a net on a latch stage, in the cell's x."""
+        found = []
+        for terminal in item.layout.landings(net):
+            x0, x1 = item.span(terminal.x0, terminal.x1)
+            x = (x0 + x1) // 2 - template.VIA1 // 2
+            found.append(metal2.Landing(x, terminal.levels, (x0, terminal.y0, x1, terminal.y1)))
+        return found
+
     def wire_joins(self):
-        """Via1 on each strap and pin of a net that crosses stages, and Metal2 between on free tracks."""
+        """Via1 on each strap, pin and stub of a net that crosses stages or a latch, and Metal2 between."""
         stages = {item.stage.name: item for item in self.placed}
-        routes = []
+        latches = [item for item in self.placed if item.stage.kind in LATCHES]
+        routes = {}
+
+        def add(net, landings):
+            found = routes.setdefault(net, [])
+            found += [landing for landing in landings if landing not in found]
+
+        # joins, from a strap or the stubs of the source to a pin or the stubs of the target
         for join in self.cell.joins:
-            routes.append(metal2.Route(join.net, [self.strap_landing(join.source, join.net),
-                                                  self.pin_landing(stages[join.target], join.net)]))
+            for name, end in ((join.source, "source"), (join.target, "target")):
+                item = stages[name]
+                if item in latches:
+                    add(join.net, self.stub_landings(item, join.net))
+                elif end == "source":
+                    add(join.net, [self.strap_landing(name, join.net)])
+                else:
+                    add(join.net, [self.pin_landing(item, join.net)])
+
+        # cell inputs that several stages take
         for net in self.cell.inputs:
             taking = [item for item in self.placed if net in item.stage.inputs]
             if len(taking) > 1:
-                routes.append(metal2.Route(net, [self.pin_landing(item, net) for item in taking]))
-        metal2.draw(self.drawing, metal2.assign(routes))
+                for item in taking:
+                    add(net, self.stub_landings(item, net) if item in latches else [self.pin_landing(item, net)])
+
+        # nets inside each latch
+        for item in latches:
+            for net in sorted({terminal.net for terminal in item.layout.terminals}):
+                landings = self.stub_landings(item, net)
+                if net not in routes and len(landings) > 1:
+                    add(net, landings)
+
+        # a cell with latches may also jog down to the tracks under the drain row
+        deepest = metal2.DEEPEST if latches else None
+        assigned = metal2.assign([metal2.Route(net, landings) for net, landings in routes.items()],
+                                 deepest=deepest)
+        metal2.draw(self.drawing, assigned)
+        metal2.check_edges(self.drawing)
+
+        # run each stub to its Via1
+        for route in assigned:
+            for landing in route.landings:
+                if not landing.stub:
+                    continue
+                level = route.via_level(landing)
+                y = metal2.track_bottom(level) + template.VIA1_IN_METAL
+                x0, y0, x1, y1 = landing.stub
+                if level < 0:
+                    # under the pin row the end caps go to the sides, clear of the S row
+                    self.drawing.add("metal1", landing.x - template.VIA1_ENDCAP, y - template.VIA1_IN_METAL,
+                                     landing.x + template.VIA1 + template.VIA1_ENDCAP,
+                                     y + template.VIA1 + template.VIA1_IN_METAL)
+                    self.drawing.add("metal1", x0, min(y0, y - template.VIA1_IN_METAL), x1, y1)
+                else:
+                    self.drawing.add("metal1", x0, min(y0, y - template.VIA1_ENDCAP), x1,
+                                     max(y1, y + template.VIA1 + template.VIA1_ENDCAP))
 
     def draw_rails_and_taps(self):
         drawing, width = self.drawing, self.drawing.width

@@ -10,6 +10,10 @@ from .template import LayoutError
 TRACK = template.VIA1 + 2 * template.VIA1_IN_METAL
 TRACK_PITCH = TRACK + template.RULES["M2.b"]
 TRACK_COUNT = 4
+# A track one pitch under the pin row, which only a drain stub reaches
+LOWEST = -1
+# Tracks under it, down to the VSS rail, which a route reaches by jogging down from its vias
+DEEPEST = -4
 SPACE = template.RULES["M2.b"]
 
 
@@ -23,6 +27,8 @@ class Landing:
 
     x: int
     levels: tuple
+    # the Metal1 stub (x0, y0, x1, y1) that is drawn up or down to the Via1, where the landing has one
+    stub: tuple = None
 
 
 @dataclass
@@ -41,13 +47,18 @@ class Route:
         return min(ends), max(ends)
 
     def via_level(self, landing):
-        """The highest track at or under the route's own that the landing's Metal1 reaches."""
-        return max(level for level in landing.levels if level <= self.level)
+        """The highest track at or under the route's own that the landing's Metal1 reaches, else its lowest."""
+        under = [level for level in landing.levels if level <= self.level]
+        return max(under) if under else min(landing.levels)
 
     def jogs(self):
-        """(x0, x1, lowest level, highest level) of each vertical piece, from the via up to the track."""
-        return [(landing.x, landing.x + template.VIA1, self.via_level(landing), self.level)
-                for landing in self.landings if self.via_level(landing) < self.level]
+        """(x0, x1, lowest level, highest level) of each vertical piece between a via and the track."""
+        found = []
+        for landing in self.landings:
+            level = self.via_level(landing)
+            if level != self.level:
+                found.append((landing.x, landing.x + template.VIA1, min(level, self.level), max(level, self.level)))
+        return found
 
 
 def apart(first, second):
@@ -62,10 +73,20 @@ def boxes(route):
     found = [(low, bottom, high, bottom + TRACK)]
     for landing in route.landings:
         level = route.via_level(landing)
-        if level < route.level:
-            # a jog holds its via with end caps above and below
+        if level == route.level:
+            continue
+        # a jog up from a pin or strap holds its via with end caps above and below
+        if level < route.level and landing.stub is None:
             y = track_bottom(level) + template.VIA1_IN_METAL
             found.append((landing.x, y - template.VIA1_ENDCAP, landing.x + template.VIA1, bottom + TRACK))
+            continue
+
+        # Any other jog holds its via with end caps at the sides, within the
+        # via's own track, so that the tracks next to it stay free
+        found.append((landing.x, track_bottom(min(level, route.level)), landing.x + template.VIA1,
+                      track_bottom(max(level, route.level)) + TRACK))
+        found.append((landing.x - template.VIA1_ENDCAP, track_bottom(level),
+                      landing.x + template.VIA1 + template.VIA1_ENDCAP, track_bottom(level) + TRACK))
     return found
 
 
@@ -80,20 +101,85 @@ def clashes(route, others):
     return any(near(mine, theirs) for other in others for theirs in boxes(other) for mine in own)
 
 
-def assign(routes):
-    """Give each route the lowest track that clashes with none placed before it, shortest first."""
-    placed = []
-    for route in sorted(routes, key=lambda route: (route.span[1] - route.span[0], route.net)):
-        for level in range(TRACK_COUNT):
-            if any(min(landing.levels) > level for landing in route.landings):
-                continue
+def candidates(route, deepest=None):
+    """Tracks to try for a route: those its vias reach or jog up to, lowest first, then those under them to deepest."""
+    reached = [level for level in range(LOWEST, TRACK_COUNT)
+               if all(min(landing.levels) <= level for landing in route.landings)]
+    if deepest is None:
+        return reached
+    return reached + [level for level in range(min(reached, default=TRACK_COUNT) - 1, deepest - 1, -1)]
+
+
+def assign(routes, limit=20000, deepest=None):
+    """Give each route the lowest track that clashes with none placed before it, shortest first.
+
+    Where a route finds no free track, the routes before it move in turn, and
+    where that fails too, the longest routes are placed first. Each search
+    stops after limit trials, so that the result is repeatable. Tracks under
+    the landings, down to deepest, are tried only where deepest is given.
+    """
+    def width(route):
+        return route.span[1] - route.span[0]
+
+    failed = None
+    for ordered in (sorted(routes, key=lambda route: (width(route), route.net)),
+                    sorted(routes, key=lambda route: (-width(route), route.net))):
+        for route in routes:
+            route.level = None
+        found, stuck = search(ordered, limit, deepest)
+        if found:
+            return routes
+        failed = failed or stuck
+    raise LayoutError(f"no Metal2 track is free for {failed}")
+
+
+def open_track(route, placed, deepest=None):
+    """Whether some track of a route clashes with none of the placed routes; the route's level is kept."""
+    kept = route.level
+    try:
+        for level in candidates(route, deepest):
             route.level = level
             if not clashes(route, placed):
-                break
-        else:
-            raise LayoutError(f"no Metal2 track is free for {route.net}")
-        placed.append(route)
-    return routes
+                return True
+        return False
+    finally:
+        route.level = kept
+
+
+def search(ordered, limit, deepest=None):
+    """Depth-first search over the tracks of each route in turn; (found, the route that was left without one)."""
+    trials = 0
+    stuck = [-1, ordered[0].net if ordered else ""]
+
+    def note(depth, net):
+        if depth >= stuck[0]:
+            stuck[:] = [depth, net]
+
+    def step(index, placed):
+        nonlocal trials
+        if index == len(ordered):
+            return True
+        route = ordered[index]
+        for level in candidates(route, deepest):
+            trials += 1
+            if trials > limit:
+                return False
+            route.level = level
+            if clashes(route, placed):
+                continue
+
+            # look ahead: every route still to come must keep a free track
+            now = placed + [route]
+            later = next((item for item in ordered[index + 1:] if not open_track(item, now, deepest)), None)
+            if later is not None:
+                note(index + 1, later.net)
+            elif step(index + 1, now):
+                return True
+        route.level = None
+        note(index, route.net)
+        return False
+
+    return step(0, []), stuck[1]
 
 
 def draw(drawing, routes):
@@ -104,3 +190,12 @@ def draw(drawing, routes):
         for landing in route.landings:
             y = track_bottom(route.via_level(landing)) + template.VIA1_IN_METAL
             drawing.add("via1", landing.x, y, landing.x + template.VIA1, y + template.VIA1)
+
+
+def check_edges(drawing):
+    """Refuse Metal2 within half of M2.b of either side edge, where a neighbour's Metal2 may lie as close."""
+    margin = SPACE // 2 + SPACE % 2
+    for box in drawing.boxes:
+        if box.layer == "metal2" and (box.x0 < margin or box.x1 > drawing.width - margin):
+            raise LayoutError(f"Metal2 from {template.um(box.x0)} to {template.um(box.x1)} um comes within "
+                              f"{template.um(margin)} um of a side edge of the {template.um(drawing.width)} um cell")
