@@ -7,6 +7,7 @@ import pytest
 
 from sumvane import cells, cli, layout
 from sumvane.cells import description, stages
+from sumvane.layout import latch as latch_layout
 
 CASES = Path(__file__).resolve().parent / "cases"
 SIZES = cells.StageSizes(w_n=1.045, l_n=0.13, w_centre=1.2, l_centre=0.13, w_p=0.6, l_p=0.78,
@@ -43,9 +44,12 @@ def test_every_cell_has_one_module():
             continue
         assert cell.stages, f"{name} has no layout plan"
         for stage in cell.stages:
-            for strip in stages.STRIPS[stage.kind].values():
-                for role in strip.roles:
-                    assert cell.device(stage.name, role).stage == stage.name
+            if stage.kind in stages.LATCHES:
+                roles = [*latch_layout.ORDERS[stage.kind][1], "input_load", "output_load"]
+            else:
+                roles = [role for strip in stages.STRIPS[stage.kind].values() for role in strip.roles]
+            for role in roles:
+                assert cell.device(stage.name, role).stage == stage.name
         assert {device.stage for device in cell.devices} == {stage.name for stage in cell.stages}
     assert cells.REFERENCE in cells.CELLS
 
@@ -95,5 +99,5 @@ def test_missing_description_and_unknown_kind_fail(tmp_path):
     path = tmp_path / "cell.toml"
     path.write_text("name = 'x'\ninputs = ['A']\noutputs = ['X']\n"
                     "[[stage]]\nname = 'a'\nkind = 'nokind'\ninputs = ['A']\noutput = 'X'\n")
-    with pytest.raises(ValueError, match="no stage kind .nokind.; known kinds: ao21, fundamental, nor2"):
+    with pytest.raises(ValueError, match="no stage kind .nokind.; known kinds: ao21, fundamental, latch, latch_clear, latch_clear_closed, nor2"):
         description.cell(description.load(path), SIZES)
