@@ -13,8 +13,8 @@ The package sizes each stage with the design procedure of "Impact of multi thres
 | pfscl_buf_1 | X = A | drawn, 17.28 um by 3.78 um | sumvane/cells/buf.py |
 | pfscl_bias | VBN for a row segment of 14 to 32 drive-1 tails | drawn, 149.76 um by 3.78 um | sumvane/cells/bias.py |
 | pfscl_xor2_1 | X = A ^ B | drawn, 36.00 um by 3.78 um (doc/xor2.rst) | sumvane/cells/xor2.py |
-| pfscl_dlhq_1 | D latch, transparent while GATE is 1 | open | |
-| pfscl_dfrq_1 | D flip-flop, rising CLK, RESET_B low clears Q | open | |
+| pfscl_dlhq_1 | D latch, transparent while GATE is 1 | drawn, 40.80 um by 3.78 um (doc/latch.rst) | sumvane/cells/dlhq.py |
+| pfscl_dfrq_1 | D flip-flop, rising CLK, RESET_B low clears Q | drawn, 84.96 um by 3.78 um (doc/latch.rst) | sumvane/cells/dfrq.py |
 
 The sizes are those of the committed LEF (lef/sumvane_pfscl.lef), which `make views` writes. Every cell has the ports VDD, VSS and VBN besides its signals. The open items of the library are listed in signoff/pending, which CI prints on every run.
 
@@ -39,6 +39,9 @@ Every cell is one module under sumvane/cells, named in the cells table above. Th
 | fundamental | I0 | I0 | !I0 |
 | nor2 | I0, I1 in parallel | I0 + I1 | !(I0 + I1) |
 | ao21 | I0 in parallel with the series pair I1 over I2 | I0 + I1 I2 | !(I0 + I1 I2) |
+| latch | D, the clock that opens it, the clock that closes it | D while open, held while closed | its complement |
+| latch_clear_closed | as latch, and a clear R that pulls Y low while closed | as latch, 0 while R and closed | its complement |
+| latch_clear | as latch, and a clear R that pulls YN low open or closed | as latch, 1 while R | as latch, 0 while R |
 
 A stage names its Y node by its output and, where another stage or a port takes it, its YN node by its complement. The switches of a series pair are 1.4 x W_N wide (STACK_SCALE), for the reason given in doc/xor2.rst. A stage can be drawn mirrored, so that the inputs of two stages meet at their common edge. The registry in `sumvane/cells/__init__.py` maps each cell name to its module. The schematic and Verilog writers, the layout generator and the design procedure all take a cell from it, and an unknown name fails with the list of known cells.
 
@@ -70,10 +73,13 @@ The benches, and the fixture of every cell in sign-off, take VBN from pfscl_bias
 | bench | figures | specification rows |
 | --- | --- | --- |
 | margin (benches/margin.sp) | margin.nm_pct | noise_margin |
+| margin_latch (benches/margin_latch.sp) | margin_latch.nm_pct | noise_margin_latch (the project's own, at the noise_margin row's limit) |
 | levels (benches/levels.sp) | levels.zero_headroom_mv, levels.one_headroom_mv | zero_level_mismatch |
 | bias (benches/bias.sp, figures by benches/bias_figures.py) | bias.swing_error_pct, bias.startup_ns, bias.overshoot_pct | bias_swing, bias_startup, bias_overshoot |
 
 The margin bench drives one buffer at the highest 0 and then at the lowest 1, and sweeps a second buffer up and down across one and a half swings below VDD. It sweeps pfscl_xor2_1 over the same range, on A in one copy and on B in another, with the other input held at 0 and then at 1 by a third buffer. V_IL and V_IH are the least and greatest inputs at which the magnitude of the slope reaches 1, because the XOR inverts while its other input is 1. The highest 0 and the lowest 1 are taken over what the driving buffer delivers and what the XOR delivers with its inputs at those levels, which the bench reads from the XOR's sweeps. Each cell's margin is the lesser of its V_IL less that 0 and that 1 less its V_IH, and nm_pct is the least over both cells, so the levels close on real outputs. The buffer's figures keep their names (vil, vih, vol, voh), the XOR's and the worst over both cells carry the prefixes xor_ and worst_, and buf_nm_pct and xor_nm_pct give each cell's margin. A sweep in which a cell never reaches unity gain stops the run with an error. A DC level does not depend on the PFSCL inputs that a cell drives, so the bench loads no output. Run it while you design with `signoff sim signoff/core.toml margin`, which takes 19 s (slow_1p08V_125C) to 172 s (slow_1p08V_m40C) of ngspice time a corner on the extracted netlists, against 3 to 21 s for the buffer alone.
+
+The margin_latch bench sweeps D of pfscl_dlhq_1, open with GATE at the delivered 1, and D of pfscl_dfrq_1 with CLK at the delivered 0 and RESET_B at the delivered 1, where it reads the master's Y inside the cell, in the same way, with the driving buffer's levels on the clock and reset inputs from sources of their own. nm_pct is the lesser side over both cells, against the worse of the buffer's and the cells' own delivered levels. In the margin bench these two cells made the sweeps of the others about four times slower (16 s to 73 s at slow_1p08V_125C on the schematics), so they have a bench and a row of their own at the noise_margin row's limit.
 
 The levels bench holds the margin bench's circuit up to the buffer under test, element for element and with the same options, and stops after its two operating points. It prints the 0 headroom (the highest 0 less the delivered 0) and the 1 headroom (the delivered 1 less the lowest 1). The zero_level_mismatch row samples it 100 times at every corner, which costs two operating points a sample instead of the margin bench's ten sweeps of 600 points. Because both decks list the same devices in the same order up to there, a seeded sample draws the same mismatch in both: at seeds 777001 and 4242, two samples at each corner gave the same 0 headroom in both decks to every printed digit (`signoff sim`, extracted netlists, this bench against the margin bench of commit d4870e8). The margin bench's third buffer and its two XOR copies follow those elements and are left out of the levels bench. With them appended the 0 headroom of the 100 samples at each corner moved by at most 0.54 mV (median 6 uV, within ngspice's tolerance), and the row took about four times as long (21 min 38 s against 5 min 45 s with `signoff sim signoff/core.toml levels -j 4`), which the CI budget cannot hold. Keep the shared element lines and options of the two decks alike when you change either.
 
@@ -142,24 +148,29 @@ Each patch under tests/faults is a deliberate test bug. `signoff run` applies it
 | slowest_side_state | the characteriser writes the quickest side state of a plain arc in place of the slowest | tests/test_characterise.py::test_plain_arc_takes_the_slowest_side_state |
 | router_jogs | the Metal2 router judges only the tracks for clashes, not the jogs from a via up to its track | tests/test_metal2.py::test_jog_through_a_track_is_a_clash |
 
-The two faults of the specification, the latch's feedback pair and the flip-flop's reset, come with those cells (pending list).
+The two faults of the specification are planted in the topologies, and each build redraws the cell and its schematic in the copy, so that logic of the cell must fail there:
+
+| fault | patch | must fail |
+| --- | --- | --- |
+| latch_feedback | the storage switch M5 of the plain latch stage takes its gate from its own drain, which cuts the storage pair's feedback | logic of pfscl_dlhq_1 |
+| reset_tied | the clear switches of the master and the slave take their gates from their stage's ST node, so they never conduct | logic of pfscl_dfrq_1 |
 
 ## Layout of the repository
 
 | path | content |
 | --- | --- |
-| sumvane/cells/ | one module per cell topology (buf.py, xor2.py), the stage kinds (stages.py), devices and stages (topology.py), cells described in TOML (description.py), and the registry (`__init__.py`) |
+| sumvane/cells/ | one module per cell topology (buf.py, xor2.py, dlhq.py, dfrq.py), the stage kinds (stages.py), devices and stages (topology.py), cells described in TOML (description.py), and the registry (`__init__.py`) |
 | sumvane/design/ | the design procedure: equations 32 to 37 (equations.py), one module per sizing step (tail.py, centre.py, mismatch.py, loads.py), the transfer measurement (transfer.py), the procedure (procedure.py), the committed sizes (sizes.py), and the report (report.py, with its text in templates/) |
-| sumvane/layout/ | the row template and kit rules (template.py), transistor strips (strip.py), the fundamental stage (stage.py), stages of more than one input (gates.py), Metal2 between stages (metal2.py), the steps that draw a cell (cell.py), the Magic script and run (drawing.py, magic.py), LEF (lef.py), the bias cell (bias.py), layers added to its GDS (gds.py), KLayout in batch (klayout.py) and the wells of kit neighbours (neighbours.py) |
+| sumvane/layout/ | the row template and kit rules (template.py), transistor strips (strip.py), the fundamental stage (stage.py), stages of more than one input (gates.py), latch stages (latch.py), Metal2 between stages (metal2.py), the steps that draw a cell (cell.py), the Magic script and run (drawing.py, magic.py), LEF (lef.py), the bias cell (bias.py), layers added to its GDS (gds.py), KLayout in batch (klayout.py) and the wells of kit neighbours (neighbours.py) |
 | sumvane/devices.py | device fit at every corner |
 | sumvane/bias.py | the loads of the bias bench |
 | sumvane/loop.py, sumvane/extract.py | loop gain of pfscl_bias, and the extraction of a drawn cell by `signoff extract` |
 | sumvane/characterise/ | the characteriser: arcs from the function (logic.py), table indices and run lengths (tables.py), decks (decks.py), measurement (measure.py), jobs and workers (run.py), the Liberty writer and reader (liberty.py, library.py) |
 | sumvane/verilog.py, sumvane/views.py, sumvane/cli.py | Verilog models with specify delays from the Liberty file, generated views, the command line |
-| benches/ | sign-off benches (margin.sp, levels.sp, bias.sp), the bias bench's figure script and its generated loads |
+| benches/ | sign-off benches (margin.sp, margin_latch.sp, levels.sp, bias.sp), the bias bench's figure script and its generated loads, and the latch's storage-node capacitance deck (latch_node.sp, make latch-node) |
 | cells/ | schematics, written from the topology |
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | sign-off configurations (core.toml, and two_buffers.toml for the test cell), limits and the pending list |
 | tests/ | unit tests; tests/cases holds own inputs (the two-buffer description, the reference geometry of pfscl_buf_1 and its writer), tests/faults planted faults, and tests/rst_tables.py reads the tables of the generated pages back |
 | design/ | the stage and bias sizes that make size writes (sizes.toml) |
-| doc/ | device fit, design report, mismatch step, bias design note and loop gain, pfscl_xor2_1, characterisation, review table and CI budget |
+| doc/ | device fit, design report, mismatch step, bias design note and loop gain, pfscl_xor2_1, the latch and flip-flop, characterisation, review table and CI budget |
