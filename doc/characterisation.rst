@@ -15,8 +15,8 @@ Each cell and pfscl_bias are extracted under build/characterise/extracted, match
      - Purpose
    * - XFBIAS VBN VDDF 0 pfscl_bias
      - VBN for the cell, from the drawn bias cell
-   * - XFSTACKS VBN VDDF 0 sumvane_stacks count=31
-     - the other 31 drive-1 tails of a full row segment on VBN
+   * - XFSTACKS VBN VDDF 0 sumvane_stacks count=N
+     - the rest of the 32 drive-1 tails of a row segment on VBN: N is 32 less the cell's own tails, counted from the topology (the devices whose role is the tail), so 31 for pfscl_buf_1, 30 for pfscl_xor2_1 and pfscl_dlhq_1 and 28 for pfscl_dfrq_1, as in each cell's fixture in sign-off
    * - VFDD VDDF 0 {vdd}
      - the fixture's own supply, which no figure counts
    * - VDD, VSS
@@ -94,6 +94,133 @@ Each ngspice process serves one cell, one corner, one input edge and one side st
 For pfscl_buf_1 a corner takes 50 transient runs in two processes, and the operating points in two more. Pinned to two cores (``taskset -c 0,1``) with two workers, typ_1p20V_25C took 44.0 s and slow_1p08V_125C 41.8 s of characterisation, and 49.5 s and 47.1 s including the two extractions. A cell with two inputs whose arcs change sense, such as pfscl_xor2_1, takes four times the runs of the buffer.
 
 The same netlists give the same Liberty file byte for byte, whatever the number of workers.
+
+Sequential cells
+----------------
+
+A cell with a ``storage`` entry in its topology is characterised as a latch or a flip-flop. Its Liberty cell holds the storage group, the delay arcs to Q, and the constraint and pulse-width groups on its inputs. Q has the function ``IQ``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Storage group
+     - Delay arcs
+     - Constraints and pulse widths
+   * - pfscl_dlhq_1
+     - ``latch ("IQ", "IQN") { enable : "GATE"; data_in : "D"; }``
+     - D to Q (combinational, positive_unate), GATE to Q (rising_edge)
+     - setup_falling and hold_falling of D against GATE, min_pulse_width of GATE high
+   * - pfscl_dfrq_1
+     - ``ff ("IQ", "IQN") { next_state : "D"; clocked_on : "CLK"; clear : "!RESET_B"; }``
+     - CLK to Q (rising_edge), RESET_B to Q (clear, positive_unate, Q falls only)
+     - setup_rising and hold_rising of D, recovery_rising and removal_rising of RESET_B, all against CLK, min_pulse_width of CLK high and low and of RESET_B low
+
+The clock pins (GATE, CLK) state ``clock : true``. The delay tables are the 5 by 5 tables of the combinational cells. Where a delay has more than one side state, the entry is that of the slowest. The clear of pfscl_dfrq_1 is run with CLK at 0 and at 1, with D at 0 in both, because D at 1 shortened the clear delay by 0.2% at most at typ_1p20V_25C.
+
+Races
+~~~~~
+
+A run starts from input levels that leave the cell in one state at the operating point (the latch open, or the flip-flop cleared with CLK at 0), then takes a path of edges at the quickest slew, 2 ns apart, to the state before the race. The race is two edges whose order matters. The gap is the time from the first edge's 50% point to the second's, which is the time reference of sign-off's arcs check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First edge, then second edge at the gap
+     - Q
+   * - setup of D (latch)
+     - D, then GATE falling
+     - switches to D; delay counted from D
+   * - hold of D (latch)
+     - GATE falling, then D
+     - stands at the old D
+   * - setup of D (flip-flop)
+     - D, then CLK rising
+     - switches to D; delay counted from CLK
+   * - hold of D (flip-flop)
+     - CLK rising, then D
+     - switches to the old D; delay counted from CLK
+   * - recovery of RESET_B
+     - RESET_B rising, then CLK rising (D at 1)
+     - switches to 1; delay counted from CLK
+   * - removal of RESET_B
+     - CLK rising, then RESET_B rising (D at 1)
+     - stands at 0
+   * - pulse width
+     - the pin's edge, then its return
+     - switches; delay counted from the edge that moves Q
+
+Definition
+~~~~~~~~~~
+
+Every constraint and pulse width is the least gap at which the race passes. A race passes when all of these hold:
+
+* Q ends within 30% of the swing of its expected level.
+* Where Q switches, its delay (to its last crossing of the middle of its swing) is at most 10% longer than at the far gap.
+* Where Q stands, it moves towards the other level by at most 10% of the swing more than at the far gap.
+
+The far gap lies 3 ns past the top of the bracket. This is a push-out definition: the value is taken where clock-to-Q (or D to Q in the latch) grows by 10% or the value is lost, whichever comes first. Sign-off's arcs check stores the value at the stated gap plus its margin and expects the cell to be disturbed 30% of the value, or 10% of the library's largest delay, short of it. A gap that pushes the delay out by 10% already fails here, so both hold with room to spare.
+
+The search is a bisection of exactly 9 halvings. It first runs the far gap for the reference, then both ends of the bracket. A race that fails at the top of its bracket, or passes at its bottom, stops the characterisation with a message that names the cell, corner, race and slews, because its answer lies outside. The value written is the passing end of the last interval, so it lies at most one step above the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Bracket (ns)
+     - Step after 9 halvings
+   * - setup, hold, recovery, removal
+     - from -(r1 + r2)/2 - 2.5 to (r1 + r2)/2 + 2.5, with r1 and r2 the two ramps (slew / 0.6)
+     - 10 ps at 0.05 ns slews, 31 ps at 3.2 ns
+   * - pulse width
+     - from 0 to r + 5
+     - 10 ps at 0.05 ns, 20 ps at 3.2 ns
+
+A pulse narrower than its ramp is a triangle whose 50% points are still the gap apart.
+
+The constraint tables are 3 by 3 over the related pin's slew (index_1) and the constrained pin's slew (index_2), at 0.05, 0.4 and 3.2 ns, the first, middle and last slew of the delay tables. The pulse-width tables have one index, the pin's slew, at the same three values. Every constraint run drives 1 fF, the least table load, as sign-off's check does. Where a pulse width can store either level (CLK of pfscl_dfrq_1, GATE of pfscl_dlhq_1) or runs in two clock states (RESET_B at CLK 0 and 1), the entry is the longest of them.
+
+Processes
+~~~~~~~~~
+
+Each ngspice process serves one cell, one corner and one family (an arc's output edge over the 25 table points, one constraint table, one pulse-width table, or the pin capacitances). It runs in pipe mode (``ngspice -p``) and the characteriser sends it one run at a time: ``alter`` of every input's PWL source, ``tran``, ``wrdata``. The models load once per process, and the bisection picks the next gap from each result. Each process runs one thread (``OMP_NUM_THREADS=1`` and ``set num_threads=1``) with ``seed=1``.
+
+Two settings differ from the combinational runs. The deck sets ``.options gminsteps=0``, because gmin stepping fails on pfscl_bias and costs about 1.5 s of every run, and source stepping reaches the same operating point (VBN within 5 uV). The step limit is the smaller of a quarter of the quickest ramp and 20 ps, which moved clock-to-Q of pfscl_dfrq_1 by 0.1% at most against the limits of the combinational cells, at half the cost.
+
+Both sequential cells at both corners took 3156 transient runs in 52 processes and 2981 s, pinned to two cores (``taskset -c 0,1``) with two workers, on the schematics. The process time per cell and corner was 915 s (608 runs) for pfscl_dlhq_1 and 2276 s (970 runs) for pfscl_dfrq_1 at typ_1p20V_25C, and 789 s and 1910 s at slow_1p08V_125C. About four fifths of it is the constraint and pulse-width searches.
+
+The pin capacitance of each input comes from a rise and a fall at the quickest slew and least load, from a settled state (the latch open, the flip-flop out of reset with CLK at 0, or, for RESET_B, cleared).
+
+Verilog
+~~~~~~~
+
+The model of a sequential cell holds ``reg IQ`` and an ``always`` block (a latch on GATE and D, or a flip-flop on the rising CLK with RESET_B clearing it). Its specify block takes its delays from the typical Liberty file at 0.4 ns and 0.005 pF as for the other cells, and every timing check from the middle entry of its table (slews of 0.4 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty
+     - Verilog
+   * - rising_edge
+     - ``(posedge GATE => (Q +: D)) = (rise, fall);``
+   * - clear
+     - ``(negedge RESET_B => (Q +: 1'b0)) = (fall, fall);``
+   * - setup and hold
+     - ``$setuphold(negedge GATE, posedge D, setup, hold);``, one per edge of D
+   * - recovery and removal
+     - ``$recrem(posedge RESET_B, posedge CLK, recovery, removal);``
+   * - min_pulse_width
+     - ``$width(posedge CLK, width);``
+
+Schematics while the layout is drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m sumvane characterise`` takes only the extracted netlist, and a sequential cell whose netlist is missing stops the step with a message that names the file and the layout step. To try a sequential cell before its layout exists, run:
+
+    python -m sumvane.characterise.development pfscl_dlhq_1 pfscl_dfrq_1 --workers 2
+
+This characterises the schematics under build/views/cells, with pfscl_bias as extracted where it is, and writes Liberty files under build/characterise/development/lib whose header says that they come from schematics. It never writes into lib.
 
 Use
 ---

@@ -22,7 +22,8 @@ NETLISTS = {"pfscl_buf_1": ROOT / "cells" / "pfscl_buf_1.spice", "pfscl_bias": R
 
 def made_up_cell(function, inputs=("A",), name="made_up"):
     ports = (*inputs, "X", "VBN", "VDD", "VSS")
-    return SimpleNamespace(name=name, inputs=tuple(inputs), outputs=("X",), function={"X": function}, ports=ports)
+    return SimpleNamespace(name=name, inputs=tuple(inputs), outputs=("X",), function={"X": function}, ports=ports,
+                           devices=(SimpleNamespace(role="tail"),))
 
 
 def buffer():

@@ -1,7 +1,7 @@
 # Characterisation of the library in ngspice
 
 from .. import kit
-from . import decks, liberty, library, logic, measure, tables
+from . import decks, liberty, library, logic, measure, sequential, tables
 from .decks import BIAS, DeckError
 from .library import LibraryError
 from .liberty import LibertyError
@@ -22,7 +22,7 @@ def write(cells, corners, netlists, lef, target, folder=FOLDER, workers=None, co
         for corner_name in corners:
             corner = kit.corner(corner_name)
             found = library.cells([cell.name for cell in cells], figures[corner_name], bias[corner_name], areas)
-            paths.append(liberty.write(corner, found, target))
+            paths.append(liberty.write(corner, found, target, sequential.CONSTRAINT_SLEWS_NS))
     except LibraryError as error:
         raise CharacteriseError(str(error)) from None
     return paths

@@ -1,5 +1,7 @@
 # ngspice decks of the characteriser
 
+import dataclasses
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -78,6 +80,18 @@ def netlist(path, cell_name, ports):
         raise DeckError(f"{path}: {cell_name} has the ports {' '.join(found)}, "
                         f"not {' '.join(ports)} as in its schematic")
     return path.resolve()
+
+
+STACKS = re.compile(r"^(\S+\s+VBN\s+\S+\s+\S+\s+sumvane_stacks\b.*?\bcount=)(\d+)", re.M | re.I)
+
+
+def segment(setting, count):
+    """The setting with the fixture's stacks set to count, the tails that the cell leaves of its segment."""
+    text, found = STACKS.subn(lambda match: f"{match.group(1)}{count}", setting.fixture)
+    if found != 1:
+        raise DeckError(f"the fixture holds {found} sumvane_stacks lines with a count, not one, so the "
+                        "tails on VBN cannot be set")
+    return dataclasses.replace(setting, fixture=text)
 
 
 def setting(corner_name, cell_netlist, bias_netlist, config=CONFIG):

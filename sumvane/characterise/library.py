@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from . import liberty, logic
+from . import liberty, logic, sequential
 from .decks import BIAS
 from .tables import SLEWS_NS, grid
 
@@ -124,6 +124,65 @@ def logic_cell(figures, area):
                         vbn_capacitance=figures.vbn_capacitance, max_load=max_load)
 
 
+def sequential_cell(figures, area):
+    """A latch or flip-flop: delay arcs, constraint and pulse-width groups, and its storage group."""
+    cell = figures.cell
+    constraints, pulses, arcs, _ = sequential.plan(cell)
+    output = cell.outputs[0]
+    where = f"{cell.name} at {figures.corner}"
+
+    # delay arcs, each entry from the slowest side state
+    groups = []
+    for arc in arcs:
+        group = liberty.Timing(related=arc.pin, sense=arc.sense, kind=arc.kind)
+        for edge in arc.drives:
+            key = (arc.pin, arc.kind, edge)
+            if key not in figures.edges:
+                raise LibraryError(f"{where}: no runs of the {arc.kind} arc from {arc.pin} with {output} {edge}")
+            chosen = figures.edges[key]
+            setattr(group, f"cell_{edge}", grid_rows(figures, [item.delay for item in chosen]))
+            setattr(group, f"{edge}_transition", grid_rows(figures, [item.slew for item in chosen]))
+            setattr(group, f"{edge}_power", grid_rows(figures, [item.energy for item in chosen]))
+        groups.append(group)
+
+    # constraints by pin edge, pulse widths by the edge that starts the pulse
+    checks = {}
+    for constraint in constraints:
+        check = liberty.Check(related=constraint.related, kind=constraint.kind)
+        for edge in constraint.races:
+            key = (constraint.pin, constraint.related, constraint.kind, edge)
+            if key not in figures.constraints:
+                raise LibraryError(f"{where}: no {constraint.kind} search of {constraint.pin} {edge}")
+            setattr(check, edge, figures.constraints[key])
+        checks.setdefault(constraint.pin, []).append(check)
+    widths = {}
+    for pulse in pulses:
+        key = (pulse.pin, pulse.edge)
+        if key not in figures.pulses:
+            raise LibraryError(f"{where}: no pulse-width search of {pulse.pin} starting {pulse.edge}")
+        check = widths.setdefault(pulse.pin, liberty.Check(related=pulse.pin, kind="min_pulse_width"))
+        setattr(check, pulse.edge, [[width for _, width in figures.pulses[key]]])
+    for pin, check in widths.items():
+        checks.setdefault(pin, []).append(check)
+
+    missing = [pin for pin in cell.inputs if pin not in figures.capacitances]
+    if missing:
+        raise LibraryError(f"{where}: no run gives the capacitance of input {', '.join(missing)}")
+    loads = sorted({point.load for point in figures.points})
+    try:
+        max_load = {output: greatest_load(loads, groups, SLEWS_NS[-1])}
+    except LibraryError as error:
+        raise LibraryError(f"{where}: {error}") from None
+    storage = dict(cell.storage)
+    kind = storage.pop("kind")
+    clocks = tuple(storage[key].lstrip("!") for key in ("enable", "clocked_on") if key in storage)
+    return liberty.Cell(name=cell.name, area=area, leakage=dict(figures.leakage),
+                        inputs={pin: figures.capacitances[pin] for pin in cell.inputs},
+                        outputs={output: sequential.STATE[0]}, timing={output: groups},
+                        vbn_capacitance=figures.vbn_capacitance, max_load=max_load,
+                        storage=(kind, sequential.STATE, storage), checks=checks, clocks=clocks)
+
+
 def bias_cell(area, leakage):
     return liberty.Cell(name=BIAS, area=area, leakage={"": leakage}, outputs={"VBN": ""})
 
@@ -139,5 +198,8 @@ def cells(names, figures, bias_leakage, cell_areas):
             continue
         if tuple(figures[cell_name].points) != tuple(grid()):
             raise LibraryError(f"{cell_name} was run on other points than the table's grid")
-        found.append(logic_cell(figures[cell_name], cell_areas[cell_name]))
+        if isinstance(figures[cell_name], sequential.SequentialFigures):
+            found.append(sequential_cell(figures[cell_name], cell_areas[cell_name]))
+        else:
+            found.append(logic_cell(figures[cell_name], cell_areas[cell_name]))
     return found

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit, spice
-from . import decks, logic, measure
+from . import decks, logic, measure, sequential
 from .tables import EDGE_START_NS, Point, grid
 
 FOLDER = Path("build") / "characterise"
@@ -164,6 +164,7 @@ def characterise(cells, corners, netlists, folder=FOLDER, workers=None, points=N
     if decks.BIAS not in netlists:
         raise CharacteriseError(f"no netlist of {decks.BIAS}, which the fixture needs")
     logic_cells = [cell for cell in cells if cell.name != decks.BIAS]
+    storing = {cell.name for cell in logic_cells if getattr(cell, "storage", None)}
 
     # check every input before the first run
     settings = {}
@@ -173,13 +174,18 @@ def characterise(cells, corners, netlists, folder=FOLDER, workers=None, points=N
         for cell in logic_cells:
             if cell.name not in netlists:
                 raise CharacteriseError(f"no netlist of {cell.name}")
-            cell_netlists[cell.name] = decks.netlist(netlists[cell.name], cell.name, cell.ports)
+            if cell.name in storing:
+                cell_netlists[cell.name] = sequential.netlist(netlists[cell.name], cell)
+            else:
+                cell_netlists[cell.name] = decks.netlist(netlists[cell.name], cell.name, cell.ports)
         for corner in corners:
             settings[corner, decks.BIAS] = decks.setting(corner, bias_netlist, bias_netlist, config)
             decks.models(settings[corner, decks.BIAS].corner)
             for cell in logic_cells:
                 settings[corner, cell.name] = decks.setting(corner, cell_netlists[cell.name], bias_netlist, config)
-    except (decks.DeckError, kit.KitError) as error:
+                # every cell shares its segment's 32 tails with the fixture's stacks
+                settings[corner, cell.name] = decks.segment(settings[corner, cell.name], sequential.stacks(cell))
+    except (decks.DeckError, kit.KitError, sequential.SequentialError) as error:
         raise CharacteriseError(str(error)) from None
 
     # clear the run folders of this call
@@ -189,8 +195,12 @@ def characterise(cells, corners, netlists, folder=FOLDER, workers=None, points=N
     jobs = []
     for corner in corners:
         for cell in logic_cells:
-            for job in families(cell, corner, points):
-                jobs.append(("family", job, folder / corner / cell.name / job.name))
+            if cell.name in storing:
+                for job in sequential.families(cell, corner, points):
+                    jobs.append(("sequential", job, folder / corner / cell.name / job.name))
+            else:
+                for job in families(cell, corner, points):
+                    jobs.append(("family", job, folder / corner / cell.name / job.name))
             jobs.append(("static", (cell, corner), folder / corner / cell.name / "static"))
         jobs.append(("bias", corner, folder / corner / decks.BIAS))
 
@@ -200,6 +210,11 @@ def characterise(cells, corners, netlists, folder=FOLDER, workers=None, points=N
         if kind == "family":
             result = run_family(job, settings[job.corner, job.cell.name], place)
             log(f"{job.corner} {job.cell.name} {job.name}: {len(job.points)} points in "
+                f"{time.monotonic() - started:.1f} s")
+            return result
+        if kind == "sequential":
+            result = sequential.run_family(job, settings[job.corner, job.cell.name], place)
+            log(f"{job.corner} {job.cell.name} {job.name}: {result.runs} transient runs in "
                 f"{time.monotonic() - started:.1f} s")
             return result
         if kind == "static":
@@ -215,18 +230,25 @@ def characterise(cells, corners, netlists, folder=FOLDER, workers=None, points=N
         results = [future.result() for future in futures]
     except spice.SpiceError as error:
         raise CharacteriseError(f"an ngspice run failed: {error}") from None
+    except sequential.SequentialError as error:
+        raise CharacteriseError(str(error)) from None
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
     elapsed = time.monotonic() - started
     runs = sum(len(job.points) for kind, job, _ in jobs if kind == "family")
+    runs += sum(result.runs for (kind, _, _), result in zip(jobs, results) if kind == "sequential")
     log(f"{runs} transient runs in {len(jobs)} ngspice processes on {workers} workers in {elapsed:.1f} s")
 
     # gather the figures by corner and cell
-    figures = {corner: {cell.name: Figures(cell, corner, points=points) for cell in logic_cells}
+    figures = {corner: {cell.name: (sequential.SequentialFigures(cell, corner, points=points)
+                                    if cell.name in storing else Figures(cell, corner, points=points))
+                        for cell in logic_cells}
                for corner in corners}
     bias = {}
     for (kind, job, _), result in zip(jobs, results):
-        if kind == "family":
+        if kind == "sequential":
+            sequential.gather(figures[job.corner][job.cell.name], result)
+        elif kind == "family":
             edges, capacitance = result
             item = figures[job.corner][job.cell.name]
             item.edges[job.pin, job.side, job.edge] = edges

@@ -1,0 +1,420 @@
+# Sequential cells: searches, choices, refusals, Liberty and Verilog, and one setup time against a sweep
+
+import dataclasses
+import shutil
+import subprocess
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy
+import pytest
+
+from sumvane import kit, spice, verilog
+from sumvane.characterise import decks, liberty, library, run, sequential, tables
+from sumvane.characterise.measure import Edge
+
+ROOT = Path(__file__).resolve().parents[1]
+TYPICAL = "typ_1p20V_25C"
+SCHEMATICS = {name: ROOT / "cells" / f"{name}.spice" for name in ("pfscl_dlhq_1", "pfscl_dfrq_1", "pfscl_bias")}
+
+
+def tail(stage):
+    return SimpleNamespace(role="tail", stage=stage)
+
+
+def latch():
+    return SimpleNamespace(name="pfscl_dlhq_1", inputs=("D", "GATE"), outputs=("Q",), function={"Q": "IQ"},
+                           ports=("D", "GATE", "Q", "VBN", "VDD", "VSS"), devices=[tail("gate"), tail("latch")],
+                           storage={"kind": "latch", "enable": "GATE", "data_in": "D"})
+
+
+def flop():
+    return SimpleNamespace(name="pfscl_dfrq_1", inputs=("CLK", "D", "RESET_B"), outputs=("Q",),
+                           function={"Q": "IQ"}, ports=("CLK", "D", "RESET_B", "Q", "VBN", "VDD", "VSS"),
+                           devices=[tail(name) for name in ("clock", "reset", "master", "slave")],
+                           storage={"kind": "ff", "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"})
+
+
+# Bisection and its bracket
+
+@pytest.mark.parametrize("answer, refused", [
+    (1.0 + 1e-3, "fails even at 1 ns, the top of its bracket"),
+    (-1e-3, "passes already at 0 ns, the bottom of its bracket"),
+    (1.0 - 1e-3, None),
+    (1e-3, None),
+])
+def test_answer_just_outside_the_bracket_is_refused(answer, refused):
+    calls = []
+
+    def passing(gap):
+        calls.append(gap)
+        return gap >= answer
+
+    print(f"answer {answer:g} ns in the bracket 0 to 1 ns")
+    if refused:
+        with pytest.raises(sequential.BracketError, match=refused):
+            sequential.bisect(passing, 0.0, 1.0, what="the gap")
+        return
+    found = sequential.bisect(passing, 0.0, 1.0)
+    print(f"found {found:.6f} ns after {len(calls)} runs")
+    assert answer <= found <= answer + 1.0 / 2 ** sequential.BISECTION_STEPS
+    assert len(calls) == 2 + sequential.BISECTION_STEPS
+
+
+def test_empty_bracket_is_refused():
+    with pytest.raises(sequential.BracketError, match="is empty"):
+        sequential.bisect(lambda gap: True, 0.5, 0.5)
+
+
+@pytest.mark.parametrize("values", [
+    {("rise", "CLK rise"): 0.31, ("fall", "CLK rise"): 0.27, ("rise", "CLK fall"): 0.12, ("fall", "CLK fall"): 0.45},
+    {("fall", "CLK fall"): 0.45, ("rise", "CLK fall"): 0.12, ("fall", "CLK rise"): 0.27, ("rise", "CLK rise"): 0.31},
+    {("rise", "CLK rise"): -0.2, ("fall", "CLK rise"): -0.05},
+    {("fall", "CLK rise"): -0.05, ("rise", "CLK rise"): -0.2},
+])
+def test_worst_of_clock_edges_and_data_senses_in_either_order(values):
+    label, value = sequential.worst(values)
+    print(f"{values} -> {label} {value}")
+    assert value == max(values.values())
+    assert values[label] == value
+
+
+def test_worst_of_nothing_is_refused():
+    with pytest.raises(sequential.SequentialError, match="no value"):
+        sequential.worst({})
+
+
+# Judging a race
+
+def test_push_out_and_glitch_limits_are_each_just_passed():
+    switching = sequential.Race("setup", (), (), "D", "GATE", 1, True)
+    standing = sequential.Race("hold", (), (), "GATE", "D", 0, False)
+    reference = sequential.Outcome(True, 0.400, 0.02)
+    limit = 0.400 * (1 + sequential.PUSH_OUT_SHARE)
+    assert sequential.passes(sequential.Outcome(True, limit * 0.999, 0.9), reference, switching)
+    assert not sequential.passes(sequential.Outcome(True, limit * 1.001, 0.0), reference, switching)
+    assert not sequential.passes(sequential.Outcome(False, 0.4, 0.0), reference, switching)
+    glitch = 0.02 + sequential.GLITCH_SHARE
+    assert sequential.passes(sequential.Outcome(True, float("inf"), glitch - 1e-4), reference, standing)
+    assert not sequential.passes(sequential.Outcome(True, float("inf"), glitch + 1e-4), reference, standing)
+
+
+def test_pulse_narrower_than_its_ramp_keeps_its_width_at_the_middle():
+    corners = sequential.shares(0, [(1.0, 0.2), (1.05, 0.2)])
+    print(corners)
+    times = [time for time, _ in corners]
+    assert times == sorted(times)
+    peak = max(share for _, share in corners)
+    assert peak == pytest.approx(0.5 + 0.025 / 0.2)
+    crossings = [time for (time, share), (later, after) in zip(corners, corners[1:])
+                 for time in [time + (0.5 - share) * (later - time) / (after - share)]
+                 if (share - 0.5) * (after - 0.5) < 0]
+    assert crossings == pytest.approx([1.0, 1.05])
+
+
+# Fixture and plans
+
+def test_fixture_stacks_take_the_tails_the_cell_leaves():
+    assert sequential.tails(latch()) == 2 and sequential.stacks(latch()) == 30
+    assert sequential.tails(flop()) == 4 and sequential.stacks(flop()) == 28
+    setting = decks.setting(TYPICAL, SCHEMATICS["pfscl_dfrq_1"], SCHEMATICS["pfscl_bias"])
+    text = decks.segment(setting, sequential.stacks(flop())).fixture
+    print(text)
+    assert "sumvane_stacks count=28" in text and "count=31" not in text
+    with pytest.raises(decks.DeckError, match="holds 0 sumvane_stacks lines"):
+        decks.segment(dataclasses.replace(setting, fixture="XFBIAS VBN VDDF 0 pfscl_bias"), 28)
+
+
+def test_cell_without_tails_is_refused():
+    cell = latch()
+    cell.devices = []
+    with pytest.raises(sequential.SequentialError, match="no device with the role of a tail"):
+        sequential.stacks(cell)
+
+
+def test_every_arc_and_check_of_the_flip_flop_is_planned():
+    constraints, pulses, arcs, pins = sequential.plan(flop())
+    kinds = {(item.pin, item.related, item.kind, tuple(item.races)) for item in constraints}
+    print(kinds)
+    assert kinds == {("D", "CLK", "setup_rising", ("rise", "fall")), ("D", "CLK", "hold_rising", ("rise", "fall")),
+                     ("RESET_B", "CLK", "recovery_rising", ("rise",)),
+                     ("RESET_B", "CLK", "removal_rising", ("rise",))}
+    assert {(pulse.pin, pulse.edge) for pulse in pulses} == {("CLK", "rise"), ("CLK", "fall"), ("RESET_B", "fall")}
+    assert {(arc.pin, arc.kind, tuple(arc.drives)) for arc in arcs} == {
+        ("CLK", "rising_edge", ("rise", "fall")), ("RESET_B", "clear", ("fall",))}
+    assert [pin for pin, _ in pins] == ["CLK", "D", "RESET_B"]
+
+
+def test_storage_of_an_unknown_kind_is_refused():
+    cell = latch()
+    cell.storage = {"kind": "statetable"}
+    with pytest.raises(sequential.SequentialError, match="no storage of a known kind"):
+        sequential.plan(cell)
+
+
+# Refusals before any run
+
+def test_missing_netlist_of_a_sequential_cell_stops_before_any_run(tmp_path):
+    netlists = {"pfscl_dfrq_1": tmp_path / "extracted" / "pfscl_dfrq_1.spice", "pfscl_bias": SCHEMATICS["pfscl_bias"]}
+    with pytest.raises(run.CharacteriseError, match="extracted netlist of pfscl_dfrq_1, .* is missing; draw"):
+        run.characterise([flop()], [TYPICAL], netlists, folder=tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("change", ["ports", "unended", "name"])
+def test_garbled_netlist_of_a_sequential_cell_is_refused(tmp_path, change):
+    good = SCHEMATICS["pfscl_dfrq_1"].read_text()
+    text = {"ports": good.replace(".subckt pfscl_dfrq_1 CLK D RESET_B", ".subckt pfscl_dfrq_1 D CLK RESET_B"),
+            "unended": good.replace(".ends pfscl_dfrq_1", ""),
+            "name": good.replace("pfscl_dfrq_1", "pfscl_dfxtp_1")}[change]
+    path = tmp_path / "pfscl_dfrq_1.spice"
+    path.write_text(text)
+    with pytest.raises(run.CharacteriseError, match="pfscl_dfrq_1") as error:
+        run.characterise([flop()], [TYPICAL], {"pfscl_dfrq_1": path, "pfscl_bias": SCHEMATICS["pfscl_bias"]},
+                         folder=tmp_path / "runs")
+    print(error.value)
+    assert not (tmp_path / "runs").exists()
+
+
+# Liberty and Verilog
+
+def made_up_figures(cell):
+    """Figures on the whole grid, every table rising along both axes."""
+    figures = sequential.SequentialFigures(cell, TYPICAL, points=tuple(tables.grid()))
+    for offset, family in enumerate(sequential.families(cell, TYPICAL)):
+        if family.kind == "arc":
+            arc, (drives,), edge = family.item
+            value = [[Edge(0.5 + 0.01 * offset + point.slew * 0.1 + point.load * 10, 0.3 + point.load * 20, -0.001)
+                      for _ in drives] for point in family.points]
+        elif family.kind == "constraint":
+            value = [[0.1 + 0.01 * offset + 0.1 * row + 0.01 * column for column in range(3)] for row in range(3)]
+        elif family.kind == "pulse":
+            value = [(family.item.races[0].name, 0.3 + 0.01 * offset + 0.1 * index) for index in range(3)]
+        else:
+            value = {pin: (0.002, 0.0021) for pin in cell.inputs}
+        sequential.gather(figures, sequential.Found(family, value, 1))
+    figures.leakage = {"!D": 24000.0, "D": 24100.0}
+    figures.vbn_capacitance = 0.087
+    return figures
+
+
+@pytest.fixture(scope="module")
+def written():
+    cells = [latch(), flop()]
+    figures = {cell.name: made_up_figures(cell) for cell in cells}
+    found = library.cells([cell.name for cell in cells], figures, 1.0, {cell.name: 60.0 for cell in cells})
+    text = liberty.text(kit.corner(TYPICAL), found, sequential.CONSTRAINT_SLEWS_NS)
+    return cells, figures, text, liberty.parse(text)
+
+
+def test_latch_and_ff_groups_read_back(written):
+    _, _, _, parsed = written
+    latch_group = parsed.one("cell", "pfscl_dlhq_1").one("latch")
+    ff_group = parsed.one("cell", "pfscl_dfrq_1").one("ff")
+    print(latch_group, ff_group)
+    assert latch_group.arguments == ["IQ", "IQN"]
+    assert latch_group.attributes == {"enable": "GATE", "data_in": "D"}
+    assert ff_group.attributes == {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}
+    for cell, clock in (("pfscl_dlhq_1", "GATE"), ("pfscl_dfrq_1", "CLK")):
+        assert parsed.one("cell", cell).one("pin", "Q").attributes["function"] == "IQ"
+        assert parsed.one("cell", cell).one("pin", clock).attributes["clock"] == "true"
+
+
+def test_constraint_tables_read_back_with_their_axes(written):
+    _, figures, _, parsed = written
+    template = parsed.one("lu_table_template", liberty.CONSTRAINT_TEMPLATE)
+    assert template.attributes["variable_1"] == "related_pin_transition"
+    assert template.attributes["variable_2"] == "constrained_pin_transition"
+    checks = {(pin, related, kind): tables for pin, related, kind, tables in liberty.cell_checks(parsed, "pfscl_dfrq_1")}
+    print(sorted(checks))
+    assert set(checks) == {("D", "CLK", "setup_rising"), ("D", "CLK", "hold_rising"),
+                           ("RESET_B", "CLK", "recovery_rising"), ("RESET_B", "CLK", "removal_rising"),
+                           ("CLK", "CLK", "min_pulse_width"), ("RESET_B", "RESET_B", "min_pulse_width")}
+    stated = figures["pfscl_dfrq_1"].constraints["D", "CLK", "setup_rising", "fall"]
+    assert numpy.allclose(checks["D", "CLK", "setup_rising"]["fall_constraint"], stated, rtol=1e-5)
+    assert set(checks["RESET_B", "CLK", "recovery_rising"]) == {"rise_constraint"}
+    widths = checks["CLK", "CLK", "min_pulse_width"]
+    assert set(widths) == {"rise_constraint", "fall_constraint"} and len(widths["rise_constraint"][0]) == 3
+    clear = [item for item in liberty.cell_timing(parsed, "pfscl_dfrq_1") if item[1] == "RESET_B"]
+    assert len(clear) == 1 and set(clear[0][3]) == {"cell_fall", "fall_transition"}
+
+
+def test_combinational_library_keeps_its_form(written):
+    text = liberty.text(kit.corner(TYPICAL), [], sequential.CONSTRAINT_SLEWS_NS)
+    assert liberty.CONSTRAINT_TEMPLATE not in text and liberty.CONSTRAINT_TEMPLATE in written[2]
+
+
+def test_specify_values_lie_within_their_tables(written):
+    cells, _, _, parsed = written
+    for cell in cells:
+        paths, limits = verilog.edge_paths(cell, parsed), verilog.limits(cell, parsed)
+        groups = {(pin, related, kind): tables for pin, related, kind, tables in liberty.cell_checks(parsed, cell.name)}
+        delays = {related: tables for _, related, _, tables in liberty.cell_timing(parsed, cell.name)}
+        for path in paths:
+            entries = [value for kind in ("cell_rise", "cell_fall") for row in delays[path.input].get(kind, [])
+                       for value in row]
+            print(cell.name, path, min(entries), max(entries))
+            assert min(entries) <= path.rise <= max(entries) and min(entries) <= path.fall <= max(entries)
+        for limit in limits:
+            print(cell.name, limit)
+            pins = [event.split()[-1] for event in (limit.reference, limit.data) if event]
+            kinds = {"setuphold": ("setup", "hold"), "recrem": ("recovery", "removal"), "width": ("min_pulse",)}
+            for value, prefix in zip(limit.values, kinds[limit.task]):
+                entries = [item for (pin, related, kind), tables in groups.items() if kind.startswith(prefix)
+                           and pin in pins for rows in tables.values() for row in rows for item in row]
+                assert entries and min(entries) <= value <= max(entries)
+        module = verilog.module(cell, (paths, limits))
+        assert module.count("$setuphold") == 2
+    module = verilog.module(flop(), (verilog.edge_paths(flop(), parsed), verilog.limits(flop(), parsed)))
+    assert "$recrem(posedge RESET_B, posedge CLK," in module and "$width(negedge RESET_B," in module
+    assert "always @(posedge CLK or negedge RESET_B)" in module
+
+
+def test_sequential_models_read_in_iverilog_and_yosys(written, tmp_path):
+    cells, _, _, parsed = written
+    for cell in cells:
+        path = verilog.write(cell, tmp_path, (verilog.edge_paths(cell, parsed), verilog.limits(cell, parsed)))
+        print(path.read_text())
+        for tool, command in (("iverilog", ["iverilog", "-o", str(tmp_path / f"{cell.name}.vvp"), str(path)]),
+                              ("yosys", ["yosys", "-q", "-p", f"read_verilog {path}"])):
+            if shutil.which(tool) is None:
+                pytest.fail(f"{tool} is not on PATH")
+            result = subprocess.run(command, capture_output=True, text=True)
+            print(f"{tool}: exit {result.returncode} {result.stderr.strip()}")
+            assert result.returncode == 0
+
+
+# One setup time against a sweep of the data edge in a deck of its own
+
+SWEEP_DECK = """* pfscl_dlhq_1: setup sweep of D rising against GATE falling
+{models}
+.param vdd={vdd:g}
+.options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+.include "{cell}"
+.include "{bias}"
+.include "{stacks}"
+XFBIAS VBN VDDF 0 pfscl_bias
+XFSTACKS VBN VDDF 0 sumvane_stacks count=30
+VFDD VDDF 0 {{vdd}}
+VDD VDD 0 {{vdd}}
+XDUT D GATE Q VBN VDD 0 pfscl_dlhq_1
+VD D 0 PWL(0 {low:.6g} 1e-6 {low:.6g})
+VGATE GATE 0 PWL(0 {high:.6g} 1e-6 {high:.6g})
+CQ Q 0 1f
+.control
+{runs}
+.endc
+.end
+"""
+
+SWEEP_RUN = """alter @VD[pwl] = [ 0 {low:.6g} {d0:.6e} {low:.6g} {d1:.6e} {high:.6g} 1e-6 {high:.6g} ]
+alter @VGATE[pwl] = [ 0 {high:.6g} {g0:.6e} {high:.6g} {g1:.6e} {low:.6g} 1e-6 {low:.6g} ]
+tran 20p {stop:.6e} 0 20p
+wrdata sweep{index}.txt v(q)
+destroy all"""
+
+
+def test_setup_time_against_a_sweep_of_the_data_edge(tmp_path):
+    cell = latch()
+    setting = decks.segment(decks.setting(TYPICAL, SCHEMATICS["pfscl_dlhq_1"], SCHEMATICS["pfscl_bias"]),
+                            sequential.stacks(cell))
+    constraints, _, _, _ = sequential.plan(cell)
+    race = constraints[0].races["rise"]
+    slews = (tables.SLEWS_NS[0], tables.SLEWS_NS[0])
+    runner = sequential.Runner(cell, setting, tmp_path / "search", "search")
+    try:
+        found = runner.search(race, "gap", slews)
+    finally:
+        runner.stop()
+    print(f"setup of D rising against GATE falling: {found * 1e3:.1f} ps by bisection in {runner.session.runs} runs")
+    # the reference, both ends of the bracket and every step in the one ngspice process
+    assert runner.session.runs == 3 + sequential.BISECTION_STEPS
+
+    # the sweep: a far gap for the reference delay, then two gaps either side of the answer
+    levels = kit.Levels(setting.vdd)
+    ramp = slews[0] / 0.6
+    data_at, stop = 1.0, 6.0
+    gaps = [2.0, found - 0.040, found - 0.015, found + 0.015, found + 0.040]
+    runs = []
+    for index, gap in enumerate(gaps):
+        gate_at = data_at + gap
+        runs.append(SWEEP_RUN.format(index=index, low=levels.high_zero, high=levels.low_one,
+                                     d0=(data_at - ramp / 2) * 1e-9, d1=(data_at + ramp / 2) * 1e-9,
+                                     g0=(gate_at - ramp / 2) * 1e-9, g1=(gate_at + ramp / 2) * 1e-9,
+                                     stop=(data_at + max(gap, 0) + stop) * 1e-9))
+    deck = SWEEP_DECK.format(models=spice.header(setting.corner, resistors=True).rstrip(), vdd=setting.vdd,
+                             cell=SCHEMATICS["pfscl_dlhq_1"], bias=SCHEMATICS["pfscl_bias"],
+                             stacks=ROOT / "benches" / "bias_loads.spice", low=levels.high_zero,
+                             high=levels.low_one, runs="\n".join(runs))
+    spice.run(deck, tmp_path / "sweep", name="sweep")
+    middle = (levels.high_zero + levels.low_one) / 2
+    delays, ends = [], []
+    for index in range(len(gaps)):
+        time, q = numpy.loadtxt(tmp_path / "sweep" / f"sweep{index}.txt", ndmin=2).T
+        up = numpy.nonzero((q[:-1] < middle) & (q[1:] >= middle))[0]
+        crossing = time[up[-1]] + (middle - q[up[-1]]) * (time[up[-1] + 1] - time[up[-1]]) / (q[up[-1] + 1] - q[up[-1]]) \
+            if len(up) else float("inf")
+        delays.append(crossing * 1e9 - data_at)
+        ends.append(q[-1] > levels.low_one - 0.3 * (levels.low_one - levels.high_zero))
+    judged = [end and delay <= (1 + sequential.PUSH_OUT_SHARE) * delays[0] for end, delay in zip(ends, delays)]
+    for gap, delay, end, verdict in zip(gaps, delays, ends, judged):
+        print(f"gap {gap * 1e3:7.1f} ps: D to Q {delay * 1e3:7.1f} ps, Q ends high {end}, passes {verdict}")
+    assert judged == [True, False, False, True, True]
+
+
+def test_verilog_of_a_cell_that_the_liberty_lacks_stops(written, tmp_path):
+    cells, figures, _, _ = written
+    found = library.cells(["pfscl_dlhq_1"], figures, 1.0, {"pfscl_dlhq_1": 60.0})
+    path = liberty.write(kit.corner(TYPICAL), found, tmp_path, sequential.CONSTRAINT_SLEWS_NS)
+    assert set(verilog.read_delays([latch()], path)) == {"pfscl_dlhq_1"}
+    with pytest.raises(verilog.VerilogError, match="has no cell pfscl_dfrq_1; characterise it first"):
+        verilog.read_delays([latch(), flop()], path)
+
+
+def test_opensta_reads_the_sequential_library_without_a_warning(written, tmp_path):
+    _, _, text, _ = written
+    if shutil.which("sta") is None:
+        pytest.fail("sta (OpenSTA) is not on PATH")
+    library_path = tmp_path / "sequential.lib"
+    library_path.write_text(text)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library_path}\nputs sumvane_read\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    print(output[-2000:])
+    assert result.returncode == 0 and "sumvane_read" in output
+    assert "Warning" not in output and "Error" not in output
+
+
+def test_drive_runs_longer_until_the_output_settles(monkeypatch):
+    print("a delay point whose output still moves is run twice and then four times as long, and no longer")
+    runner = object.__new__(sequential.Runner)
+    runner.cell = flop()
+    runner.setting = type("Setting", (), {"vdd": 1.2})()
+    stops = []
+
+    def run(trial, step):
+        stops.append(trial.stop)
+        return {}
+
+    monkeypatch.setattr(runner, "run", run)
+    monkeypatch.setattr(sequential, "cut", lambda waves, pin, cell, begin: type("Run", (), {"time": [0.0]})())
+    drive = sequential.Drive("clear", (("CLK", 0), ("D", 0), ("RESET_B", 1)), (), "RESET_B", 0)
+    point = sequential.Point(0.05, 0.001)
+
+    # settled only at four times the length: three runs, each longer
+    def edge(run, output, vdd, load, start, swing):
+        if len(stops) < 3:
+            raise sequential.measure.Unsettled("still moves")
+        return "settled"
+
+    monkeypatch.setattr(sequential.measure, "edge", edge)
+    assert runner.drive(drive, point) == "settled"
+    assert len(stops) == 3 and stops[0] < stops[1] < stops[2]
+
+    # still moving at four times the length fails
+    stops.clear()
+    monkeypatch.setattr(sequential.measure, "edge", lambda *args: (_ for _ in ()).throw(sequential.measure.Unsettled("still moves")))
+    with pytest.raises(sequential.measure.Unsettled):
+        runner.drive(drive, point)
+    assert len(stops) == 3
