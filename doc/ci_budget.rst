@@ -75,10 +75,33 @@ In sign-off, the spec check took 894 s on 2 cores in the run of commit 6804d54. 
 
 The previous measurement, at commit 56f5bda, took 7.2 s to install, 2 min 26 s for 239 tests, 2 min 32 s for the views, 5 min 21 s for sign-off (spec check 321 s) and 10 min 41 s in all, without a job beside it. The tests grew by 48, several of them sampling pfscl_bias under mismatch (the three slowest take 38, 24 and 21 s on 8 cores).
 
+Latch and flip-flop
+-------------------
+
+pfscl_dlhq_1 and pfscl_dfrq_1 add two Magic runs (2.4 s and 2.6 s), two extractions for the characteriser, their characterisation, their share of sign-off and the specification's two planted faults. Their characterisation is the largest step of CI. Each constraint and pulse-width entry is a bisection of nine halvings after a reference run and the two ends of its bracket, so 12 transient runs, and a 3 by 3 table takes 108.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it measured
+     - Time
+   * - characterisation on 2 cores (``taskset -c 0,1``, two workers), on the schematics, with the characteriser as commit 2aaa352 brought it in
+     - both cells at both corners, 3156 transient runs in 52 processes; process time 915 s (pfscl_dlhq_1) and 2276 s (pfscl_dfrq_1) at typ_1p20V_25C, 789 s and 1910 s at slow_1p08V_125C, four fifths of it the constraint and pulse-width searches
+     - 2981 s
+   * - ``python -m sumvane characterise`` on 8 workers, extracted netlists, the commit that adds this section
+     - every cell at both corners, 3751 transient runs in 76 processes; the two sequential cells took 3156 of the runs and 168 min of process time (pfscl_dlhq_1 44 min, pfscl_dfrq_1 125 min), pfscl_buf_1 and pfscl_xor2_1 34 min
+     - 1632 s
+   * - ``signoff run signoff/core.toml`` on 8 cores, the same build
+     - arcs 290 s, logic 164 s, spec 454 s (with the margin_latch bench), the nine planted faults 319 s
+     - about 21 min
+
+The process time of the sequential cells on the extracted netlists is about 1.7 times that on the schematics (168 against 98 min), so their characterisation alone is expected to take about 80 minutes on 2 cores, more than the whole CI budget. This estimate was not measured on 2 cores. The core stage therefore does not fit in 60 minutes on 2 cores with the latch and the flip-flop, and this stands in the pending list (``ci:budget_core``) with these figures until the constraint searches are made cheaper, for example by narrower brackets taken from the neighbouring table entry, or by moving the constraint tables out of CI and re-simulating fixed points there.
+
 Steps not built yet
 -------------------
 
-pfscl_bias, pfscl_buf_1 and pfscl_xor2_1 are drawn and characterised, and the latch and the flip-flop are not, so the figures above cover part of the final run. The remaining steps of the core stage keep the budget of the library plan until they are measured the same way.
+The figures above cover the core cells, but not the critical-charge step or the routed block. The remaining steps of the core stage keep the budget of the library plan until they are measured the same way.
 
 .. list-table::
    :header-rows: 1

@@ -39,7 +39,7 @@ Findings of the first review
      - Simulated in ngspice on the kit's models.
      - high
      - No cell stacks more than two steering levels above its tail. Set and reset steer at an existing level, and the bias replica copies the two-level stack.
-     - The tail of pfscl_buf_1 is sized for 0.1 V above saturation in a two-level stack at ss, 1.08 V and -40 C (design report, tail step). The replica of pfscl_bias is that two-level stack, and the bias_swing row (bias.swing_error_pct, at most 10% either way) measured -0.17%, -0.27%, -0.13% and -0.22% at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C on the extracted netlist, on the replica and on a separate two-level stack driven by VBN, in the sign-off run of commit f415e14 (bias design note). Pending: the flip-flops' logic at the slow corner.
+     - The tail of pfscl_buf_1 is sized for 0.1 V above saturation in a two-level stack at ss, 1.08 V and -40 C (design report, tail step). The replica of pfscl_bias is that two-level stack, and the bias_swing row (bias.swing_error_pct, at most 10% either way) measured -0.17%, -0.27%, -0.13% and -0.22% at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C and slow_1p08V_m40C on the extracted netlist, on the replica and on a separate two-level stack driven by VBN, in the sign-off run of commit f415e14 (bias design note). Every stage of every cell has at most two steering levels above its tail, which tests/test_latch.py counts on the topologies (and counts three on a planted third level). The latch stages of pfscl_dlhq_1 and pfscl_dfrq_1 steer the clock at the first level and data, storage and the flip-flop's clear at the second (doc/latch.rst), and logic of both cells passed at typ_1p20V_25C and slow_1p08V_125C on the extracted netlists in the sign-off run of the commit that adds them to the Liberty files (issue 5).
    * - 5
      - Checks drove inputs with the full swing while outputs were held to looser windows, so a two-level stage passed at full drive and failed at the worst accepted levels.
      - Simulated in ngspice on the kit's models.
@@ -57,7 +57,7 @@ Findings of the first review
      - Simulated in ngspice on the kit's models.
      - medium
      - Storage stages get a larger tail or added storage-node capacitance, chosen by the hardening study. The binding row covers storage nodes against the kit cell.
-     - Pending: the latch, the flip-flop and the critical-charge bench are not built yet.
+     - The first value for the storage stages of pfscl_dlhq_1 and pfscl_dfrq_1 is a capacitor of 1 um2 on each storage node, which raised the least storage-node capacitance of the latch from 4.37 to 8.64 fF and the estimate C_node x V_SWING / 2 + I_SS x tau_f from 1.89 to 2.74 fC at typ_1p20V_25C (make latch-node, schematic; doc/latch.rst). Pending: the critical-charge bench and the hardening study, which measure the storage nodes against the kit's latch and choose between the candidates.
    * - 8
      - OpenSTA keeps one slew threshold pair per library, so a converter cannot mix the CMOS and PFSCL pairs.
      - Read from OpenSTA, which keeps one slew threshold pair per library; not simulated.

@@ -99,14 +99,33 @@ capacitor channel on VSS               16.8 fF                     4.37 fC
 The capacitor as built is therefore expected to raise the critical charge from about 1.9 fC to
 about 2.7 fC. With its channel on VSS the same capacitor adds 12.4 fF, 80% of the oxide
 capacitance of 1 um2 (15.4 fF for the 2.24 nm oxide of the kit's model), as expected in inversion,
-while on the tail node it adds only about
-4.3 fF because the tail node moves with the strike. The channel on VSS costs a VSS column beside
+while on the tail node it adds only about 4.3 fF because the tail node moves with the strike. The channel on VSS costs a VSS column beside
 each capacitor inside the tail and more delay, which the hardening study weighs.
 
 The estimate is a lower bound that the simulated critical charge has so far exceeded: finding 7 measured 3.1 fC on a 20 uA latch where the estimate without
 a capacitor gives 1.9 fC. The critical-charge bench and the hardening study will measure the
 capacitor, its channel on VSS, a larger storage tail and interlocked storage, and replace this
 first value by the best of them.
+
+Timing and power
+----------------
+
+The table below gives figures of the Liberty files (lib/sumvane_pfscl_CORNER.lib) at the quickest input slew (0.05 ns) and the least load (1 fF), characterised on the extracted netlists, beside the area and static power. The kit's figures are from its own Liberty files.
+
+=========================  ===================  ==================  ===================  ==================
+figure                     pfscl_dlhq_1, typ    pfscl_dlhq_1, slow  pfscl_dfrq_1, typ    pfscl_dfrq_1, slow
+=========================  ===================  ==================  ===================  ==================
+clock to Q, rise / fall    0.854 / 1.170 ns     1.302 / 1.835 ns    1.179 / 1.482 ns     1.892 / 2.458 ns
+D to Q, rise / fall        0.500 / 0.631 ns     0.738 / 0.981 ns
+RESET_B to Q                                                        1.849 ns             2.840 ns
+setup, D rise / fall       0.444 / 0.333 ns     0.666 / 0.545 ns    0.212 / 1.191 ns     0.414 / 1.816 ns
+hold, D rise / fall        0.172 / 0.111 ns     0.283 / 0.192 ns    0.636 / 0.020 ns     1.070 / 0.121 ns
+recovery / removal                                                  0.636 / 0.747 ns     1.150 / 1.181 ns
+static power               48.9 uW              24.9 uW             98.0 uW              49.9 uW
+area                       154.2 um2                                321.1 um2
+=========================  ===================  ==================  ===================  ==================
+
+The kit's sg13g2_dlhq_1 covers 30.8 um2 and sg13g2_dfrbpq_1 49.0 um2, with a static power of 0.37 nW and 0.51 nW at typ_1p20V_25C. The PFSCL cells draw their tail currents whether they switch or not. Their clock-to-Q is four to eight times the delay of pfscl_buf_1 at the same point (0.18 ns at typ_1p20V_25C), through the clock stage and the latch stage, whose storage nodes carry their capacitors and most of the cell's extracted wiring (44.4 fF for pfscl_dlhq_1 and 112.8 fF for pfscl_dfrq_1, pex figure of the drawn checks), much of it Metal2 between the stages. The hold of 0.64 ns for a rising D of the flip-flop at typ_1p20V_25C comes from the clock stage, because the master stays open until the complement of CLK has fallen.
 
 Layout
 ------

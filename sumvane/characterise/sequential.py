@@ -44,8 +44,10 @@ FAR_NS = 3.0
 # Run lengths of a delay point, tried in turn while the output still moves at the end
 STRETCHES = (1, 2, 4)
 
-# Time after the last race edge: the constraint runs judge only where the output ends
-POST_NS = 2.5
+# Time after the last race edge: the constraint runs judge only where the output ends.
+# Clock-to-Q of pfscl_dfrq_1 falling at slow_1p08V_125C is about 2.3 ns, so 2.5 ns
+# left Q short of its 0 even at the far gap.
+POST_NS = 4.0
 
 # Step limit of every run. Against the step limits of the combinational cells
 # (down to 5.4 ps), clock-to-Q of pfscl_dfrq_1 moved by 0.1% at most at three
