@@ -92,6 +92,9 @@ pfscl_dlhq_1 and pfscl_dfrq_1 add two Magic runs (2.4 s and 2.6 s), two extracti
    * - ``python -m sumvane characterise`` on 8 workers, extracted netlists, the commit that adds this section
      - every cell at both corners, 3751 transient runs in 76 processes; the two sequential cells took 3156 of the runs and 168 min of process time (pfscl_dlhq_1 44 min, pfscl_dfrq_1 125 min), pfscl_buf_1 and pfscl_xor2_1 34 min
      - 1632 s
+   * - ``signoff run signoff/core.toml --only faults`` on 2 cores (``taskset -c 0,1``), the same build
+     - the nine planted faults together, with the clean logic run that the two topology faults are judged against (156 s); latch_feedback 33 s and reset_tied 80 s (patch, redraw and logic of the copy), each command fault 1 to 2 s, timed from the first to the last file that each wrote, with the others running beside it
+     - 333 s
    * - ``signoff run signoff/core.toml`` on 8 cores, the same build
      - arcs 290 s, logic 164 s, spec 454 s (with the margin_latch bench), the nine planted faults 319 s
      - about 21 min

@@ -120,8 +120,8 @@ class Spy:
     def __init__(self, assign):
         self.assign, self.routes = assign, None
 
-    def __call__(self, routes):
-        self.routes = self.assign(routes)
+    def __call__(self, routes, **options):
+        self.routes = self.assign(routes, **options)
         return self.routes
 
 
@@ -218,7 +218,7 @@ def test_evaluation_sees_a_wrong_pull_down():
 def test_wrong_input_count_fails(kind, count):
     print(f"a {kind} stage with {count - 1} and {count + 1} inputs")
     for wrong in (count - 1, count + 1):
-        stage = Stage("odd", kind, inputs=tuple("ABCD"[:wrong]), output="X", suffix="9")
+        stage = Stage("odd", kind, inputs=tuple("ABCDE"[:wrong]), output="X", suffix="9")
         message = f"stage odd: a {kind} stage has {count} input{'s' if count > 1 else ''}, not {wrong}"
         with pytest.raises(ValueError, match=f"^{re.escape(message)}$"):
             stages.build(stage, SIZES)
