@@ -75,7 +75,7 @@ latch-node:
 	sed -E 's/^(XMC[0-9_]+) S_2 (\S+) S_2/\1 VSS \2 VSS/' $(LATCH_SCHEMATIC) > build/latch_node/vss.spice
 	for variant in built bare vss; do for case in "Q {hi}" "Q {lo}" "XL.YN_2 {hi}" "XL.YN_2 {lo}"; do \
 	  set -- $$case; \
-	  sed "s/NODE/$$1/g;s/DATA/$$2/g;s#CELL#$$variant.spice#;s#\"build/#\"$(CURDIR)/build/#;s#\"benches/#\"$(CURDIR)/benches/#" \
+	  sed "s/NODE/$$1/g;s/DATA/$$2/g;s#PDK_ROOT#$(PDK_ROOT)#;s#CELL#$$variant.spice#;s#\"build/#\"$(CURDIR)/build/#;s#\"benches/#\"$(CURDIR)/benches/#" \
 	    benches/latch_node.sp > build/latch_node/deck.sp; \
 	  echo -n "$$variant: "; (cd build/latch_node && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1 | grep -E "^node"); \
 	done; done

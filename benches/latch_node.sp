@@ -1,8 +1,8 @@
 * pfscl_dlhq_1 storage-node capacitance in hold, typ_1p20V_25C
 
-* Run by make latch-node, which sets CELL, NODE and the level DATA that the latch stores
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+* Run by make latch-node, which sets PDK_ROOT, CELL, NODE and the level DATA that the latch stores
+.lib PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .temp 25
 .param vdd=1.2
 .param lo={vdd - 0.85*vdd/3} hi={vdd - 0.05*vdd/3}
