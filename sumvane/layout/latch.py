@@ -7,7 +7,7 @@ from ..cells.topology import NMOS, PMOS
 from . import metal2, template
 from .drawing import Drawing
 from .stage import (BUTT_ROW, DRAIN_ROW, LOAD_BAR, PMOS_FLOOR, PMOS_TOP, PDIFF_CEILING, S_ROW, SWITCH_FLOOR,
-                    T1, TAIL_FLOOR, TIE_LINE, TIE_PAD, TIE_ROW, TOP_HIGH, TOP_LOW, StageLayout, nm)
+                    T1, TAIL_FLOOR, TIE_LINE, TIE_PAD, TIE_ROW, TOP_HIGH, TOP_LOW, StageLayout, finish, nm)
 from .strip import Column, Gate, fingers, link, place, split
 from .template import LayoutError
 
@@ -370,19 +370,7 @@ class LatchLayout:
                               f"under {STORAGE_SPACE} nm")
         drawing.notes["storage_space"] = self.storage_space
 
-        pdiff = drawing.extent({"pdiff"})
-        drawing.width = template.cell_width(max(
-            self.nmos_right + template.EDGE_ZONE,
-            pdiff[1] + template.NWELL_OVER_PDIFF + template.NWELL_EDGE_CLEARANCE,
-            drawing.extent({"poly"})[1] + template.EDGE_POLY,
-            drawing.extent({"metal1"})[1] + template.EDGE_METAL1))
-        template.check_edge_zones(drawing.boxes, drawing.width)
-        self.nwell_bottom = min(box.y0 for box in drawing.boxes if box.layer == "pdiff") - template.NWELL_OVER_PDIFF
-        if self.nwell_bottom < self.top + template.NMOS_TO_NWELL:
-            raise LayoutError("the NWell comes too close to the NMOS")
-        self.pdiff = pdiff
-        self.drawing = drawing
-        return drawing
+        return finish(self, drawing)
 
     @property
     def width(self):

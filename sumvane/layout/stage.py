@@ -430,26 +430,30 @@ class StageLayout:
         for gate in self.gates + self.load_gates:
             drawing.notes["devices"].setdefault(gate.device, []).append((gate.width, gate.length))
 
-        # size the stage from the widest layer
-        pdiff = drawing.extent({"pdiff"})
-        drawing.width = template.cell_width(max(
-            self.nmos_right + template.EDGE_ZONE,
-            pdiff[1] + template.NWELL_OVER_PDIFF + template.NWELL_EDGE_CLEARANCE,
-            drawing.extent({"poly"})[1] + template.EDGE_POLY,
-            drawing.extent({"metal1"})[1] + template.EDGE_METAL1))
-        template.check_edge_zones(drawing.boxes, drawing.width)
-
-        # the NWell over the loads keeps its distance from the NMOS
-        self.nwell_bottom = min(box.y0 for box in drawing.boxes if box.layer == "pdiff") - template.NWELL_OVER_PDIFF
-        if self.nwell_bottom < self.top + template.NMOS_TO_NWELL:
-            raise LayoutError("the NWell comes too close to the NMOS")
-        self.pdiff = pdiff
-        self.drawing = drawing
-        return drawing
+        return finish(self, drawing)
 
     @property
     def width(self):
         return self.drawing.width
+
+
+def finish(layout, drawing):
+    """Size a drawn stage from its widest layer and keep its NWell clear of the NMOS."""
+    pdiff = drawing.extent({"pdiff"})
+    drawing.width = template.cell_width(max(
+        layout.nmos_right + template.EDGE_ZONE,
+        pdiff[1] + template.NWELL_OVER_PDIFF + template.NWELL_EDGE_CLEARANCE,
+        drawing.extent({"poly"})[1] + template.EDGE_POLY,
+        drawing.extent({"metal1"})[1] + template.EDGE_METAL1))
+    template.check_edge_zones(drawing.boxes, drawing.width)
+
+    # the NWell over the loads keeps its distance from the NMOS
+    layout.nwell_bottom = min(box.y0 for box in drawing.boxes if box.layer == "pdiff") - template.NWELL_OVER_PDIFF
+    if layout.nwell_bottom < layout.top + template.NMOS_TO_NWELL:
+        raise LayoutError("the NWell comes too close to the NMOS")
+    layout.pdiff = pdiff
+    layout.drawing = drawing
+    return drawing
 
 
 def narrowest(cell, stage, joined=False, vias=()):
