@@ -7,7 +7,7 @@ from ..cells.topology import NMOS, PMOS
 from . import metal2, template
 from .drawing import Drawing
 from .stage import (BUTT_ROW, DRAIN_ROW, LOAD_BAR, PMOS_FLOOR, PMOS_TOP, PDIFF_CEILING, S_ROW, SWITCH_FLOOR,
-                    T1, TAIL_FLOOR, TIE_LINE, TIE_PAD, TIE_ROW, TOP_HIGH, TOP_LOW, StageLayout, finish, nm)
+                    T1, TAIL_FLOOR, TIE_PAD, TOP_HIGH, TOP_LOW, StageLayout, finish, nm)
 from .strip import Column, Gate, fingers, link, place, split
 from .template import LayoutError
 
@@ -320,15 +320,8 @@ class LatchLayout:
         self.output_box = self.column_stubs[self.out][0]
         self.yn_box = self.column_stubs[self.yn][0]
 
-    def tie_loads(self, drawing):
-        drawing.add("poly", TIE_LINE[0], LOAD_BAR[0], self.load_gates[-1].x1, LOAD_BAR[1])
-        drawing.add("poly", TIE_LINE[0], TIE_ROW - template.CONTACT_IN_POLY, TIE_LINE[1], LOAD_BAR[1])
-        drawing.add("poly", TIE_PAD[0], TIE_ROW - template.CONTACT_IN_POLY, TIE_PAD[1],
-                    TIE_ROW + template.CONTACT + template.CONTACT_IN_POLY)
-        tie = TIE_PAD[0] + template.CONTACT_IN_POLY
-        drawing.add("pc", tie, TIE_ROW, tie + template.CONTACT, TIE_ROW + template.CONTACT)
-        drawing.add("metal1", tie - template.METAL1_ENDCAP, template.VSS_RAIL[1],
-                    tie + template.CONTACT + template.METAL1_ENDCAP, TIE_ROW + template.CONTACT)
+    # the load gates are tied to VSS as in the fundamental stage
+    tie_loads = StageLayout.tie_loads
 
     def wire_loads(self, drawing):
         """VDD up to the rail; YN and the output are stubs down to their Metal2."""
@@ -372,9 +365,7 @@ class LatchLayout:
 
         return finish(self, drawing)
 
-    @property
-    def width(self):
-        return self.drawing.width
+    width = StageLayout.width
 
 
 def column_boxes(column, layout):
