@@ -121,7 +121,9 @@ The clock pins (GATE, CLK) state ``clock : true``. The delay tables are the 5 by
 Races
 ~~~~~
 
-A run starts from input levels that leave the cell in one state at the operating point (the latch open, or the flip-flop cleared with CLK at 0), then takes a path of edges at the quickest slew, 2 ns apart, to the state before the race. The race is two edges whose order matters. The gap is the time from the first edge's 50% point to the second's, which is the time reference of sign-off's arcs check.
+A run starts from input levels that leave the cell in one state at the operating point (the latch open, or the flip-flop cleared with CLK at 0), then takes a path of edges at the quickest slew, 6 ns apart, to the state before the race. The race, or the measured edge of a delay table, begins no earlier than 6 ns after the last path edge. The race is two edges whose order matters. The gap is the time from the first edge's 50% point to the second's, which is the time reference of sign-off's arcs check.
+
+Every run must start from a settled cell. Over the last nanosecond before its first measured edge, no stage output or tail node of the cell may move by more than 5% of the swing, and a run that does is refused with the net and the movement. At slow_1p08V_125C the largest movement on the flip-flop's paths is 11.4 mV of its 360 mV swing (QN_4 after RESET_B and CLK rise). The common sources of the clock pairs (the ST and SS nodes of each latch stage) are not judged, because a clock switch that is off leaves its node floating, and leakage then moves it for over 100 ns at slow_1p08V_125C. A flip-flop that has been idle longer therefore differs a little from its tables. With 12 ns in place of 6 ns between the path edges, the delays and slews of pfscl_dfrq_1 at slow_1p08V_125C moved by 0.2% at most at the nine points of tests/test_flop_settled.py, and by 1.0% at most at twelve points of its delay families in a run made outside CI while the spacing was chosen. In that run 24 ns lengthened clock-to-Q rise at 3.2 ns and 20 fF by 2.6%.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +190,7 @@ Each ngspice process serves one cell, one corner and one family (an arc's output
 
 Two settings differ from the combinational runs. The deck sets ``.options gminsteps=0``, because gmin stepping fails on pfscl_bias and costs about 1.5 s of every run, and source stepping reaches the same operating point (VBN within 5 uV). The step limit is the smaller of a quarter of the quickest ramp and 20 ps, which moved clock-to-Q of pfscl_dfrq_1 by 0.1% at most against the limits of the combinational cells, at half the cost.
 
-Both sequential cells at both corners took 3156 transient runs in 52 processes and 2981 s, pinned to two cores (``taskset -c 0,1``) with two workers, on the schematics. The process time per cell and corner was 915 s (608 runs) for pfscl_dlhq_1 and 2276 s (970 runs) for pfscl_dfrq_1 at typ_1p20V_25C, and 789 s and 1910 s at slow_1p08V_125C. About four fifths of it is the constraint and pulse-width searches.
+In the views step of the commit that spaces the path edges 6 ns apart, on 8 workers and the extracted netlists, both sequential cells at both corners took 3257 transient runs and 189 min of process time: 1435 s (608 runs) for pfscl_dlhq_1 and 4323 s (985 runs) for pfscl_dfrq_1 at typ_1p20V_25C, and 1207 s (640 runs) and 4368 s (1024 runs) at slow_1p08V_125C. Four fifths of it is the constraint and pulse-width searches.
 
 The pin capacitance of each input comes from a rise and a fall at the quickest slew and least load, from a settled state (the latch open, the flip-flop out of reset with CLK at 0, or, for RESET_B, cleared).
 

@@ -167,6 +167,22 @@ The loop deck of the views step was run in ngspice with the capacitance that the
      - The loop report and the build's 60 degree stop judge the drawn cell: the views step extracts pfscl_bias and breaks the loop in the extracted netlist. The mismatch step draws and extracts each candidate before it judges its phase margin. The least fan-out is raised from 12 to 14 tails, which costs no area or current, where 8 MCAP fingers would widen the cell by 16.3 um and smaller PMOS mirrors would raise the amplifier's offset (bias design note, Fan-out). The bias bench and the sign-off fixture load VBN with two-level stacks in saturation, as a row does.
      - The loop report of the views step at commit 4a93f6f (Bias loop gain): 62.4 degrees at slow_1p08V_m40C with 14 tails, the least of every corner and both fan-outs. make size at commit 6e1b384 kept the sizes, with 62.4 degrees for two stacks at loads x4 and 58.3 for one (Mismatch step, Amplifier). The unit tests compare the report with the schematic carrying each net's extracted capacitance (61.0 degrees, within 2), show that ten times the capacitance on R lowers both, and stop the loop step on a missing or garbled netlist (tests/test_loop_drawn.py). The bias rows passed at every corner with the row's load in the sign-off run of commit 4a93f6f, with start-up times of 15 to 256 ns (bias design note, Bench).
 
+Findings in the Liberty files
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 23
+     - Flip-flop runs at slow_1p08V_125C began 2 ns after their path edges, before Q and the recovery of RESET_B had settled, so tables erred by up to 22%.
+     - Path edges 6 ns apart, and a run that still moves is refused.
+     - tests/test_flop_settled.py
+
 Cases of the second review
 --------------------------
 

@@ -18,20 +18,30 @@ TYPICAL = "typ_1p20V_25C"
 SCHEMATICS = {name: ROOT / "cells" / f"{name}.spice" for name in ("pfscl_dlhq_1", "pfscl_dfrq_1", "pfscl_bias")}
 
 
-def tail(stage):
-    return SimpleNamespace(role="tail", stage=stage)
+def tail(stage, drain="S"):
+    return SimpleNamespace(role="tail", stage=stage, drain=drain)
+
+
+def loads(stage, *drains):
+    return [SimpleNamespace(role=role, stage=stage, drain=drain)
+            for role, drain in zip(("input_load", "output_load"), drains)]
 
 
 def latch():
     return SimpleNamespace(name="pfscl_dlhq_1", inputs=("D", "GATE"), outputs=("Q",), function={"Q": "IQ"},
-                           ports=("D", "GATE", "Q", "VBN", "VDD", "VSS"), devices=[tail("gate"), tail("latch")],
+                           ports=("D", "GATE", "Q", "VBN", "VDD", "VSS"),
+                           devices=[tail("gate", "S_1"), tail("latch", "S_2"), *loads("gate", "GN", "GP"),
+                                    *loads("latch", "YN_2", "Q")],
                            storage={"kind": "latch", "enable": "GATE", "data_in": "D"})
 
 
 def flop():
     return SimpleNamespace(name="pfscl_dfrq_1", inputs=("CLK", "D", "RESET_B"), outputs=("Q",),
                            function={"Q": "IQ"}, ports=("CLK", "D", "RESET_B", "Q", "VBN", "VDD", "VSS"),
-                           devices=[tail(name) for name in ("clock", "reset", "master", "slave")],
+                           devices=[*[tail(name, f"S_{index}") for index, name in
+                                      enumerate(("clock", "reset", "master", "slave"), 1)],
+                                    *loads("clock", "CN", "CP"), *loads("reset", "R", "RB_2"),
+                                    *loads("master", "MN", "M_3"), *loads("slave", "Q", "QN_4")],
                            storage={"kind": "ff", "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"})
 
 
@@ -110,6 +120,90 @@ def test_pulse_narrower_than_its_ramp_keeps_its_width_at_the_middle():
                  for time in [time + (0.5 - share) * (later - time) / (after - share)]
                  if (share - 0.5) * (after - 0.5) < 0]
     assert crossings == pytest.approx([1.0, 1.05])
+
+
+# Settled start
+
+def moving_waves(cell, moves, ready_ns=10.0, swing=0.4):
+    """Made-up runs in which each held net ramps by its share of the swing over the ns before ready_ns."""
+    time = numpy.linspace(0.0, ready_ns + 1.0, 1101)
+    waves = {"time": time * 1e-9}
+    for net in sequential.held_nets(cell):
+        share = moves.get(net, 0.0)
+        ramped = numpy.clip(time - (ready_ns - sequential.STILL_NS), 0.0, sequential.STILL_NS)
+        waves[sequential.probe(cell, net).lower()] = 1.0 + share * swing * ramped / sequential.STILL_NS
+    return waves
+
+
+def test_held_nets_are_the_stage_outputs_and_tails():
+    assert sequential.held_nets(flop()) == ["CN", "CP", "MN", "M_3", "Q", "QN_4", "R", "RB_2", "S_1", "S_2",
+                                            "S_3", "S_4"]
+    assert sequential.probe(flop(), "Q") == "v(Q)" and sequential.probe(flop(), "MN") == "v(xdut.MN)"
+    inner = [name for name in sequential.vectors(flop(), sequential.held_nets(flop())) if "xdut." in name]
+    assert len(inner) == 11 and "v(xdut.Q)" not in inner
+    bare = SimpleNamespace(name="bare", inputs=("A",), outputs=("X",), devices=[])
+    with pytest.raises(sequential.SequentialError, match="bare has no device with the role of a load or a tail"):
+        sequential.held_nets(bare)
+
+
+@pytest.mark.parametrize("share, refused", [(sequential.STILL_SHARE * 0.98, False),
+                                            (sequential.STILL_SHARE * 1.02, True)])
+def test_start_just_inside_and_just_past_the_still_limit(share, refused):
+    waves = moving_waves(flop(), {"R": share})
+    print(f"R moves by {share:.1%} of the swing in the last ns")
+    if refused:
+        with pytest.raises(sequential.SequentialError, match=r"R still moves by .* mV .* before the measured edges"):
+            sequential.still(waves, flop(), sequential.held_nets(flop()), 10.0, 0.4)
+    else:
+        moved = sequential.still(waves, flop(), sequential.held_nets(flop()), 10.0, 0.4)
+        assert moved["R"] == pytest.approx(share * 0.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("moves, named", [({"Q": 0.06, "MN": 0.09}, "MN"), ({"Q": 0.09, "MN": 0.06}, "Q")])
+def test_still_names_the_net_that_moves_most_in_either_order(moves, named):
+    waves = moving_waves(flop(), moves)
+    with pytest.raises(sequential.SequentialError, match=rf": {named} still moves by 36.0 mV"):
+        sequential.still(waves, flop(), sequential.held_nets(flop()), 10.0, 0.4)
+
+
+def test_still_on_a_run_without_a_net_or_without_samples_fails():
+    waves = moving_waves(flop(), {})
+    del waves["v(xdut.qn_4)"]
+    with pytest.raises(sequential.SequentialError, match="no vector v\\(xdut.qn_4\\)"):
+        sequential.still(waves, flop(), sequential.held_nets(flop()), 10.0, 0.4)
+    with pytest.raises(sequential.SequentialError, match="no sample between 29 and 30 ns"):
+        sequential.still(moving_waves(flop(), {}), flop(), sequential.held_nets(flop()), 30.0, 0.4)
+
+
+def test_runner_refuses_a_run_that_has_not_settled(monkeypatch):
+    runner = object.__new__(sequential.Runner)
+    runner.cell, runner.levels = flop(), kit.Levels(1.08)
+    runner.setting = SimpleNamespace(vdd=1.08)
+    runner.nets = sequential.held_nets(flop())
+    runner.vectors = sequential.vectors(flop(), runner.nets)
+    drive = sequential.Drive("clock", (("RESET_B", 0), ("CLK", 0), ("D", 1)), ("RESET_B",), "CLK", 1)
+    trial, _ = sequential.drive_trial(drive, sequential.Point(0.05, 0.001))
+    runner.session = SimpleNamespace(transient=lambda *arguments: moving_waves(flop(), {"S_2": 0.08}, trial.ready, 0.36))
+    with pytest.raises(sequential.SequentialError, match="S_2 still moves"):
+        runner.run(trial, 0.02)
+    runner.session = SimpleNamespace(transient=lambda *arguments: moving_waves(flop(), {"S_2": 0.02}, trial.ready, 0.36))
+    assert set(runner.run(trial, 0.02)) >= {"time", "v(q)", "v(xdut.s_2)"}
+
+
+def test_measured_edges_begin_once_every_path_edge_has_had_its_spacing():
+    constraints, pulses, arcs, _ = sequential.plan(flop())
+    race = constraints[0].races["fall"]
+    drive = arcs[0].drives["fall"][0]
+    for trial, path in [(sequential.race_trial(race, -1.0, (0.05, 3.2), -4.0)[0], race.path),
+                        (sequential.drive_trial(drive, sequential.Point(3.2, 0.02))[0], drive.path)]:
+        times = sorted(middle for pin in trial.edges for middle, _ in trial.edges[pin])
+        path_times = times[:len(path)]
+        assert path_times == pytest.approx([sequential.LEAD_NS + count * sequential.PREAMBLE_NS
+                                            for count in range(len(path))])
+        assert trial.ready == pytest.approx(path_times[-1] + sequential.PREAMBLE_NS)
+        measured = [(middle, slew) for pin in trial.edges for middle, slew in trial.edges[pin]
+                    if middle > path_times[-1]]
+        assert min(middle - sequential.ramp(slew) / 2 for middle, slew in measured) >= trial.ready - 1e-9
 
 
 # Fixture and plans

@@ -25,10 +25,10 @@ module pfscl_dlhq_1 (
     // typ_1p20V_25C Liberty entries: delays at input slew 0.4 ns and load 0.005 pF, checks at slews of 0.4 ns
     specify
         (D => Q) = (0.689, 0.647);
-        (posedge GATE => (Q +: D)) = (1.032, 1.344);
+        (posedge GATE => (Q +: D)) = (1.031, 1.337);
         $setuphold(negedge GATE, posedge D, 0.458, 0.161);
         $setuphold(negedge GATE, negedge D, 0.173, 0.285);
-        $width(posedge GATE, 1.040);
+        $width(posedge GATE, 1.029);
     endspecify
 endmodule
 `default_nettype wire

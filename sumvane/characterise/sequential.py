@@ -17,10 +17,20 @@ CONSTRAINT_SLEWS_NS = (SLEWS_NS[0], SLEWS_NS[2], SLEWS_NS[-1])
 # Constraints are run into the least table load, as sign-off runs them
 CONSTRAINT_LOAD_PF = LOADS_PF[0]
 
-# Edges that only lead up to a race: the quickest slew, each given this long to settle
+# Edges that only lead up to a race: the quickest slew, each given this long to settle.
+# pfscl_dfrq_1 at slow_1p08V_125C with 20 fF on Q needs about 6 ns, and 12 ns moved
+# its delays and slews by 1% at most.
 QUICK_SLEW_NS = SLEWS_NS[0]
 LEAD_NS = 0.2
-PREAMBLE_NS = 2.0
+PREAMBLE_NS = 6.0
+
+# A run counts only from a settled start: over the last STILL_NS before its first
+# measured edge, no stage output or tail node of the cell may move by more than
+# STILL_SHARE of the swing. The common sources of the clock pairs are left out,
+# because a clock switch that is off leaves them floating, and leakage moves them
+# for over 100 ns at slow_1p08V_125C.
+STILL_NS = 1.0
+STILL_SHARE = 0.05
 
 # A gap fails where the output ends more than END_SHARE of the swing from its level,
 # where its delay is PUSH_OUT_SHARE longer than at the far gap, or where an output
@@ -285,12 +295,13 @@ def volts(corners, levels):
 
 @dataclass
 class Trial:
-    """Edges of every input: pin to [(50% time, slew)], and when the run ends, all in ns."""
+    """Edges of every input: pin to [(50% time, slew)], when the run ends, and when its path has settled, all in ns."""
 
     start: dict
     edges: dict
     stop: float
     load: float
+    ready: float
 
     def sources(self, levels, pins):
         found = {}
@@ -330,7 +341,7 @@ def race_trial(race, gap, slews, earliest, load=CONSTRAINT_LOAD_PF):
     edges.setdefault(race.first, []).append((first, slews[0]))
     edges.setdefault(race.second, []).append((second, slews[1]))
     stop = max(first, second) + max(ramp(slew) for slew in slews) / 2 + POST_NS
-    return Trial(start, edges, stop, load), (first, second)
+    return Trial(start, edges, stop, load, settled), (first, second)
 
 
 def drive_trial(drive, point, stages=2, stretch=1):
@@ -339,7 +350,7 @@ def drive_trial(drive, point, stages=2, stretch=1):
     edges.setdefault(drive.pin, []).append((middle, point.slew))
     inner = RESISTANCE_OHM * INNER_CAPACITANCE_PF * 1e-3
     settle = SETTLE_CONSTANTS * constant(point.load) + (stages - 1) * STAGE_CONSTANTS * inner
-    return Trial(start, edges, middle + ramp(point.slew) / 2 + stretch * settle, point.load), middle
+    return Trial(start, edges, middle + ramp(point.slew) / 2 + stretch * settle, point.load, settled), middle
 
 
 # Outcome of a race
@@ -419,11 +430,59 @@ def bracket(kind, slews):
     return -half - BRACKET_NS, half + BRACKET_NS
 
 
+# Settled start
+
+def held_nets(cell):
+    """Nets of the cell that a load or a tail holds: every stage output and tail node."""
+    nets = sorted({device.drain for device in getattr(cell, "devices", ())
+                   if getattr(device, "role", "") in ("input_load", "output_load", "tail")})
+    if not nets:
+        raise SequentialError(f"{cell.name} has no device with the role of a load or a tail, so its settling "
+                              "cannot be judged")
+    return nets
+
+
+def probe(cell, net):
+    """The vector of a net: a port by its name, an inner net inside the cell under test."""
+    if net in cell.inputs or net in cell.outputs:
+        return f"v({net})"
+    return f"v(xdut.{net})"
+
+
+def movement(waves, cell, nets, ready_ns):
+    """How far each net moves, in V, over the last STILL_NS before ready_ns."""
+    time = waves["time"] * 1e9
+    window = (time >= ready_ns - STILL_NS) & (time <= ready_ns)
+    if not window.any():
+        raise SequentialError(f"the run holds no sample between {ready_ns - STILL_NS:g} and {ready_ns:g} ns")
+    found = {}
+    for net in nets:
+        name = probe(cell, net).lower()
+        if name not in waves:
+            raise SequentialError(f"the run holds no vector {name}, so the settling of {net} cannot be judged")
+        values = waves[name][window]
+        found[net] = float(values.max() - values.min())
+    return found
+
+
+def still(waves, cell, nets, ready_ns, swing):
+    """Refuse a run whose cell still moves when its measured edges begin."""
+    moved = movement(waves, cell, nets, ready_ns)
+    net, largest = worst(moved)
+    if largest > STILL_SHARE * swing:
+        raise SequentialError(f"{cell.name}: {net} still moves by {largest * 1e3:.1f} mV in the {STILL_NS:g} ns "
+                              f"before the measured edges at {ready_ns:g} ns, more than {STILL_SHARE:.0%} of the "
+                              f"{swing * 1e3:.0f} mV swing, so the cell has not settled {PREAMBLE_NS:g} ns after "
+                              "its path")
+    return moved
+
+
 # Runs
 
-def vectors(cell):
+def vectors(cell, nets=()):
+    inner = [probe(cell, net) for net in nets if net not in cell.inputs and net not in cell.outputs]
     return [*[f"v({pin})" for pin in cell.inputs], *[f"v({pin})" for pin in cell.outputs],
-            *[f"i({decks.source(pin)})" for pin in cell.inputs], "i(VDD)"]
+            *[f"i({decks.source(pin)})" for pin in cell.inputs], "i(VDD)", *inner]
 
 
 def deck(cell, setting):
@@ -445,13 +504,15 @@ class Runner:
     def __init__(self, cell, setting, folder, name):
         self.cell, self.setting = cell, setting
         self.levels = setting.levels
-        self.vectors = vectors(cell)
+        self.nets = held_nets(cell)
+        self.vectors = vectors(cell, self.nets)
         self.session = Session(deck(cell, setting), folder, name)
 
     def run(self, trial, step):
         loads = {decks.load(pin): trial.load for pin in self.cell.outputs}
         waves = self.session.transient(trial.sources(self.levels, self.cell.inputs), loads, step, trial.stop,
                                        self.vectors)
+        still(waves, self.cell, self.nets, trial.ready, self.setting.vdd / 3)
         return waves
 
     def race(self, race, gap, slews, earliest):
