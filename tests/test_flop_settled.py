@@ -273,7 +273,7 @@ def test_path_edges_are_spaced_and_the_measured_edge_comes_last():
                                                         round(levels.low_one, 4)]
 
 
-def made_up_run(case, start, end, levels, moving_before=0.0):
+def made_up_run(case, start, end, moving_before=0.0):
     """A Q that switches with a 1 ns constant after the measured edge begins."""
     _, begin, length = edges(case)[-1]
     time = numpy.arange(0.0, begin + length + AFTER_NS, 0.01)
@@ -286,7 +286,7 @@ def made_up_run(case, start, end, levels, moving_before=0.0):
 def test_figures_of_a_made_up_edge_against_a_hand_calculation():
     levels = kit.Levels(1.08)
     case = CASES[2]
-    time, q = made_up_run(case, levels.vdd, levels.vdd - levels.vdd / 3, levels)
+    time, q = made_up_run(case, levels.vdd, levels.vdd - levels.vdd / 3)
     delay, transition = figures(case, time, q, levels)
     _, _, length = edges(case)[-1]
     # 50% of an exponential at ln 2 constants, 20% to 80% over ln 4
@@ -299,9 +299,9 @@ def test_run_that_moves_before_its_edge_or_starts_at_the_wrong_level_fails():
     case = CASES[2]
     zero = levels.vdd - levels.vdd / 3
     with pytest.raises(BenchError, match="moves by .* before the measured edge"):
-        figures(case, *made_up_run(case, levels.vdd, zero, levels, moving_before=0.001), levels)
+        figures(case, *made_up_run(case, levels.vdd, zero, moving_before=0.001), levels)
     with pytest.raises(BenchError, match="not at its old level"):
-        figures(case, *made_up_run(case, zero, levels.vdd, levels), levels)
+        figures(case, *made_up_run(case, zero, levels.vdd), levels)
 
 
 def test_missing_or_garbled_run_fails(tmp_path):
@@ -315,7 +315,7 @@ def test_missing_or_garbled_run_fails(tmp_path):
         read_run(tmp_path / "short.txt")
 
 
-def test_table_without_the_point_fails(tmp_path):
+def test_table_without_the_point_fails():
     with pytest.raises(BenchError, match="no point at 0.1 ns"):
         entry(LIBRARY, "CLK", "cell_rise", 0.1, 0.02)
     with pytest.raises(BenchError, match="0 timing groups related to GATE"):

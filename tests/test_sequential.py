@@ -175,7 +175,7 @@ def test_still_on_a_run_without_a_net_or_without_samples_fails():
         sequential.still(moving_waves(flop(), {}), flop(), sequential.held_nets(flop()), 30.0, 0.4)
 
 
-def test_runner_refuses_a_run_that_has_not_settled(monkeypatch):
+def test_runner_refuses_a_run_that_has_not_settled():
     runner = object.__new__(sequential.Runner)
     runner.cell, runner.levels = flop(), kit.Levels(1.08)
     runner.setting = SimpleNamespace(vdd=1.08)

@@ -143,7 +143,11 @@ def pwl(corners):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in corners)
 
 
-def instance(cell, name="XDUT", suffix="", supply="VDD", bias="VBN"):
+# The cell under test
+DUT = "XDUT"
+
+
+def instance(cell, name=DUT, suffix="", supply="VDD", bias="VBN"):
     nets = [f"{pin}{suffix}" for pin in (*cell.inputs, *cell.outputs)] + [bias, supply, "VSS"]
     return f"{name} {' '.join(nets)} {cell.name}"
 

@@ -446,7 +446,7 @@ def probe(cell, net):
     """The vector of a net: a port by its name, an inner net inside the cell under test."""
     if net in cell.inputs or net in cell.outputs:
         return f"v({net})"
-    return f"v(xdut.{net})"
+    return f"v({decks.DUT.lower()}.{net})"
 
 
 def movement(waves, cell, nets, ready_ns):
