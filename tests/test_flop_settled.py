@@ -1,4 +1,4 @@
-# Flip-flop tables against runs from settled states
+# Flip-flop tables against runs from settled states, and its removal against a run long enough for Q to resolve
 
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -31,6 +31,13 @@ QUIET_V = 1e-3
 # Sign-off's bound on a table entry
 SHARE = 0.05
 FLOOR_NS = 0.002
+
+# Removal of the clear against the rising clock: the run goes on this long after RESET_B
+# rises, and Q must then stand still within END_SHARE of the swing from its 0
+REMOVAL_AFTER_NS = 30.0
+END_SHARE = 0.3
+CONSTRAINT_SLEWS_NS = (0.05, 0.4, 3.2)
+REMOVAL_POINTS = [(clock, reset) for clock in CONSTRAINT_SLEWS_NS for reset in CONSTRAINT_SLEWS_NS]
 
 
 class BenchError(RuntimeError):
@@ -105,20 +112,31 @@ def corners(pin, levels, timed):
 
 
 def deck(case, setting, cell):
-    levels = setting.levels
     timed = edges(case)
     _, begin, length = timed[-1]
-    stop = begin + length + AFTER_NS
-    lines = decks.head(f"{CELL}: {case.name} from a settled state at {setting.corner.name}", setting)
+    return write_deck(f"{case.name} from a settled state", timed, begin + length + AFTER_NS, case.load, setting, cell)
+
+
+def write_deck(title, timed, stop, load, setting, cell):
+    """A run of the cell from START through the timed edges to stop (ns), with a load (pF) on Q."""
+    levels = setting.levels
+    lines = decks.head(f"{CELL}: {title} at {setting.corner.name}", setting)
     lines.append(decks.instance(cell))
     for pin in cell.inputs:
         pwl = " ".join(f"{time * 1e-9:.6e} {value:.6g}" for time, value in corners(pin, levels, timed))
         lines.append(f"V{pin} {pin} 0 PWL({pwl})")
-    lines.append(f"CLOAD Q 0 {case.load * 1e-12:.6g}")
+    lines.append(f"CLOAD Q 0 {load * 1e-12:.6g}")
     lines += [".options gminsteps=0", ".control", "set wr_singlescale",
               f"tran {STEP_NS * 1e-9:.4e} {stop * 1e-9:.6e} 0 {STEP_NS * 1e-9:.4e}",
               "wrdata q.txt v(q)", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def removal_edges(clock_slew, reset_slew, gap):
+    """(pin, begin of its ramp, ramp) of CLK rising and of RESET_B rising gap later, 50% point to 50% point."""
+    clock, reset = ramp(clock_slew), ramp(reset_slew)
+    middle = LEAD_NS + max(clock, reset) / 2 + max(0.0, -gap)
+    return [("CLK", middle - clock / 2, clock), ("RESET_B", middle + gap - reset / 2, reset)]
 
 
 # Measurement
@@ -155,6 +173,17 @@ def figures(case, time, q, levels):
     return arrival - (begin + length / 2), abs(high - low)
 
 
+def final_level(time, q, levels, what):
+    """Where Q ends, as its share of the swing above the 0, after checking that it stands still."""
+    after = time >= time[-1] - QUIET_NS
+    if after.sum() < 2:
+        raise BenchError(f"{what}: the run holds no samples in its last {QUIET_NS:g} ns")
+    if numpy.ptp(q[after]) > QUIET_V:
+        raise BenchError(f"{what}: Q moves by {numpy.ptp(q[after]) * 1e3:.2f} mV at the end of the run, so it has "
+                         "not resolved")
+    return (q[-1] - (levels.vdd - levels.swing)) / levels.swing
+
+
 def read_run(path):
     try:
         data = numpy.loadtxt(path, ndmin=2)
@@ -188,6 +217,21 @@ def entry(path, related, table, slew, load):
     return liberty.values(found)[slews.index(slew)][loads.index(load)]
 
 
+def constraint_entry(path, pin, related, kind, table, related_slew, slew):
+    """One entry of a constraint table of a pin of the cell, at a related and a constrained slew."""
+    cell = liberty.read(path).one("cell", CELL)
+    groups = [timing for timing in cell.one("pin", pin).all("timing")
+              if timing.attributes.get("related_pin") == related and timing.attributes.get("timing_type") == kind]
+    if len(groups) != 1:
+        raise BenchError(f"{path}: {pin} of {CELL} has {len(groups)} {kind} groups related to {related}, not one")
+    found = groups[0].one(table)
+    related_slews = [float(item) for item in found.attributes["index_1"][0].split(",")]
+    slews = [float(item) for item in found.attributes["index_2"][0].split(",")]
+    if related_slew not in related_slews or slew not in slews:
+        raise BenchError(f"{path}: {table} of {pin} has no point at {related_slew} and {slew} ns")
+    return liberty.values(found)[related_slews.index(related_slew)][slews.index(slew)]
+
+
 def slowest(results, names):
     """(delay, transition) of the case with the longest delay; the first of equals."""
     best = results[names[0]]
@@ -204,20 +248,48 @@ def agrees(table, simulated):
 # Runs
 
 @pytest.fixture(scope="module")
-def settled(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("flop_settled")
+def extracted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("flop_extracted")
     _, _, stage, bias_sizes = committed_sizes.read()
     cell, bias = (cells.build(name, stage, bias_sizes) for name in (CELL, decks.BIAS))
     print(f"drawing and extracting {CELL} and {decks.BIAS}")
     netlist = extract.drawn(cell, folder / "cell")
     bias_netlist = extract.drawn(bias, folder / "bias")
-    setting = decks.segment(decks.setting(SLOW, netlist, bias_netlist), sequential.stacks(cell))
+    return decks.segment(decks.setting(SLOW, netlist, bias_netlist), sequential.stacks(cell)), cell
+
+
+@pytest.fixture(scope="module")
+def settled(extracted, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("flop_settled")
+    setting, cell = extracted
     with ThreadPoolExecutor(max_workers=workers_default()) as pool:
         futures = {case.name: pool.submit(simulate, case, setting, cell, folder / case.name) for case in CASES}
         results = {name: future.result() for name, future in futures.items()}
     for name, (delay, transition) in results.items():
         print(f"{name}: delay {delay:.4f} ns, transition {transition:.4f} ns")
     return results, setting, cell
+
+
+def removal(clock_slew, reset_slew, setting, cell, folder):
+    """The stated removal of RESET_B against CLK, and where Q ends in a run that goes on until it has resolved."""
+    gap = constraint_entry(LIBRARY, "RESET_B", "CLK", "removal_rising", "rise_constraint", clock_slew, reset_slew)
+    timed = removal_edges(clock_slew, reset_slew, gap)
+    _, begin, length = timed[-1]
+    name = f"removal_{clock_slew:g}_{reset_slew:g}"
+    spice.run(write_deck(f"{name}, RESET_B {gap:.4f} ns after CLK", timed, begin + length + REMOVAL_AFTER_NS,
+                         sequential.CONSTRAINT_LOAD_PF, setting, cell), folder, name=name, timeout=900)
+    time, q = read_run(Path(folder) / "q.txt")
+    return gap, final_level(time, q, setting.levels, name)
+
+
+@pytest.fixture(scope="module")
+def removals(extracted, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("flop_removal")
+    setting, cell = extracted
+    with ThreadPoolExecutor(max_workers=workers_default()) as pool:
+        futures = {point: pool.submit(removal, *point, setting, cell, folder / f"{point[0]:g}_{point[1]:g}")
+                   for point in REMOVAL_POINTS}
+        return {point: future.result() for point, future in futures.items()}
 
 
 @pytest.mark.parametrize("row, related, table, slew, load, names", ROWS, ids=[row[0] for row in ROWS])
@@ -245,6 +317,20 @@ def test_characteriser_run_matches_a_settled_run(settled, tmp_path, case, arc, e
           f"{transition:.4f} ns")
     assert found.delay == pytest.approx(delay, rel=0.01)
     assert found.slew == pytest.approx(transition, rel=0.01)
+
+
+# The clear must hold through a clock edge at its stated removal, judged once Q has resolved
+@pytest.mark.parametrize("clock_slew, reset_slew", REMOVAL_POINTS,
+                         ids=[f"clk{clock:g}_reset{reset:g}" for clock, reset in REMOVAL_POINTS])
+def test_slow_removal_holds_the_clear(removals, clock_slew, reset_slew):
+    gap, share = removals[clock_slew, reset_slew]
+    print(f"removal at CLK {clock_slew:g} ns and RESET_B {reset_slew:g} ns: {gap:.4f} ns, Q ends "
+          f"{share:.2f} of the swing above its 0")
+    assert holds_zero(share)
+
+
+def holds_zero(share):
+    return abs(share) < END_SHARE
 
 
 # Bench parts
@@ -320,3 +406,39 @@ def test_table_without_the_point_fails():
         entry(LIBRARY, "CLK", "cell_rise", 0.1, 0.02)
     with pytest.raises(BenchError, match="0 timing groups related to GATE"):
         entry(LIBRARY, "GATE", "cell_rise", 0.05, 0.02)
+
+
+def test_removal_edges_are_the_gap_apart_at_their_middles():
+    for gap in (1.2, -0.5):
+        (clock, clock_begin, clock_ramp), (reset, reset_begin, reset_ramp) = removal_edges(0.05, 3.2, gap)
+        assert (clock, reset) == ("CLK", "RESET_B")
+        assert (reset_begin + reset_ramp / 2) - (clock_begin + clock_ramp / 2) == pytest.approx(gap)
+        assert min(clock_begin, reset_begin) >= LEAD_NS - 1e-9
+        assert reset_ramp == pytest.approx(3.2 / 0.6) and clock_ramp == pytest.approx(0.05 / 0.6)
+
+
+def test_q_holds_its_zero_only_within_the_share_either_side():
+    assert holds_zero(0.29) and holds_zero(-0.29)
+    assert not holds_zero(0.31) and not holds_zero(-0.31)
+
+
+def test_final_level_against_a_hand_calculation_and_a_q_still_moving_fails():
+    levels = kit.Levels(1.08)
+    time = numpy.arange(0.0, 10.0, 0.01)
+    zero = levels.vdd - levels.swing
+    # 0.0792 V above the 0 over a 0.36 V swing is 0.22 of it
+    assert final_level(time, numpy.full_like(time, zero + 0.0792), levels, "run") == pytest.approx(0.22)
+    assert final_level(time, numpy.full_like(time, levels.vdd), levels, "run") == pytest.approx(1.0)
+    rising = zero + 0.001 * time
+    with pytest.raises(BenchError, match="has not resolved"):
+        final_level(time, rising, levels, "run")
+    with pytest.raises(BenchError, match="no samples"):
+        final_level(time[:1], rising[:1], levels, "run")
+
+
+def test_constraint_table_without_the_point_or_group_fails():
+    assert constraint_entry(LIBRARY, "RESET_B", "CLK", "removal_rising", "rise_constraint", 0.05, 0.05) > 0
+    with pytest.raises(BenchError, match="no point at 0.05 and 0.1 ns"):
+        constraint_entry(LIBRARY, "RESET_B", "CLK", "removal_rising", "rise_constraint", 0.05, 0.1)
+    with pytest.raises(BenchError, match="0 removal_falling groups"):
+        constraint_entry(LIBRARY, "RESET_B", "CLK", "removal_falling", "rise_constraint", 0.05, 0.05)
