@@ -162,9 +162,11 @@ Every constraint and pulse width is the least gap at which the race passes. A ra
 * Where Q switches, its delay (to its last crossing of the middle of its swing) is at most 10% longer than at the far gap.
 * Where Q stands, it moves towards the other level by at most 10% of the swing more than at the far gap.
 
+A race is judged only once the cell has resolved: over the last nanosecond of the run no stage output or tail node moves by more than 5% of the swing, and every stage output ends within 30% of the swing of a 1 or a 0. The run ends 6 ns after the end of its later edge. A run that has not resolved by then runs again with 12 ns and then with 24 ns after that edge, and a gap at which the cell still has not resolved fails. Q alone does not show whether the cell has resolved: near its removal at slow_1p08V_125C, the master of pfscl_dfrq_1 stays between its levels for nanoseconds after RESET_B rises while Q stands near its 0, and the flip-flop then leaves reset. tests/test_flop_settled.py runs the nine stated removals of pfscl_dfrq_1 at slow_1p08V_125C for 30 ns after RESET_B and checks that Q stands still at its 0.
+
 The far gap lies 3 ns past the top of the bracket. This is a push-out definition: the value is taken where clock-to-Q (or D to Q in the latch) grows by 10% or the value is lost, whichever comes first. Sign-off's arcs check stores the value at the stated gap plus its margin and expects the cell to be disturbed 30% of the value, or 10% of the library's largest delay, short of it. A gap that pushes the delay out by 10% already fails here, so both hold with room to spare.
 
-The search is a bisection of exactly 9 halvings. It first runs the far gap for the reference, then both ends of the bracket. A race that fails at the top of its bracket, or passes at its bottom, stops the characterisation with a message that names the cell, corner, race and slews, because its answer lies outside. The value written is the passing end of the last interval, so it lies at most one step above the limit.
+The search is a bisection of exactly 9 halvings. It first runs the far gap for the reference, then both ends of the bracket. A race that fails at the top of its bracket, or passes at its bottom, stops the characterisation with a message that names the cell, corner, race and slews, because its answer lies outside. So does a far gap at which the cell has not resolved 24 ns after its later edge. The value written is the passing end of the last interval, so it lies at most one step above the limit.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +192,7 @@ Each ngspice process serves one cell, one corner and one family (an arc's output
 
 Two settings differ from the combinational runs. The deck sets ``.options gminsteps=0``, because gmin stepping fails on pfscl_bias and costs about 1.5 s of every run, and source stepping reaches the same operating point (VBN within 5 uV). The step limit is the smaller of a quarter of the quickest ramp and 20 ps, which moved clock-to-Q of pfscl_dfrq_1 by 0.1% at most against the limits of the combinational cells, at half the cost.
 
-In the views step of the commit that spaces the path edges 6 ns apart, on 8 workers and the extracted netlists, both sequential cells at both corners took 3257 transient runs and 189 min of process time: 1435 s (608 runs) for pfscl_dlhq_1 and 4323 s (985 runs) for pfscl_dfrq_1 at typ_1p20V_25C, and 1207 s (640 runs) and 4368 s (1024 runs) at slow_1p08V_125C. Four fifths of it is the constraint and pulse-width searches.
+In the views step of the commit that judges each race once the cell has resolved, on 8 workers and the extracted netlists, both sequential cells at both corners took 3317 transient runs and 128 min of process time: 771 s (608 runs) for pfscl_dlhq_1 and 2926 s (988 runs) for pfscl_dfrq_1 at typ_1p20V_25C, and 792 s (658 runs) and 3220 s (1063 runs) at slow_1p08V_125C. Four fifths of it is the constraint and pulse-width searches.
 
 The pin capacitance of each input comes from a rise and a fall at the quickest slew and least load, from a settled state (the latch open, the flip-flop out of reset with CLK at 0, or, for RESET_B, cleared).
 

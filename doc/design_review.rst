@@ -182,6 +182,10 @@ Findings in the Liberty files
      - Flip-flop runs at slow_1p08V_125C began 2 ns after their path edges, before Q and the recovery of RESET_B had settled, so tables erred by up to 22%.
      - Path edges 6 ns apart, and a run that still moves is refused.
      - tests/test_flop_settled.py
+   * - 24
+     - Races were judged 4 ns after their last edge, while the flip-flop's master could still be undecided, so four removals at slow_1p08V_125C were short.
+     - Judged once every stage output is a level and still.
+     - tests/test_flop_settled.py
 
 Cases of the second review
 --------------------------

@@ -118,9 +118,9 @@ figure                     pfscl_dlhq_1, typ    pfscl_dlhq_1, slow  pfscl_dfrq_1
 clock to Q, rise / fall    0.853 / 1.162 ns     1.305 / 1.818 ns    1.152 / 1.457 ns     1.783 / 2.311 ns
 D to Q, rise / fall        0.500 / 0.631 ns     0.738 / 0.981 ns
 RESET_B to Q                                                        1.866 ns             2.907 ns
-setup, D rise / fall       0.444 / 0.333 ns     0.666 / 0.545 ns    0.202 / 1.181 ns     0.383 / 1.796 ns
+setup, D rise / fall       0.444 / 0.333 ns     0.656 / 0.545 ns    0.202 / 1.181 ns     0.383 / 1.796 ns
 hold, D rise / fall        0.172 / 0.111 ns     0.283 / 0.192 ns    0.636 / 0.010 ns     1.060 / 0.091 ns
-recovery / removal                                                  0.636 / 0.747 ns     1.150 / 1.181 ns
+recovery / removal                                                  0.636 / 0.747 ns     1.150 / 1.211 ns
 static power               48.9 uW              24.9 uW             98.0 uW              49.9 uW
 area                       154.2 um2                                321.1 um2
 =========================  ===================  ==================  ===================  ==================

@@ -104,6 +104,7 @@ def test_push_out_and_glitch_limits_are_each_just_passed():
     assert sequential.passes(sequential.Outcome(True, limit * 0.999, 0.9), reference, switching)
     assert not sequential.passes(sequential.Outcome(True, limit * 1.001, 0.0), reference, switching)
     assert not sequential.passes(sequential.Outcome(False, 0.4, 0.0), reference, switching)
+    assert not sequential.passes(sequential.Outcome(True, 0.4, 0.0, resolved=False), reference, switching)
     glitch = 0.02 + sequential.GLITCH_SHARE
     assert sequential.passes(sequential.Outcome(True, float("inf"), glitch - 1e-4), reference, standing)
     assert not sequential.passes(sequential.Outcome(True, float("inf"), glitch + 1e-4), reference, standing)
@@ -204,6 +205,127 @@ def test_measured_edges_begin_once_every_path_edge_has_had_its_spacing():
         measured = [(middle, slew) for pin in trial.edges for middle, slew in trial.edges[pin]
                     if middle > path_times[-1]]
         assert min(middle - sequential.ramp(slew) / 2 for middle, slew in measured) >= trial.ready - 1e-9
+
+
+# Resolved end of a race
+
+LEVELS = kit.Levels(1.08)
+
+
+def end_waves(cell, shares=None, moves=None, end_ns=20.0):
+    """Made-up runs that end at end_ns: each stage output stands at its share of the swing above the 0 (a 1 unless
+    given), each tail at 0.4 V, and each net in moves ramps by its share of the swing over the last STILL_NS."""
+    shares, moves = shares or {}, moves or {}
+    time = numpy.linspace(0.0, end_ns, 2001)
+    ramped = numpy.clip(time - (end_ns - sequential.STILL_NS), 0.0, sequential.STILL_NS) / sequential.STILL_NS
+    outputs = sequential.stage_outputs(cell)
+    waves = {"time": time * 1e-9}
+    for net in sequential.held_nets(cell):
+        level = LEVELS.vdd - LEVELS.swing * (1 - shares.get(net, 1.0)) if net in outputs else 0.4
+        waves[sequential.probe(cell, net).lower()] = level - moves.get(net, 0.0) * LEVELS.swing * ramped
+    return waves
+
+
+def test_stage_outputs_are_the_nets_of_the_loads():
+    assert sequential.stage_outputs(flop()) == ["CN", "CP", "MN", "M_3", "Q", "QN_4", "R", "RB_2"]
+    bare = SimpleNamespace(name="bare", inputs=("A",), outputs=("X",), devices=[tail("one", "S_1")])
+    with pytest.raises(sequential.SequentialError, match="bare has no device with the role of a load"):
+        sequential.stage_outputs(bare)
+
+
+def test_undecided_share_against_a_hand_calculation():
+    # 0.2 of the swing below a 1, and 0.1 of it above a 0 (0.9 of the swing below the 1)
+    waves = end_waves(flop(), {"MN": 0.8, "Q": 0.1})
+    found = sequential.undecided(waves, flop(), ["MN", "Q", "CN"], LEVELS)
+    assert found["MN"] == pytest.approx(0.2) and found["Q"] == pytest.approx(0.1) and found["CN"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("share, settled", [(1 - sequential.END_SHARE * 0.98, True),
+                                            (1 - sequential.END_SHARE * 1.02, False),
+                                            (sequential.END_SHARE * 0.98, True),
+                                            (sequential.END_SHARE * 1.02, False)])
+def test_stage_output_just_inside_and_just_past_a_level(share, settled):
+    print(f"MN ends {share:.3f} of the swing above the 0")
+    assert sequential.resolved(end_waves(flop(), {"MN": share}), flop(), LEVELS) is settled
+
+
+@pytest.mark.parametrize("net", ["M_3", "S_4"])
+@pytest.mark.parametrize("share, settled", [(sequential.STILL_SHARE * 0.98, True),
+                                            (sequential.STILL_SHARE * 1.02, False)])
+def test_net_that_moves_just_inside_and_just_past_the_still_limit_at_the_end(net, share, settled):
+    assert sequential.resolved(end_waves(flop(), moves={net: share}), flop(), LEVELS) is settled
+
+
+@pytest.mark.parametrize("shares", [{"MN": 0.5, "Q": 0.9}, {"MN": 0.9, "Q": 0.5}])
+def test_one_undecided_output_among_decided_ones_in_either_order(shares):
+    assert not sequential.resolved(end_waves(flop(), shares), flop(), LEVELS)
+
+
+def test_resolution_of_a_run_without_a_stage_output_fails():
+    waves = end_waves(flop())
+    del waves["v(xdut.m_3)"]
+    with pytest.raises(sequential.SequentialError, match="no vector v\\(xdut.m_3\\)"):
+        sequential.resolved(waves, flop(), LEVELS)
+    waves = end_waves(flop())
+    waves["v(xdut.mn)"] = waves["v(xdut.mn)"][:0]
+    with pytest.raises(sequential.SequentialError, match="no vector v\\(xdut.mn\\)"):
+        sequential.undecided(waves, flop(), ["MN"], LEVELS)
+
+
+def test_race_run_ends_its_time_after_the_later_edge():
+    race = sequential.Race("removal", (("RESET_B", 0), ("CLK", 0), ("D", 1)), (), "CLK", "RESET_B", 0, False)
+    trial, (first, second) = sequential.race_trial(race, 0.5, (3.2, 0.05), -3.0, post=6.0)
+    # CLK's ramp of 3.2 / 0.6 ns ends after RESET_B's, which begins 0.5 ns after CLK's middle
+    assert second - first == pytest.approx(0.5)
+    assert trial.stop == pytest.approx(first + 3.2 / 0.6 / 2 + 6.0)
+    trial, (first, second) = sequential.race_trial(race, 3.0, (3.2, 0.05), -3.0, post=6.0)
+    assert trial.stop == pytest.approx(second + 0.05 / 0.6 / 2 + 6.0)
+
+
+def race_runner(monkeypatch, unresolved_runs, shares=None):
+    """A runner whose first unresolved_runs runs end with MN between the levels and Q at its 0, then at the shares given."""
+    runner = object.__new__(sequential.Runner)
+    runner.cell, runner.levels = flop(), LEVELS
+    stops = []
+
+    def run(trial, step):
+        stops.append(trial.stop)
+        if len(stops) <= unresolved_runs:
+            return end_waves(flop(), {"MN": 0.5, "Q": 0.0}, end_ns=trial.stop)
+        return end_waves(flop(), shares, end_ns=trial.stop)
+
+    monkeypatch.setattr(runner, "run", run)
+    return runner, stops
+
+
+def test_race_runs_longer_until_the_cell_has_resolved(monkeypatch):
+    race = sequential.Race("removal", (("RESET_B", 0), ("CLK", 0), ("D", 1)), (), "CLK", "RESET_B", 0, False)
+    runner, stops = race_runner(monkeypatch, 2, {"Q": 0.0})
+    found = runner.race(race, 1.0, (0.05, 0.05), -2.6)
+    assert found.resolved and found.ends
+    # three runs, the time after the later edge doubled each time
+    later = stops[0] - sequential.POST_NS
+    assert [stop - later for stop in stops] == pytest.approx([sequential.POST_NS * stretch
+                                                            for stretch in sequential.POST_STRETCHES])
+
+
+def test_race_that_never_resolves_fails_and_ends_after_the_last_stretch(monkeypatch):
+    race = sequential.Race("removal", (("RESET_B", 0), ("CLK", 0), ("D", 1)), (), "CLK", "RESET_B", 0, False)
+    runner, stops = race_runner(monkeypatch, 99)
+    found = runner.race(race, 1.0, (0.05, 0.05), -2.6)
+    assert len(stops) == len(sequential.POST_STRETCHES) and not found.resolved
+    # Q stands at its 0 to the end, yet an unresolved run fails
+    assert found.ends
+    assert not sequential.passes(found, sequential.Outcome(True, float("inf"), 0.0), race)
+
+
+def test_search_whose_far_gap_never_resolves_is_refused(monkeypatch):
+    race = sequential.Race("removal", (("RESET_B", 0), ("CLK", 0), ("D", 1)), (), "CLK", "RESET_B", 0, False)
+    runner, stops = race_runner(monkeypatch, 99)
+    runner.setting = SimpleNamespace(corner=SimpleNamespace(name="typ_1p20V_25C"))
+    with pytest.raises(sequential.SequentialError, match="has not resolved 24 ns after the far gap"):
+        runner.search(race, "gap", (0.05, 0.05))
+    assert len(stops) == len(sequential.POST_STRETCHES)
 
 
 # Fixture and plans

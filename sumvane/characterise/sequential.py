@@ -54,10 +54,15 @@ FAR_NS = 3.0
 # Run lengths of a delay point, tried in turn while the output still moves at the end
 STRETCHES = (1, 2, 4)
 
-# Time after the last race edge: the constraint runs judge only where the output ends.
-# Clock-to-Q of pfscl_dfrq_1 falling at slow_1p08V_125C is about 2.3 ns, so 2.5 ns
-# left Q short of its 0 even at the far gap.
-POST_NS = 4.0
+# A race is judged only once the cell has resolved: over the last STILL_NS of the run
+# no stage output or tail node moves by more than STILL_SHARE of the swing, and every
+# stage output ends within END_SHARE of the swing from a 1 or a 0. A run that has not
+# resolved POST_NS after the end of its last edge runs again with that time doubled,
+# up to the last of POST_STRETCHES, and a gap at which the cell still has not resolved
+# fails. Near its removal at slow_1p08V_125C, pfscl_dfrq_1 holds its master between the
+# levels for nanoseconds after RESET_B rises, with Q near its 0, and then leaves reset.
+POST_NS = 6.0
+POST_STRETCHES = (1, 2, 4)
 
 # Step limit of every run. Against the step limits of the combinational cells
 # (down to 5.4 ps), clock-to-Q of pfscl_dfrq_1 moved by 0.1% at most at three
@@ -333,14 +338,17 @@ def run_step(slews):
     return min(min(ramp(slew) for slew in slews) / STEPS_PER_RAMP, STEP_NS)
 
 
-def race_trial(race, gap, slews, earliest, load=CONSTRAINT_LOAD_PF):
-    """The trial of a race at a gap; slews of the first and second edge. earliest is the least gap of the search."""
+def race_trial(race, gap, slews, earliest, load=CONSTRAINT_LOAD_PF, post=POST_NS):
+    """The trial of a race at a gap; slews of the first and second edge. earliest is the least gap of the search.
+
+    The run ends post ns after the later edge has ended.
+    """
     start, edges, settled = preamble(race.start, race.path)
     first = settled + max(ramp(slews[0]), ramp(slews[1])) / 2 + max(0.0, -earliest)
     second = first + gap
     edges.setdefault(race.first, []).append((first, slews[0]))
     edges.setdefault(race.second, []).append((second, slews[1]))
-    stop = max(first, second) + max(ramp(slew) for slew in slews) / 2 + POST_NS
+    stop = max(first + ramp(slews[0]) / 2, second + ramp(slews[1]) / 2) + post
     return Trial(start, edges, stop, load, settled), (first, second)
 
 
@@ -360,9 +368,10 @@ class Outcome:
     ends: bool
     delay: float
     glitch: float
+    resolved: bool = True
 
 
-def outcome(time, values, race, times, levels):
+def outcome(time, values, race, times, levels, resolved=True):
     """Whether the output ends at its level, its delay from the timed edge, and its largest move away."""
     low, high = levels.high_zero, levels.low_one
     away = (high - values) / (high - low) if race.target else (values - low) / (high - low)
@@ -377,12 +386,12 @@ def outcome(time, values, race, times, levels):
             delay = towards[-1] - times[race.timed]
     window = time >= min(times)
     glitch = float(away[window].max()) if window.any() else 0.0
-    return Outcome(ends, delay, glitch)
+    return Outcome(ends, delay, glitch, resolved)
 
 
 def passes(found, reference, race):
     """The definition of every constraint and pulse width: see the characterisation guide."""
-    if not found.ends:
+    if not found.resolved or not found.ends:
         return False
     if race.switches:
         return found.delay <= (1 + PUSH_OUT_SHARE) * reference.delay
@@ -442,6 +451,16 @@ def held_nets(cell):
     return nets
 
 
+def stage_outputs(cell):
+    """Nets of the cell that a load holds: the two outputs of every stage."""
+    nets = sorted({device.drain for device in getattr(cell, "devices", ())
+                   if getattr(device, "role", "") in ("input_load", "output_load")})
+    if not nets:
+        raise SequentialError(f"{cell.name} has no device with the role of a load, so whether it has resolved "
+                              "cannot be judged")
+    return nets
+
+
 def probe(cell, net):
     """The vector of a net: a port by its name, an inner net inside the cell under test."""
     if net in cell.inputs or net in cell.outputs:
@@ -475,6 +494,26 @@ def still(waves, cell, nets, ready_ns, swing):
                               f"{swing * 1e3:.0f} mV swing, so the cell has not settled {PREAMBLE_NS:g} ns after "
                               "its path")
     return moved
+
+
+def undecided(waves, cell, nets, levels):
+    """How far each net ends from the nearer of a 1 and a 0, as a share of the swing."""
+    found = {}
+    for net in nets:
+        name = probe(cell, net).lower()
+        if name not in waves or not len(waves[name]):
+            raise SequentialError(f"the run holds no vector {name}, so whether {net} has resolved cannot be judged")
+        value = float(waves[name][-1])
+        found[net] = min(abs(value - levels.vdd), abs(value - (levels.vdd - levels.swing))) / levels.swing
+    return found
+
+
+def resolved(waves, cell, levels):
+    """Whether the cell has resolved at the end of a run: it stands still, and every stage output is a 1 or a 0."""
+    end = float(waves["time"][-1]) * 1e9
+    _, moved = worst(movement(waves, cell, held_nets(cell), end))
+    _, away = worst(undecided(waves, cell, stage_outputs(cell), levels))
+    return moved <= STILL_SHARE * levels.swing and away < END_SHARE
 
 
 # Runs
@@ -516,16 +555,24 @@ class Runner:
         return waves
 
     def race(self, race, gap, slews, earliest):
-        trial, times = race_trial(race, gap, slews, earliest)
-        waves = self.run(trial, run_step(slews))
+        """The outcome of a race at a gap, from the first run at which the cell has resolved."""
+        for stretch in POST_STRETCHES:
+            trial, times = race_trial(race, gap, slews, earliest, post=stretch * POST_NS)
+            waves = self.run(trial, run_step(slews))
+            settled = resolved(waves, self.cell, self.levels)
+            if settled:
+                break
         output = self.cell.outputs[0]
-        return outcome(waves["time"] * 1e9, waves[f"v({output})".lower()], race, times, self.levels)
+        return outcome(waves["time"] * 1e9, waves[f"v({output})".lower()], race, times, self.levels, settled)
 
     def search(self, race, kind, slews):
         """The least gap of a race at which the cell passes."""
         low, high = bracket(kind, slews)
         where = f"{self.cell.name} at {self.setting.corner.name}, {race.name} at slews {slews[0]:g} and {slews[1]:g} ns"
         reference = self.race(race, high + FAR_NS, slews, low)
+        if not reference.resolved:
+            raise SequentialError(f"{where}: the cell has not resolved {POST_STRETCHES[-1] * POST_NS:g} ns after "
+                                  f"the far gap {high + FAR_NS:.4g} ns")
         if not reference.ends:
             raise SequentialError(f"{where}: the output does not end at {race.target} even at the far gap "
                                   f"{high + FAR_NS:.4g} ns")
