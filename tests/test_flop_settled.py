@@ -209,12 +209,16 @@ def entry(path, related, table, slew, load):
               if timing.attributes.get("related_pin") == related]
     if len(groups) != 1:
         raise BenchError(f"{path}: Q of {CELL} has {len(groups)} timing groups related to {related}, not one")
-    found = groups[0].one(table)
-    slews = [float(item) for item in found.attributes["index_1"][0].split(",")]
-    loads = [float(item) for item in found.attributes["index_2"][0].split(",")]
-    if slew not in slews or load not in loads:
-        raise BenchError(f"{path}: {table} of {related} has no point at {slew} ns and {load} pF")
-    return liberty.values(found)[slews.index(slew)][loads.index(load)]
+    return point(groups[0].one(table), slew, load, f"{path}: {table} of {related} has no point at {slew} ns and {load} pF")
+
+
+def point(found, first, second, missing):
+    """The entry of a table at a value of its first and of its second index; missing is the refusal's text."""
+    ones = [float(item) for item in found.attributes["index_1"][0].split(",")]
+    twos = [float(item) for item in found.attributes["index_2"][0].split(",")]
+    if first not in ones or second not in twos:
+        raise BenchError(missing)
+    return liberty.values(found)[ones.index(first)][twos.index(second)]
 
 
 def constraint_entry(path, pin, related, kind, table, related_slew, slew):
@@ -224,12 +228,8 @@ def constraint_entry(path, pin, related, kind, table, related_slew, slew):
               if timing.attributes.get("related_pin") == related and timing.attributes.get("timing_type") == kind]
     if len(groups) != 1:
         raise BenchError(f"{path}: {pin} of {CELL} has {len(groups)} {kind} groups related to {related}, not one")
-    found = groups[0].one(table)
-    related_slews = [float(item) for item in found.attributes["index_1"][0].split(",")]
-    slews = [float(item) for item in found.attributes["index_2"][0].split(",")]
-    if related_slew not in related_slews or slew not in slews:
-        raise BenchError(f"{path}: {table} of {pin} has no point at {related_slew} and {slew} ns")
-    return liberty.values(found)[related_slews.index(related_slew)][slews.index(slew)]
+    return point(groups[0].one(table), related_slew, slew,
+                 f"{path}: {table} of {pin} has no point at {related_slew} and {slew} ns")
 
 
 def slowest(results, names):
