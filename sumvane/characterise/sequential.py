@@ -476,12 +476,17 @@ def movement(waves, cell, nets, ready_ns):
         raise SequentialError(f"the run holds no sample between {ready_ns - STILL_NS:g} and {ready_ns:g} ns")
     found = {}
     for net in nets:
-        name = probe(cell, net).lower()
-        if name not in waves:
-            raise SequentialError(f"the run holds no vector {name}, so the settling of {net} cannot be judged")
-        values = waves[name][window]
+        values = vector(waves, cell, net)[window]
         found[net] = float(values.max() - values.min())
     return found
+
+
+def vector(waves, cell, net):
+    """The wave of a net in a run, refused where the run lacks it."""
+    name = probe(cell, net).lower()
+    if name not in waves or not len(waves[name]):
+        raise SequentialError(f"the run holds no vector {name}, so the settling of {net} cannot be judged")
+    return waves[name]
 
 
 def still(waves, cell, nets, ready_ns, swing):
@@ -500,10 +505,7 @@ def undecided(waves, cell, nets, levels):
     """How far each net ends from the nearer of a 1 and a 0, as a share of the swing."""
     found = {}
     for net in nets:
-        name = probe(cell, net).lower()
-        if name not in waves or not len(waves[name]):
-            raise SequentialError(f"the run holds no vector {name}, so whether {net} has resolved cannot be judged")
-        value = float(waves[name][-1])
+        value = float(vector(waves, cell, net)[-1])
         found[net] = min(abs(value - levels.vdd), abs(value - (levels.vdd - levels.swing))) / levels.swing
     return found
 
