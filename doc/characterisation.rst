@@ -121,9 +121,11 @@ The clock pins (GATE, CLK) state ``clock : true``. The delay tables are the 5 by
 Races
 ~~~~~
 
-A run starts from input levels that leave the cell in one state at the operating point (the latch open, or the flip-flop cleared with CLK at 0), then takes a path of edges at the quickest slew, 6 ns apart, to the state before the race. The race, or the measured edge of a delay table, begins no earlier than 6 ns after the last path edge. The race is two edges whose order matters. The gap is the time from the first edge's 50% point to the second's, which is the time reference of sign-off's arcs check.
+A run starts from input levels that leave the cell in one state at the operating point (the latch open, or the flip-flop cleared with CLK at 0), then takes a path of edges at the quickest slew, 6 ns apart, to the state before the race. Each ngspice process runs a path once. The path counts only once it has settled: over its last nanosecond no stage output or tail node of the cell may move by more than 5% of the swing, and a path that does is refused with the net and the movement.
 
-Every run must start from a settled cell. Over the last nanosecond before its first measured edge, no stage output or tail node of the cell may move by more than 5% of the swing, and a run that does is refused with the net and the movement. At slow_1p08V_125C the largest movement on the flip-flop's paths is 11.4 mV of its 360 mV swing (QN_4 after RESET_B and CLK rise). The common sources of the clock pairs (the ST and SS nodes of each latch stage) are not judged, because a clock switch that is off leaves its node floating, and leakage then moves it for over 100 ns at slow_1p08V_125C. A flip-flop that has been idle longer therefore differs a little from its tables. With 12 ns in place of 6 ns between the path edges, the delays and slews of pfscl_dfrq_1 at slow_1p08V_125C moved by 0.2% at most at the nine points of tests/test_flop_settled.py, and by 1.0% at most at twelve points of its delay families in a run made outside CI while the spacing was chosen. In that run 24 ns lengthened clock-to-Q rise at 3.2 ns and 20 fF by 2.6%.
+Every measured run, each race and each point of a delay table, then starts from the cell at rest in the state that its path left. Its operating point is solved with every stage output pinned through 0.01 S to the voltage at which the path left it, so that every other node takes its DC value. The common sources of the clock pairs (the ST and SS nodes of each latch stage) are among them. After a path they settle far more slowly than the rest of the cell, because a clock switch that is off leaves its node to the hold switch and to leakage. The pins fade out between 0.5 and 1.5 ns, and the measured edges begin at 3.5 ns, once no stage output, tail node or common source has moved by more than 5% of the swing over the last nanosecond. The race is two edges whose order matters. The gap is the time from the first edge's 50% point to the second's, which is the time reference of sign-off's arcs check.
+
+The hold switch of every latch stage (Latch and flip-flop, The latch stage) keeps a cell that is clocked soon after its last edge close to one at rest. tests/test_clock_idle.py clocks pfscl_dfrq_1 (CLK to Q rising) and pfscl_dlhq_1 (GATE to Q falling) 6 ns and 2 us after the last edge of D, at 0.05 ns and 1 fF at both corners. After 6 ns the delays are at most 1.5% shorter than after 2 us and the transitions at most 1.1% shorter, and the tables agree with the runs after 2 us within 0.6%. Against the tables, the runs after 6 ns are up to 2.1% quicker in delay and 1.4% in transition, which a hold margin must cover. The test fails where the two runs differ by more than 5%.
 
 .. list-table::
    :header-rows: 1
@@ -192,9 +194,9 @@ Each ngspice process serves one cell, one corner and one family (an arc's output
 
 Two settings differ from the combinational runs. The deck sets ``.options gminsteps=0``, because gmin stepping fails on pfscl_bias and costs about 1.5 s of every run, and source stepping reaches the same operating point (VBN within 5 uV). The step limit is the smaller of a quarter of the quickest ramp and 20 ps, which moved clock-to-Q of pfscl_dfrq_1 by 0.1% at most against the limits of the combinational cells, at half the cost.
 
-In the views step of the commit that judges each race once the cell has resolved, on 8 workers and the extracted netlists, both sequential cells at both corners took 3317 transient runs and 128 min of process time: 771 s (608 runs) for pfscl_dlhq_1 and 2926 s (988 runs) for pfscl_dfrq_1 at typ_1p20V_25C, and 792 s (658 runs) and 3220 s (1063 runs) at slow_1p08V_125C. Four fifths of it is the constraint and pulse-width searches.
+In the views step of the commit that starts every run from rest, on 8 workers and the extracted netlists, both sequential cells at both corners took 3435 transient runs and 56 min of process time: 476 s (621 runs) for pfscl_dlhq_1 and 1157 s (999 runs) for pfscl_dfrq_1 at typ_1p20V_25C, and 442 s (650 runs) and 1295 s (1165 runs) at slow_1p08V_125C. The constraint and pulse-width searches take 85% of it. A measured run no longer holds its path, which each process runs once, so the runs are shorter than when every run began with its path.
 
-The pin capacitance of each input comes from a rise and a fall at the quickest slew and least load, from a settled state (the latch open, the flip-flop out of reset with CLK at 0, or, for RESET_B, cleared).
+The pin capacitance of each input comes from a rise and a fall at the quickest slew and least load, from rest in a state set at the operating point (the latch open, the flip-flop out of reset with CLK at 0, or, for RESET_B, cleared).
 
 Verilog
 ~~~~~~~

@@ -98,6 +98,9 @@ pfscl_dlhq_1 and pfscl_dfrq_1 add two Magic runs (2.4 s and 2.6 s), two extracti
    * - ``python -m sumvane all`` on 8 workers, extracted netlists, the commit that judges each race once the cell has resolved
      - every cell at both corners, 3817 transient runs in 76 processes; the two sequential cells took 3317 of the runs and 128 min of process time (pfscl_dlhq_1 26 min, pfscl_dfrq_1 102 min), pfscl_buf_1 and pfscl_xor2_1 19 min for the same 500 points as before
      - 1239 s
+   * - ``python -m sumvane all`` on 8 workers, extracted netlists, the commit that starts every run from rest
+     - every cell at both corners, 3935 transient runs in 76 processes; the two sequential cells took 3435 of the runs and 56 min of process time (pfscl_dlhq_1 15 min, pfscl_dfrq_1 41 min), pfscl_buf_1 and pfscl_xor2_1 12 min for the same 500 points
+     - 600 s
    * - ``signoff run signoff/core.toml --only faults`` on 2 cores (``taskset -c 0,1``), the same build
      - the nine planted faults together, with the clean logic run that the two topology faults are judged against (156 s); latch_feedback 33 s and reset_tied 80 s (patch, redraw and logic of the copy), each command fault 1 to 2 s, timed from the first to the last file that each wrote, with the others running beside it
      - 333 s
@@ -105,7 +108,7 @@ pfscl_dlhq_1 and pfscl_dfrq_1 add two Magic runs (2.4 s and 2.6 s), two extracti
      - arcs 290 s, logic 164 s, spec 454 s (with the margin_latch bench), the nine planted faults 319 s
      - about 21 min
 
-The process time of the sequential cells on the extracted netlists is about 1.7 times that on the schematics (168 against 98 min), and 6 ns between the path edges raised it to 189 min, so their characterisation alone is expected to take about 95 minutes on 2 cores, more than the whole CI budget. Judging each race once the cell has resolved raised the sequential cells' process time from 5.4 to 6.7 times that of pfscl_buf_1 and pfscl_xor2_1 in the same run, whose points did not change, so on the machine of the 189 min run they would take about 230 min, about 115 minutes on 2 cores. These estimates were not measured on 2 cores. The core stage therefore does not fit in 60 minutes on 2 cores with the latch and the flip-flop, and this stands in the pending list (``ci:budget_core``) with these figures until the constraint searches are made cheaper, for example by narrower brackets taken from the neighbouring table entry, or by moving the constraint tables out of CI and re-simulating fixed points there.
+The process time of the sequential cells on the extracted netlists is about 1.7 times that on the schematics (168 against 98 min), and 6 ns between the path edges raised it to 189 min, so their characterisation alone is expected to take about 95 minutes on 2 cores, more than the whole CI budget. Judging each race once the cell has resolved raised the sequential cells' process time from 5.4 to 6.7 times that of pfscl_buf_1 and pfscl_xor2_1 in the same run, whose points did not change, and starting every run from rest, with each path run once per process, lowered it to 4.8 times. On the machine of the 189 min run they would therefore take about 170 min, about 85 minutes on 2 cores. These estimates were not measured on 2 cores. The core stage therefore does not fit in 60 minutes on 2 cores with the latch and the flip-flop, and this stands in the pending list (``ci:budget_core``) with these figures until the constraint searches are made cheaper, for example by narrower brackets taken from the neighbouring table entry, or by moving the constraint tables out of CI and re-simulating fixed points there.
 
 Steps not built yet
 -------------------

@@ -186,6 +186,10 @@ Findings in the Liberty files
      - Races were judged 4 ns after their last edge, while the flip-flop's master could still be undecided, so four removals at slow_1p08V_125C were short.
      - Judged once every stage output is a level and still.
      - tests/test_flop_settled.py
+   * - 25
+     - After 100 ns or more with the clock at 0, clock-to-Q was up to 11% longer than the tables, because leakage pulled the tracking pair's common source down.
+     - A hold switch on that node, and every run from rest.
+     - tests/test_clock_idle.py
 
 Cases of the second review
 --------------------------

@@ -34,6 +34,15 @@ node is low keeps the other high once the current is steered to them. The clock 
 steering level and the tracking and storage switches are the second. Finding 4 of the design
 review showed that a third level loses its levels at slow_1p08V_125C, so no cell here has one.
 
+A hold switch, also at the second level, runs from Y to the tracking pair's common source ST, with
+its gate on the clock that closes the latch. While the latch is closed with its input and YN both
+at 0, no other switch on ST has its gate at 1, and finding 25 of the design review showed that
+leakage through the clock switch that is off then pulls ST down for hundreds of nanoseconds, so
+that the next opening takes up to 11% longer than one soon after the last edge. The hold switch
+keeps ST about a threshold below its gate while the latch is closed. While the latch is open its
+gate is at 0 and it is all but off, so it leaves the levels of Y alone. The storage pair's common
+source SS needs no such switch, because one of its two gates, Y or YN, is always at 1.
+
 Every clock input is single-ended, as every PFSCL signal is. The cell makes the complement of GATE
 or CLK in a fundamental stage of its own, whose two outputs drive the two sides of each clock pair,
 so that both sides cross at the same time.
@@ -69,7 +78,9 @@ Sizes
 
 The stages take the fundamental stage's sizes from the design procedure. In the latch stages the
 clock pair is STACK_SCALE times W_N, as the series pair of the XOR's second stage is, the input,
-storage and clear switches are W_N, and the centre switch is the fundamental stage's.
+storage and clear switches are W_N, and the centre switch is the fundamental stage's. The hold
+switch is 0.15 um wide, the kit's least width, and 0.5 um long, so that it adds only 0.075 um2 of
+gate to the clock that closes the latch.
 
 Storage nodes
 -------------
@@ -91,19 +102,19 @@ sets at that corner (20.25 uA, design report).
 =====================================  ==========================  ================
 storage nodes                          least C_node of Q and YN    estimate
 =====================================  ==========================  ================
-as built, capacitor channel on S       8.64 fF                     2.74 fC
-no capacitor                           4.37 fF                     1.89 fC
-capacitor channel on VSS               16.8 fF                     4.37 fC
+as built, capacitor channel on S       8.91 fF                     2.79 fC
+no capacitor                           4.68 fF                     1.95 fC
+capacitor channel on VSS               17.1 fF                     4.44 fC
 =====================================  ==========================  ================
 
-The capacitor as built is therefore expected to raise the critical charge from about 1.9 fC to
-about 2.7 fC. With its channel on VSS the same capacitor adds 12.4 fF, 80% of the oxide
+The capacitor as built is therefore expected to raise the critical charge from about 2.0 fC to
+about 2.8 fC. With its channel on VSS the same capacitor adds 12.4 fF, 80% of the oxide
 capacitance of 1 um2 (15.4 fF for the 2.24 nm oxide of the kit's model), as expected in inversion,
-while on the tail node it adds only about 4.3 fF because the tail node moves with the strike. The channel on VSS costs a VSS column beside
+while on the tail node it adds only about 4.2 fF because the tail node moves with the strike. The channel on VSS costs a VSS column beside
 each capacitor inside the tail and more delay, which the hardening study weighs.
 
 The estimate is a lower bound that the simulated critical charge has so far exceeded: finding 7 measured 3.1 fC on a 20 uA latch where the estimate without
-a capacitor gives 1.9 fC. The critical-charge bench and the hardening study will measure the
+a capacitor gives 2.0 fC. The critical-charge bench and the hardening study will measure the
 capacitor, its channel on VSS, a larger storage tail and interlocked storage, and replace this
 first value by the best of them.
 
@@ -115,17 +126,17 @@ The table below gives figures of the Liberty files (lib/sumvane_pfscl_CORNER.lib
 =========================  ===================  ==================  ===================  ==================
 figure                     pfscl_dlhq_1, typ    pfscl_dlhq_1, slow  pfscl_dfrq_1, typ    pfscl_dfrq_1, slow
 =========================  ===================  ==================  ===================  ==================
-clock to Q, rise / fall    0.853 / 1.162 ns     1.305 / 1.818 ns    1.152 / 1.457 ns     1.783 / 2.311 ns
-D to Q, rise / fall        0.500 / 0.631 ns     0.738 / 0.981 ns
-RESET_B to Q                                                        1.866 ns             2.907 ns
-setup, D rise / fall       0.444 / 0.333 ns     0.656 / 0.545 ns    0.202 / 1.181 ns     0.383 / 1.796 ns
-hold, D rise / fall        0.172 / 0.111 ns     0.283 / 0.192 ns    0.636 / 0.010 ns     1.060 / 0.091 ns
-recovery / removal                                                  0.636 / 0.747 ns     1.150 / 1.211 ns
+clock to Q, rise / fall    0.956 / 1.124 ns     1.469 / 1.720 ns    1.270 / 1.655 ns     1.967 / 2.659 ns
+D to Q, rise / fall        0.494 / 0.633 ns     0.733 / 0.980 ns
+RESET_B to Q                                                        1.829 ns             2.801 ns
+setup, D rise / fall       0.272 / 0.505 ns     0.383 / 0.817 ns    0.353 / 1.766 ns     0.646 / 2.493 ns
+hold, D rise / fall        0.151 / 0.111 ns     0.272 / 0.161 ns    0.676 / 0.081 ns     1.160 / 0.202 ns
+recovery / removal                                                  -0.172 / 0.858 ns    -0.202 / 1.393 ns
 static power               48.9 uW              24.9 uW             98.0 uW              49.9 uW
-area                       154.2 um2                                321.1 um2
+area                       159.7 um2                                332.0 um2
 =========================  ===================  ==================  ===================  ==================
 
-The kit's sg13g2_dlhq_1 covers 30.8 um2 and sg13g2_dfrbpq_1 49.0 um2, with a static power of 0.37 nW and 0.51 nW at typ_1p20V_25C. The PFSCL cells draw their tail currents whether they switch or not. Their clock-to-Q is four to eight times the delay of pfscl_buf_1 at the same point (0.18 ns at typ_1p20V_25C), through the clock stage and the latch stage, whose storage nodes carry their capacitors and most of the cell's extracted wiring (44.4 fF for pfscl_dlhq_1 and 112.8 fF for pfscl_dfrq_1, pex figure of the drawn checks), much of it Metal2 between the stages. The hold of 0.64 ns for a rising D of the flip-flop at typ_1p20V_25C comes from the clock stage, because the master stays open until the complement of CLK has fallen.
+The kit's sg13g2_dlhq_1 covers 30.8 um2 and sg13g2_dfrbpq_1 49.0 um2, with a static power of 0.37 nW and 0.51 nW at typ_1p20V_25C. The PFSCL cells draw their tail currents whether they switch or not. Their clock-to-Q is five to nine times the delay of pfscl_buf_1 at the same point (0.18 ns at typ_1p20V_25C), through the clock stage and the latch stage, whose storage nodes carry their capacitors and most of the cell's extracted wiring (47.6 fF for pfscl_dlhq_1 and 123.6 fF for pfscl_dfrq_1, pex figure of the drawn checks), much of it Metal2 between the stages. The master's YN (MN), which runs to the slave on Metal2 beside R, carries 29.7 fF in the characteriser's extracted netlist, the most of any signal net of the flip-flop, so a falling D takes longest to pass the master, and its setup is the flip-flop's longest constraint. The hold of 0.68 ns for a rising D of the flip-flop at typ_1p20V_25C comes from the clock stage, because the master stays open until the complement of CLK has fallen. A negative recovery means that RESET_B may rise up to that long after CLK at the quickest slews, and Q still takes D at that edge.
 
 Layout
 ------

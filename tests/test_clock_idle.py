@@ -11,7 +11,7 @@ from sumvane import cells, extract, kit, spice
 from sumvane.characterise import decks, liberty, sequential
 from sumvane.characterise.run import workers_default
 from sumvane.design import sizes as committed_sizes
-from test_flop_settled import BenchError, agrees, last_crossing, point, read_run
+from test_flop_settled import BenchError, agrees, corners, last_crossing, point, read_run, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -67,33 +67,11 @@ def edges(case, idle):
     return found
 
 
-def corners(level, pin, levels, timed):
-    """PWL corners (ns, V) of a pin that starts at a level and turns over at each of its edges."""
-    low, high = levels.high_zero, levels.low_one
-    points = [(0.0, high if level else low)]
-    for name, begin, length in timed:
-        if name != pin:
-            continue
-        points.append((begin, high if level else low))
-        level = 1 - level
-        points.append((begin + length, high if level else low))
-    return points
-
-
 def deck(case, idle, step, setting, cell):
     timed = edges(case, idle)
     _, begin, length = timed[-1]
-    levels = setting.levels
-    lines = decks.head(f"{case.cell}: {case.clock} after {idle:g} ns at 0, at {setting.corner.name}", setting)
-    lines.append(decks.instance(cell))
-    for pin, level in case.start:
-        pwl = " ".join(f"{time * 1e-9:.6e} {value:.6g}" for time, value in corners(level, pin, levels, timed))
-        lines.append(f"V{pin} {pin} 0 PWL({pwl})")
-    lines.append(f"CLOAD Q 0 {LOAD_PF * 1e-12:.6g}")
-    lines += [".options gminsteps=0", ".control", "set wr_singlescale",
-              f"tran {step * 1e-9:.4e} {(begin + length + AFTER_NS) * 1e-9:.6e} 0 {step * 1e-9:.4e}",
-              "wrdata q.txt v(q)", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return write_deck(f"{case.clock} after {idle:g} ns at 0", timed, begin + length + AFTER_NS, LOAD_PF, setting,
+                      cell, dict(case.start), step)
 
 
 def figures(time, q, begin, length, levels, what):
@@ -217,8 +195,8 @@ def test_path_and_the_clock_edge_after_the_idle_time():
     assert timed[-1][1] - timed[-2][1] == pytest.approx(2000.0)
     levels = kit.Levels(1.08)
     low, high = round(levels.high_zero, 4), round(levels.low_one, 4)
-    assert [round(value, 4) for _, value in corners(0, "CLK", levels, timed)] == [low, low, high, high, low, low, high]
-    assert [round(value, 4) for _, value in corners(1, "D", levels, edges(CASES[1], 6.0))] == [high, high, low]
+    assert [round(value, 4) for _, value in corners("CLK", levels, timed, 0)] == [low, low, high, high, low, low, high]
+    assert [round(value, 4) for _, value in corners("D", levels, edges(CASES[1], 6.0), 1)] == [high, high, low]
 
 
 def test_figures_of_a_made_up_edge_against_a_hand_calculation():

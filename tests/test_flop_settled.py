@@ -97,10 +97,11 @@ def edges(case):
     return found
 
 
-def corners(pin, levels, timed):
-    """PWL corners (ns, V) of a pin that starts at its START level and turns over at each of its edges."""
+def corners(pin, levels, timed, level=None):
+    """PWL corners (ns, V) of a pin that starts at a level (its START level unless given) and turns over at each of
+    its edges."""
     low, high = levels.high_zero, levels.low_one
-    level = START[pin]
+    level = START[pin] if level is None else level
     points = [(0.0, high if level else low)]
     for name, begin, length in timed:
         if name != pin:
@@ -117,17 +118,18 @@ def deck(case, setting, cell):
     return write_deck(f"{case.name} from a settled state", timed, begin + length + AFTER_NS, case.load, setting, cell)
 
 
-def write_deck(title, timed, stop, load, setting, cell):
-    """A run of the cell from START through the timed edges to stop (ns), with a load (pF) on Q."""
-    levels = setting.levels
-    lines = decks.head(f"{CELL}: {title} at {setting.corner.name}", setting)
+def write_deck(title, timed, stop, load, setting, cell, start=None, step=STEP_NS):
+    """A run of the cell from its start levels (START unless given) through the timed edges to stop (ns), with a
+    load (pF) on Q and a step limit (ns)."""
+    levels, start = setting.levels, start or START
+    lines = decks.head(f"{cell.name}: {title} at {setting.corner.name}", setting)
     lines.append(decks.instance(cell))
     for pin in cell.inputs:
-        pwl = " ".join(f"{time * 1e-9:.6e} {value:.6g}" for time, value in corners(pin, levels, timed))
+        pwl = " ".join(f"{time * 1e-9:.6e} {value:.6g}" for time, value in corners(pin, levels, timed, start[pin]))
         lines.append(f"V{pin} {pin} 0 PWL({pwl})")
     lines.append(f"CLOAD Q 0 {load * 1e-12:.6g}")
     lines += [".options gminsteps=0", ".control", "set wr_singlescale",
-              f"tran {STEP_NS * 1e-9:.4e} {stop * 1e-9:.6e} 0 {STEP_NS * 1e-9:.4e}",
+              f"tran {step * 1e-9:.4e} {stop * 1e-9:.6e} 0 {step * 1e-9:.4e}",
               "wrdata q.txt v(q)", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

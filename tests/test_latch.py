@@ -60,14 +60,31 @@ def test_clear_steers_at_the_second_level():
     assert cell.stage("slave").complement == "Q"
 
 
-def test_every_storage_node_carries_its_capacitor():
-    print("each latch stage has a capacitor on Y and on YN")
+def latch_stages():
+    """(cell, stage) of every latch stage of the latch and the flip-flop."""
     for name in ("pfscl_dlhq_1", "pfscl_dfrq_1"):
         cell = cells.build(name, SIZES)
         for stage in cell.stages:
-            if stage.kind not in stages.LATCHES:
-                continue
-            gates = {cell.device(stage.name, role).gate for role in ("cap_yn", "cap_y")}
-            assert gates == {stage.net("YN"), stage.output}
-            assert cell.device(stage.name, "keep_yn").gate == stage.output
-            assert cell.device(stage.name, "keep_y").gate == stage.net("YN")
+            if stage.kind in stages.LATCHES:
+                yield cell, stage
+
+
+def test_every_storage_node_carries_its_capacitor():
+    print("each latch stage has a capacitor on Y and on YN")
+    for cell, stage in latch_stages():
+        gates = {cell.device(stage.name, role).gate for role in ("cap_yn", "cap_y")}
+        assert gates == {stage.net("YN"), stage.output}
+        assert cell.device(stage.name, "keep_yn").gate == stage.output
+        assert cell.device(stage.name, "keep_y").gate == stage.net("YN")
+
+
+def test_every_tracking_pair_has_a_hold_switch_on_its_common_source():
+    print("each latch stage holds ST from Y while the clock that closes it is 1")
+    found = 0
+    for cell, stage in latch_stages():
+        hold = cell.device(stage.name, "hold")
+        assert (hold.drain, hold.source) == (stage.output, cell.device(stage.name, "open").drain)
+        assert hold.gate == cell.device(stage.name, "close").gate == stage.inputs[2]
+        assert (hold.w, hold.l) == stages.HOLD_UM
+        found += 1
+    assert found == 3

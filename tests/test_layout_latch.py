@@ -185,7 +185,7 @@ def test_flip_flop_refuses_a_strap_at_its_edge():
 
 def test_closed_side_kept_off_the_tail_strap(monkeypatch):
     print("a latch strip that starts on SS, left of the S columns, on the one S row")
-    order = ("SS_2", ("close", latch.TAIL, "cap_yn", "cap_y", "open", "input", "keep_yn", "keep_y", "centre"))
+    order = ("SS_2", ("close", latch.TAIL, "cap_yn", "cap_y", "open", "input", "keep_yn", "keep_y", "centre", "hold"))
     monkeypatch.setitem(latch.ORDERS, "latch", ("SS", order[1]))
     with pytest.raises(LayoutError, match="SS_2 lies among the S_2 columns"):
         layout.plan(dlhq())

@@ -27,11 +27,16 @@ def loads(stage, *drains):
             for role, drain in zip(("input_load", "output_load"), drains)]
 
 
+def clock_pair(stage, suffix):
+    return [SimpleNamespace(role=role, stage=stage, drain=f"{side}_{suffix}")
+            for role, side in (("open", "ST"), ("close", "SS"))]
+
+
 def latch():
     return SimpleNamespace(name="pfscl_dlhq_1", inputs=("D", "GATE"), outputs=("Q",), function={"Q": "IQ"},
                            ports=("D", "GATE", "Q", "VBN", "VDD", "VSS"),
                            devices=[tail("gate", "S_1"), tail("latch", "S_2"), *loads("gate", "GN", "GP"),
-                                    *loads("latch", "YN_2", "Q")],
+                                    *loads("latch", "YN_2", "Q"), *clock_pair("latch", 2)],
                            storage={"kind": "latch", "enable": "GATE", "data_in": "D"})
 
 
@@ -41,7 +46,8 @@ def flop():
                            devices=[*[tail(name, f"S_{index}") for index, name in
                                       enumerate(("clock", "reset", "master", "slave"), 1)],
                                     *loads("clock", "CN", "CP"), *loads("reset", "R", "RB_2"),
-                                    *loads("master", "MN", "M_3"), *loads("slave", "Q", "QN_4")],
+                                    *loads("master", "MN", "M_3"), *loads("slave", "Q", "QN_4"),
+                                    *clock_pair("master", 3), *clock_pair("slave", 4)],
                            storage={"kind": "ff", "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"})
 
 
@@ -126,10 +132,10 @@ def test_pulse_narrower_than_its_ramp_keeps_its_width_at_the_middle():
 # Settled start
 
 def moving_waves(cell, moves, ready_ns=10.0, swing=0.4):
-    """Made-up runs in which each held net ramps by its share of the swing over the ns before ready_ns."""
+    """Made-up runs in which each held net and common source ramps by its share of the swing over the ns before ready_ns."""
     time = numpy.linspace(0.0, ready_ns + 1.0, 1101)
     waves = {"time": time * 1e-9}
-    for net in sequential.held_nets(cell):
+    for net in sequential.rest_nets(cell):
         share = moves.get(net, 0.0)
         ramped = numpy.clip(time - (ready_ns - sequential.STILL_NS), 0.0, sequential.STILL_NS)
         waves[sequential.probe(cell, net).lower()] = 1.0 + share * swing * ramped / sequential.STILL_NS
@@ -153,7 +159,7 @@ def test_start_just_inside_and_just_past_the_still_limit(share, refused):
     waves = moving_waves(flop(), {"R": share})
     print(f"R moves by {share:.1%} of the swing in the last ns")
     if refused:
-        with pytest.raises(sequential.SequentialError, match=r"R still moves by .* mV .* before the measured edges"):
+        with pytest.raises(sequential.SequentialError, match=r"R still moves by .* mV in the 1 ns before 10 ns"):
             sequential.still(waves, flop(), sequential.held_nets(flop()), 10.0, 0.4)
     else:
         moved = sequential.still(waves, flop(), sequential.held_nets(flop()), 10.0, 0.4)
@@ -176,14 +182,23 @@ def test_still_on_a_run_without_a_net_or_without_samples_fails():
         sequential.still(moving_waves(flop(), {}), flop(), sequential.held_nets(flop()), 30.0, 0.4)
 
 
-def test_runner_refuses_a_run_that_has_not_settled():
+def bare_runner():
     runner = object.__new__(sequential.Runner)
     runner.cell, runner.levels = flop(), kit.Levels(1.08)
     runner.setting = SimpleNamespace(vdd=1.08)
     runner.nets = sequential.held_nets(flop())
-    runner.vectors = sequential.vectors(flop(), runner.nets)
+    runner.resting = sequential.rest_nets(flop())
+    runner.outputs = sequential.stage_outputs(flop())
+    runner.vectors = sequential.vectors(flop(), runner.resting)
+    runner.rests = {}
+    return runner
+
+
+def test_runner_refuses_a_run_that_has_not_settled():
+    runner = bare_runner()
     drive = sequential.Drive("clock", (("RESET_B", 0), ("CLK", 0), ("D", 1)), ("RESET_B",), "CLK", 1)
-    trial, _ = sequential.drive_trial(drive, sequential.Point(0.05, 0.001))
+    pins = {net: 1.0 for net in runner.outputs}
+    trial, _ = sequential.drive_trial(drive, sequential.Point(0.05, 0.001), pins=pins)
     runner.session = SimpleNamespace(transient=lambda *arguments: moving_waves(flop(), {"S_2": 0.08}, trial.ready, 0.36))
     with pytest.raises(sequential.SequentialError, match="S_2 still moves"):
         runner.run(trial, 0.02)
@@ -191,20 +206,78 @@ def test_runner_refuses_a_run_that_has_not_settled():
     assert set(runner.run(trial, 0.02)) >= {"time", "v(q)", "v(xdut.s_2)"}
 
 
-def test_measured_edges_begin_once_every_path_edge_has_had_its_spacing():
+# A run from rest judges the common sources of the clock pairs; the run of a path leaves them out
+def test_common_source_that_moves_is_refused_only_in_a_run_from_rest():
+    runner = bare_runner()
+    drive = sequential.Drive("clock", (("RESET_B", 0), ("CLK", 0), ("D", 1)), ("RESET_B",), "CLK", 1)
+    trial, _ = sequential.drive_trial(drive, sequential.Point(0.05, 0.001), pins={net: 1.0 for net in runner.outputs})
+    runner.session = SimpleNamespace(transient=lambda *arguments: moving_waves(flop(), {"ST_4": 0.08}, trial.ready, 0.36))
+    with pytest.raises(sequential.SequentialError, match="ST_4 still moves"):
+        runner.run(trial, 0.02)
+    path = sequential.path_trial(drive.start, drive.path)
+    runner.session = SimpleNamespace(transient=lambda *arguments: moving_waves(flop(), {"ST_4": 0.08}, path.ready, 0.36))
+    runner.run(path, 0.02)
+
+
+def test_rest_nets_add_the_common_sources_of_the_clock_pairs():
+    assert sequential.rest_nets(flop()) == sorted(sequential.held_nets(flop()) + ["SS_3", "SS_4", "ST_3", "ST_4"])
+    bare = SimpleNamespace(name="bare", inputs=("A",), outputs=("X",), devices=flop().devices[:2])
+    with pytest.raises(sequential.SequentialError, match="bare has no clock pair"):
+        sequential.rest_nets(bare)
+
+
+def test_rest_pins_every_stage_output_and_releases_it_before_the_measured_edges():
+    runner = bare_runner()
+    drive = sequential.Drive("clock", (("RESET_B", 0), ("CLK", 0), ("D", 1)), ("RESET_B",), "CLK", 1)
+    pins = {net: 0.7 + 0.01 * index for index, net in enumerate(runner.outputs)}
+    trial, _ = sequential.drive_trial(drive, sequential.Point(0.05, 0.001), pins=pins)
+    found = trial.rest_sources(runner.outputs)
+    weight = found[sequential.REST_WEIGHT]
+    assert numpy.interp(sequential.PIN_NS, *zip(*weight)) == 1.0
+    assert numpy.interp(sequential.PIN_NS + sequential.RELEASE_NS, *zip(*weight)) == 0.0
+    assert sequential.PIN_NS + sequential.RELEASE_NS + sequential.STILL_NS < trial.ready
+    assert [found[sequential.rest_source(index)][0][1] for index in range(len(runner.outputs))] == \
+        [pins[net] for net in runner.outputs]
+    # without pins every weight is 0, and a pin without its voltage is refused
+    plain = sequential.path_trial(drive.start, drive.path).rest_sources(runner.outputs)
+    assert all(value == 0.0 for corners in plain.values() for _, value in corners)
+    del pins["QN_4"]
+    with pytest.raises(sequential.SequentialError, match="no voltage to pin QN_4"):
+        sequential.drive_trial(drive, sequential.Point(0.05, 0.001), pins=pins)[0].rest_sources(runner.outputs)
+
+
+def test_rest_runs_each_path_once_and_keeps_where_it_left_the_stage_outputs():
+    runner = bare_runner()
+    stops = []
+
+    def run(trial, step):
+        stops.append(trial.stop)
+        return end_waves(flop(), {"Q": 0.0}, end_ns=trial.stop)
+
+    runner.run = run
+    start, path = (("RESET_B", 0), ("CLK", 0), ("D", 1)), ("RESET_B",)
+    found = runner.rest(start, path)
+    assert runner.rest(start, path) is found and len(stops) == 1
+    assert stops[0] == pytest.approx(sequential.LEAD_NS + sequential.PREAMBLE_NS)
+    assert found["Q"] == pytest.approx(LEVELS.vdd - LEVELS.swing) and found["MN"] == pytest.approx(LEVELS.vdd)
+
+
+def test_path_edges_have_their_spacing_and_measured_edges_start_from_where_the_path_left_the_inputs():
     constraints, pulses, arcs, _ = sequential.plan(flop())
     race = constraints[0].races["fall"]
     drive = arcs[0].drives["fall"][0]
-    for trial, path in [(sequential.race_trial(race, -1.0, (0.05, 3.2), -4.0)[0], race.path),
-                        (sequential.drive_trial(drive, sequential.Point(3.2, 0.02))[0], drive.path)]:
-        times = sorted(middle for pin in trial.edges for middle, _ in trial.edges[pin])
-        path_times = times[:len(path)]
-        assert path_times == pytest.approx([sequential.LEAD_NS + count * sequential.PREAMBLE_NS
-                                            for count in range(len(path))])
-        assert trial.ready == pytest.approx(path_times[-1] + sequential.PREAMBLE_NS)
-        measured = [(middle, slew) for pin in trial.edges for middle, slew in trial.edges[pin]
-                    if middle > path_times[-1]]
+    assert race.path == ("RESET_B", "CLK", "CLK") and drive.path == ("RESET_B", "CLK", "CLK", "D")
+    for start, path, trial in [(race.start, race.path, sequential.race_trial(race, -1.0, (0.05, 3.2), -4.0)[0]),
+                               (drive.start, drive.path, sequential.drive_trial(drive, sequential.Point(3.2, 0.02))[0])]:
+        alone = sequential.path_trial(start, path)
+        times = sorted(middle for pin in alone.edges for middle, _ in alone.edges[pin])
+        assert times == pytest.approx([sequential.LEAD_NS + count * sequential.PREAMBLE_NS for count in range(len(path))])
+        assert alone.stop == alone.ready == pytest.approx(times[-1] + sequential.PREAMBLE_NS)
+        assert trial.start == sequential.after(start, path) and trial.ready == sequential.REST_NS
+        measured = [(middle, slew) for pin in trial.edges for middle, slew in trial.edges[pin]]
         assert min(middle - sequential.ramp(slew) / 2 for middle, slew in measured) >= trial.ready - 1e-9
+    # RESET_B rises once, CLK twice and D once
+    assert sequential.after(drive.start, drive.path) == {"RESET_B": 1, "CLK": 0, "D": 0}
 
 
 # Resolved end of a race
@@ -287,6 +360,7 @@ def race_runner(monkeypatch, unresolved_runs, shares=None):
     runner = object.__new__(sequential.Runner)
     runner.cell, runner.levels = flop(), LEVELS
     stops = []
+    monkeypatch.setattr(runner, "rest", lambda start, path: {})
 
     def run(trial, step):
         stops.append(trial.stop)
@@ -543,8 +617,8 @@ def test_setup_time_against_a_sweep_of_the_data_edge(tmp_path):
     finally:
         runner.stop()
     print(f"setup of D rising against GATE falling: {found * 1e3:.1f} ps by bisection in {runner.session.runs} runs")
-    # the reference, both ends of the bracket and every step in the one ngspice process
-    assert runner.session.runs == 3 + sequential.BISECTION_STEPS
+    # the path, the reference, both ends of the bracket and every step in the one ngspice process
+    assert runner.session.runs == 4 + sequential.BISECTION_STEPS
 
     # the sweep: a far gap for the reference delay, then two gaps either side of the answer
     levels = kit.Levels(setting.vdd)
@@ -608,6 +682,7 @@ def test_drive_runs_longer_until_the_output_settles(monkeypatch):
     runner.cell = flop()
     runner.setting = type("Setting", (), {"vdd": 1.2})()
     stops = []
+    monkeypatch.setattr(runner, "rest", lambda start, path: {})
 
     def run(trial, step):
         stops.append(trial.stop)

@@ -27,14 +27,14 @@ module pfscl_dfrq_1 (
         else IQ <= D;
     // typ_1p20V_25C Liberty entries: delays at input slew 0.4 ns and load 0.005 pF, checks at slews of 0.4 ns
     specify
-        (posedge CLK => (Q +: D)) = (1.362, 1.686);
-        (negedge RESET_B => (Q +: 1'b0)) = (2.064, 2.064);
-        $width(posedge CLK, 1.206);
-        $width(negedge CLK, 1.074);
-        $setuphold(posedge CLK, posedge D, 0.186, 0.618);
-        $setuphold(posedge CLK, negedge D, 1.051, 0.136);
-        $recrem(posedge RESET_B, posedge CLK, 0.569, 0.730);
-        $width(negedge RESET_B, 1.461);
+        (posedge CLK => (Q +: D)) = (1.475, 1.887);
+        (negedge RESET_B => (Q +: 1'b0)) = (2.037, 2.037);
+        $width(posedge CLK, 1.494);
+        $width(negedge CLK, 1.317);
+        $setuphold(posedge CLK, posedge D, 0.346, 0.643);
+        $setuphold(posedge CLK, negedge D, 1.608, 0.198);
+        $recrem(posedge RESET_B, posedge CLK, -0.186, 0.854);
+        $width(negedge RESET_B, 1.472);
     endspecify
 endmodule
 `default_nettype wire

@@ -24,11 +24,11 @@ module pfscl_dlhq_1 (
         if (GATE) IQ <= D;
     // typ_1p20V_25C Liberty entries: delays at input slew 0.4 ns and load 0.005 pF, checks at slews of 0.4 ns
     specify
-        (D => Q) = (0.689, 0.647);
-        (posedge GATE => (Q +: D)) = (1.031, 1.337);
-        $setuphold(negedge GATE, posedge D, 0.458, 0.161);
-        $setuphold(negedge GATE, negedge D, 0.173, 0.285);
-        $width(posedge GATE, 1.029);
+        (D => Q) = (0.676, 0.634);
+        (posedge GATE => (Q +: D)) = (1.133, 1.296);
+        $setuphold(negedge GATE, posedge D, 0.322, 0.161);
+        $setuphold(negedge GATE, negedge D, 0.297, 0.322);
+        $width(posedge GATE, 0.985);
     endspecify
 endmodule
 `default_nettype wire

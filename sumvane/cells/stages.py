@@ -58,6 +58,13 @@ INPUT_COUNTS = {FUNDAMENTAL: 1, NOR2: 2, AO21: 3, LATCH: 3, LATCH_CLEAR_CLOSED: 
 # that a strike must remove from a storage node; see the latch design note.
 STORAGE_CAP_UM = (1.0, 1.0)
 
+# Hold switch of every latch, W and L in um, from Y to the tracking pair's common
+# source ST with its gate on the clock that closes the latch. Without it nothing
+# holds ST while the latch is closed with its input and YN at 0, and leakage pulls
+# ST down for hundreds of nanoseconds, which slows the next opening by up to 11%.
+# While the latch is open the switch is off, so it leaves the levels alone.
+HOLD_UM = (0.15, 0.5)
+
 
 def stack_width(sizes):
     """Width of each switch of a series pair, on the 5 nm grid."""
@@ -152,6 +159,10 @@ def latch(stage, sizes):
     elif stage.kind == LATCH_CLEAR_CLOSED:
         devices.append(device("M8", NMOS, y, clear, closed_side, "VSS", sizes.w_n, sizes.l_n,
                               role="clear_closed"))
+
+    # hold switch on the tracking pair's common source
+    width, length = HOLD_UM
+    devices.append(device("MH", NMOS, y, closes, open_side, "VSS", width, length, role="hold"))
 
     # storage-node capacitors on the tail node
     width, length = STORAGE_CAP_UM

@@ -24,13 +24,22 @@ QUICK_SLEW_NS = SLEWS_NS[0]
 LEAD_NS = 0.2
 PREAMBLE_NS = 6.0
 
-# A run counts only from a settled start: over the last STILL_NS before its first
-# measured edge, no stage output or tail node of the cell may move by more than
-# STILL_SHARE of the swing. The common sources of the clock pairs are left out,
-# because a clock switch that is off leaves them floating, and leakage moves them
-# for over 100 ns at slow_1p08V_125C.
+# A path counts only once it has settled: over its last STILL_NS no stage output
+# or tail node of the cell may move by more than STILL_SHARE of the swing.
 STILL_NS = 1.0
 STILL_SHARE = 0.05
+
+# Every measured run starts from the cell at rest in the state that its path left.
+# The run's operating point is solved with every stage output pinned through
+# PIN_SIEMENS to where the path left it, so that each other node, the common
+# sources of the clock pairs among them, takes its DC value. The pins hold until
+# PIN_NS and fade out over RELEASE_NS, and the measured edges begin at REST_NS,
+# once no stage output, tail node or common source has moved by more than
+# STILL_SHARE of the swing over the last STILL_NS.
+PIN_SIEMENS = 0.01
+PIN_NS = 0.5
+RELEASE_NS = 1.0
+REST_NS = 3.5
 
 # A gap fails where the output ends more than END_SHARE of the swing from its level,
 # where its delay is PUSH_OUT_SHARE longer than at the far gap, or where an output
@@ -300,13 +309,18 @@ def volts(corners, levels):
 
 @dataclass
 class Trial:
-    """Edges of every input: pin to [(50% time, slew)], when the run ends, and when its path has settled, all in ns."""
+    """Edges of every input: pin to [(50% time, slew)], when the run ends, and when its measured edges begin, in ns.
+
+    pins maps each stage output to the voltage that it is pinned to at the start;
+    a run without pins starts from the plain operating point.
+    """
 
     start: dict
     edges: dict
     stop: float
     load: float
     ready: float
+    pins: dict = None
 
     def sources(self, levels, pins):
         found = {}
@@ -314,6 +328,20 @@ class Trial:
             edges = [(middle, slew / 0.6) for middle, slew in sorted(self.edges.get(pin, []))]
             corners = volts(shares(self.start[pin], edges), levels)
             found[decks.source(pin)] = corners + [(max(self.stop, corners[-1][0]) + 1.0, corners[-1][1])]
+        return found
+
+    def rest_sources(self, nets):
+        """The pin voltages and the fading weight of the pins, as PWL corners by source."""
+        end = self.stop + 1.0
+        if not self.pins:
+            return {REST_WEIGHT: [(0.0, 0.0), (end, 0.0)],
+                    **{rest_source(index): [(0.0, 0.0), (end, 0.0)] for index, _ in enumerate(nets)}}
+        missing = [net for net in nets if net not in self.pins]
+        if missing:
+            raise SequentialError(f"no voltage to pin {', '.join(missing)} to at the start of the run")
+        found = {REST_WEIGHT: [(0.0, 1.0), (PIN_NS, 1.0), (PIN_NS + RELEASE_NS, 0.0), (end, 0.0)]}
+        for index, net in enumerate(nets):
+            found[rest_source(index)] = [(0.0, self.pins[net]), (end, self.pins[net])]
         return found
 
 
@@ -330,6 +358,20 @@ def preamble(start, path):
     return dict(start), edges, settled
 
 
+def path_trial(start, path):
+    """The run of a path alone, from its start at the operating point until it has settled."""
+    start, edges, settled = preamble(start, path)
+    return Trial(start, edges, settled, CONSTRAINT_LOAD_PF, settled)
+
+
+def after(start, path):
+    """Input levels once the path has run: each edge turns its pin over."""
+    levels = dict(start)
+    for pin in path:
+        levels[pin] = flip(levels[pin])
+    return levels
+
+
 def constant(load):
     return RESISTANCE_OHM * (load + OWN_CAPACITANCE_PF) * 1e-3
 
@@ -338,27 +380,28 @@ def run_step(slews):
     return min(min(ramp(slew) for slew in slews) / STEPS_PER_RAMP, STEP_NS)
 
 
-def race_trial(race, gap, slews, earliest, load=CONSTRAINT_LOAD_PF, post=POST_NS):
-    """The trial of a race at a gap; slews of the first and second edge. earliest is the least gap of the search.
+def race_trial(race, gap, slews, earliest, load=CONSTRAINT_LOAD_PF, post=POST_NS, pins=None):
+    """The trial of a race at a gap from rest after its path; slews of the first and second edge.
 
-    The run ends post ns after the later edge has ended.
+    earliest is the least gap of the search. The run ends post ns after the later edge has ended.
     """
-    start, edges, settled = preamble(race.start, race.path)
-    first = settled + max(ramp(slews[0]), ramp(slews[1])) / 2 + max(0.0, -earliest)
+    edges = {}
+    first = REST_NS + max(ramp(slews[0]), ramp(slews[1])) / 2 + max(0.0, -earliest)
     second = first + gap
     edges.setdefault(race.first, []).append((first, slews[0]))
     edges.setdefault(race.second, []).append((second, slews[1]))
     stop = max(first + ramp(slews[0]) / 2, second + ramp(slews[1]) / 2) + post
-    return Trial(start, edges, stop, load, settled), (first, second)
+    return Trial(after(race.start, race.path), edges, stop, load, REST_NS, pins), (first, second)
 
 
-def drive_trial(drive, point, stages=2, stretch=1):
-    start, edges, settled = preamble(drive.start, drive.path)
-    middle = settled + ramp(point.slew) / 2
-    edges.setdefault(drive.pin, []).append((middle, point.slew))
+def drive_trial(drive, point, stages=2, stretch=1, pins=None):
+    """The trial of one table point from rest after the drive's path; the 50% time of its edge."""
+    middle = REST_NS + ramp(point.slew) / 2
+    edges = {drive.pin: [(middle, point.slew)]}
     inner = RESISTANCE_OHM * INNER_CAPACITANCE_PF * 1e-3
     settle = SETTLE_CONSTANTS * constant(point.load) + (stages - 1) * STAGE_CONSTANTS * inner
-    return Trial(start, edges, middle + ramp(point.slew) / 2 + stretch * settle, point.load, settled), middle
+    return Trial(after(drive.start, drive.path), edges, middle + ramp(point.slew) / 2 + stretch * settle,
+                 point.load, REST_NS, pins), middle
 
 
 # Outcome of a race
@@ -451,6 +494,15 @@ def held_nets(cell):
     return nets
 
 
+def rest_nets(cell):
+    """Nets that stand still before a measured edge: stage outputs, tail nodes and the clock pairs' common sources."""
+    sources = {device.drain for device in getattr(cell, "devices", ())
+               if getattr(device, "role", "") in ("open", "close")}
+    if not sources:
+        raise SequentialError(f"{cell.name} has no clock pair, so the common sources that must rest cannot be found")
+    return sorted(set(held_nets(cell)) | sources)
+
+
 def stage_outputs(cell):
     """Nets of the cell that a load holds: the two outputs of every stage."""
     nets = sorted({device.drain for device in getattr(cell, "devices", ())
@@ -495,9 +547,8 @@ def still(waves, cell, nets, ready_ns, swing):
     net, largest = worst(moved)
     if largest > STILL_SHARE * swing:
         raise SequentialError(f"{cell.name}: {net} still moves by {largest * 1e3:.1f} mV in the {STILL_NS:g} ns "
-                              f"before the measured edges at {ready_ns:g} ns, more than {STILL_SHARE:.0%} of the "
-                              f"{swing * 1e3:.0f} mV swing, so the cell has not settled {PREAMBLE_NS:g} ns after "
-                              "its path")
+                              f"before {ready_ns:g} ns, more than {STILL_SHARE:.0%} of the {swing * 1e3:.0f} mV "
+                              "swing, so the cell has not settled there")
     return moved
 
 
@@ -526,13 +577,35 @@ def vectors(cell, nets=()):
             *[f"i({decks.source(pin)})" for pin in cell.inputs], "i(VDD)", *inner]
 
 
+REST_WEIGHT = "VREST"
+
+
+def rest_source(index):
+    return f"VREST_{index}"
+
+
+def node(cell, net):
+    """The node of a net of the cell under test, as a deck names it."""
+    return net if net in cell.inputs or net in cell.outputs else f"{decks.DUT.lower()}.{net}"
+
+
 def deck(cell, setting):
-    """A cell with a PWL source on every input and a load on every output, the sources altered run by run."""
+    """A cell with a PWL source on every input, a load on every output and a pin on every stage output.
+
+    The sources are altered run by run. Each pin draws the weight of VREST times
+    PIN_SIEMENS times the distance of its net from its own source, so that it does
+    nothing while VREST is 0.
+    """
     lines = decks.head(f"{cell.name}: sequential runs at {setting.corner.name}", setting)
     lines.append(decks.instance(cell))
     level = setting.levels.high_zero
     lines += [f"{decks.source(pin)} {pin} 0 PWL(0 {level:.6g} 1e-6 {level:.6g})" for pin in cell.inputs]
     lines += [f"{decks.load(pin)} {pin} 0 {CONSTRAINT_LOAD_PF * 1e-12:.6g}" for pin in cell.outputs]
+    lines.append(f"{REST_WEIGHT} rest_weight 0 PWL(0 0 1e-6 0)")
+    for index, net in enumerate(stage_outputs(cell)):
+        name = node(cell, net)
+        lines.append(f"{rest_source(index)} rest_{index} 0 PWL(0 0 1e-6 0)")
+        lines.append(f"BREST_{index} {name} 0 I=v(rest_weight)*{PIN_SIEMENS:g}*(v({name})-v(rest_{index}))")
     # Source stepping alone finds the operating point, since gmin stepping fails on
     # pfscl_bias and takes about 1.5 s of every run; both reach the same solution.
     lines += [".options gminsteps=0", ".end", ""]
@@ -546,20 +619,33 @@ class Runner:
         self.cell, self.setting = cell, setting
         self.levels = setting.levels
         self.nets = held_nets(cell)
-        self.vectors = vectors(cell, self.nets)
+        self.resting = rest_nets(cell)
+        self.outputs = stage_outputs(cell)
+        self.vectors = vectors(cell, self.resting)
         self.session = Session(deck(cell, setting), folder, name)
+        self.rests = {}
 
     def run(self, trial, step):
+        """A run that starts from rest where the trial has pins, and from its path's end otherwise."""
         loads = {decks.load(pin): trial.load for pin in self.cell.outputs}
-        waves = self.session.transient(trial.sources(self.levels, self.cell.inputs), loads, step, trial.stop,
-                                       self.vectors)
-        still(waves, self.cell, self.nets, trial.ready, self.setting.vdd / 3)
+        sources = {**trial.sources(self.levels, self.cell.inputs), **trial.rest_sources(self.outputs)}
+        waves = self.session.transient(sources, loads, step, trial.stop, self.vectors)
+        still(waves, self.cell, self.resting if trial.pins else self.nets, trial.ready, self.setting.vdd / 3)
         return waves
+
+    def rest(self, start, path):
+        """Where the path leaves every stage output, from one run of the path, kept for the session."""
+        key = (tuple(start), tuple(path))
+        if key not in self.rests:
+            waves = self.run(path_trial(start, path), run_step((QUICK_SLEW_NS,)))
+            self.rests[key] = {net: float(vector(waves, self.cell, net)[-1]) for net in self.outputs}
+        return self.rests[key]
 
     def race(self, race, gap, slews, earliest):
         """The outcome of a race at a gap, from the first run at which the cell has resolved."""
+        pins = self.rest(race.start, race.path)
         for stretch in POST_STRETCHES:
-            trial, times = race_trial(race, gap, slews, earliest, post=stretch * POST_NS)
+            trial, times = race_trial(race, gap, slews, earliest, post=stretch * POST_NS, pins=pins)
             waves = self.run(trial, run_step(slews))
             settled = resolved(waves, self.cell, self.levels)
             if settled:
@@ -585,9 +671,10 @@ class Runner:
     def drive(self, drive, point, stages=2):
         """Delay, slew and energy of one table point, run again twice and four times as long where the output still moves."""
         output = self.cell.outputs[0]
+        pins = self.rest(drive.start, drive.path)
 
         def once(stretch):
-            trial, middle = drive_trial(drive, point, stages, stretch)
+            trial, middle = drive_trial(drive, point, stages, stretch, pins)
             waves = self.run(trial, run_step((point.slew, QUICK_SLEW_NS)))
             run = cut(waves, drive.pin, self.cell, middle - ramp(point.slew) / 2 - 0.01)
             return measure.edge(run, output, self.setting.vdd, point.load, run.time[0] * 1e9, self.setting.vdd / 3)
@@ -607,7 +694,8 @@ class Runner:
         if (edge == "rise") != (level == 0):
             raise SequentialError(f"{pin} cannot {edge} from {level}")
         point = Point(SLEWS_NS[0], LOADS_PF[0])
-        trial, middle = drive_trial(Drive(f"{pin}_{edge}", start, (), pin, 0), point, stages=2)
+        trial, middle = drive_trial(Drive(f"{pin}_{edge}", start, (), pin, 0), point, stages=2,
+                                    pins=self.rest(start, ()))
         waves = self.run(trial, run_step((point.slew,)))
         run = cut(waves, pin, self.cell, middle - ramp(point.slew) / 2 - 0.01)
         return measure.input_capacitance(run, run.time[0] * 1e9)

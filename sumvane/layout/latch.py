@@ -16,11 +16,11 @@ from .template import LayoutError
 # strap; every net but S and SS is wired on Metal2 from Metal1 stubs.
 TAIL = "tail"
 ORDERS = {
-    LATCH: ("ST", ("open", TAIL, "cap_yn", "cap_y", "close", "keep_yn", "input", "centre", "keep_y")),
-    LATCH_CLEAR_CLOSED: ("ST", ("open", TAIL, "cap_yn", "cap_y", "close", "keep_yn", "input", "centre", "keep_y",
-                                "clear_closed")),
-    LATCH_CLEAR: ("ST", ("open", TAIL, "cap_yn", "cap_y", "close", "keep_yn", "input", "centre", "keep_y",
-                         "clear_closed", "clear_open")),
+    LATCH: ("Y", ("hold", "open", TAIL, "cap_yn", "cap_y", "close", "keep_yn", "input", "centre", "keep_y")),
+    LATCH_CLEAR_CLOSED: ("Y", ("hold", "open", TAIL, "cap_yn", "cap_y", "close", "keep_yn", "input", "centre",
+                               "keep_y", "clear_closed")),
+    LATCH_CLEAR: ("Y", ("hold", "open", TAIL, "cap_yn", "cap_y", "close", "keep_yn", "input", "centre", "keep_y",
+                        "clear_closed", "clear_open")),
 }
 
 # Storage-node spacing of the project's hardening rule H4
@@ -132,7 +132,7 @@ class LatchLayout:
         self.closed_side = self.roles["close"].drain
         self.yn = self.roles["input"].drain
         self.out = self.roles["centre"].drain
-        self.nets = strip_nets(self.roles, stage.net(start), self.order)
+        self.nets = strip_nets(self.roles, stage.output if start == "Y" else stage.net(start), self.order)
         self.notes = {}
 
     # place columns
@@ -222,12 +222,12 @@ class LatchLayout:
         return column.net not in (self.s, self.closed_side, "VSS")
 
     def column_needs(self):
-        """The least width of each column: stubs apart from the gate stubs beside them, and H4."""
+        """The least width of each column: stubs apart from the Via1 landings of the gate stubs beside them, and H4."""
         needs = []
         for index, column in enumerate(self.columns):
             need = 0
             if self.stubbed(column):
-                overhang = max([0] + [(STUB - gate.length) // 2 for gate in (column.left, column.right)
+                overhang = max([0] + [(LOW_VIA - gate.length) // 2 for gate in (column.left, column.right)
                                       if gate is not None and gate in self.stub_gates])
                 need = LOW_VIA + 2 * (template.METAL1_SPACE + overhang)
             # a column between a YN and a Y column keeps the two storage nodes apart
