@@ -39,8 +39,9 @@ its gate on the clock that closes the latch. While the latch is closed with its 
 at 0, no other switch on ST has its gate at 1, and finding 25 of the design review showed that
 leakage through the clock switch that is off then pulls ST down for hundreds of nanoseconds, so
 that the next opening takes up to 11% longer than one soon after the last edge. The hold switch
-keeps ST about a threshold below its gate while the latch is closed. While the latch is open its
-gate is at 0 and it is all but off, so it leaves the levels of Y alone. The storage pair's common
+keeps ST about a threshold below its gate while the latch is closed, and a cell clocked 6 ns after
+its last edge is then at most 1.5% quicker than one clocked after 2 us (Characterisation, Races).
+While the latch is open its gate is at 0 and it is all but off, so it leaves the levels of Y alone. The storage pair's common
 source SS needs no such switch, because one of its two gates, Y or YN, is always at 1.
 
 Every clock input is single-ended, as every PFSCL signal is. The cell makes the complement of GATE
