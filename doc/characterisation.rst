@@ -194,7 +194,7 @@ Each ngspice process serves one cell, one corner and one family (an arc's output
 
 Two settings differ from the combinational runs. The deck sets ``.options gminsteps=0``, because gmin stepping fails on pfscl_bias and costs about 1.5 s of every run, and source stepping reaches the same operating point (VBN within 5 uV). The step limit is the smaller of a quarter of the quickest ramp and 20 ps, which moved clock-to-Q of pfscl_dfrq_1 by 0.1% at most against the limits of the combinational cells, at half the cost.
 
-In the views step of the commit that starts every run from rest, on 8 workers and the extracted netlists, both sequential cells at both corners took 3435 transient runs and 56 min of process time: 476 s (621 runs) for pfscl_dlhq_1 and 1157 s (999 runs) for pfscl_dfrq_1 at typ_1p20V_25C, and 442 s (650 runs) and 1295 s (1165 runs) at slow_1p08V_125C. The constraint and pulse-width searches take 85% of it. A measured run no longer holds its path, which each process runs once, so the runs are shorter than when every run began with its path.
+In the views step of the commit that starts every run from rest, on 8 workers and the extracted netlists, both sequential cells at both corners took 3435 transient runs and 56 min of process time: 476 s (621 runs) for pfscl_dlhq_1 and 1157 s (999 runs) for pfscl_dfrq_1 at typ_1p20V_25C, and 442 s (650 runs) and 1295 s (1165 runs) at slow_1p08V_125C. The constraint and pulse-width searches take 85% of it. A measured run does not hold its path, which each process runs once, and its measured edges begin 3.5 ns after its start, or later where the bracket of a race needs it.
 
 The pin capacitance of each input comes from a rise and a fall at the quickest slew and least load, from rest in a state set at the operating point (the latch open, the flip-flop out of reset with CLK at 0, or, for RESET_B, cleared).
 

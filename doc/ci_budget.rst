@@ -38,6 +38,36 @@ The run below was made on commit dc4c805 ("Margin bench judges pfscl_xor2_1 too 
 
 Of the characterisation, pfscl_xor2_1 takes most: it has eight run families of 25 points against the buffer's two, on a netlist about twice as large, and two stages in series lengthen its runs. The same step at commit d18d44a, with the slew index ending at 1.5 ns and eight ngspice processes on the two cores (the worker count then followed the machine's cores, not the process's), took 843.6 s, and that whole run 38 min 58 s. The spec check grew from 788 s in that run to 1084 s, the margin bench's eight sweeps of pfscl_xor2_1 at each corner. The Liberty file of fast_1p32V_m40C would add half again to the characterisation and is not built (``lib:fast_corner`` in the pending list).
 
+The same measurement at commit e917a3e ("Latch guide: how much quicker a latch stage is when clocked soon after its last edge"), with every core cell built, printed "ci: started 2026-12-21T21:45:03Z on 2 cores" and "ci: finished 2026-12-21T22:38:21Z", and sign-off ended with SIGNOFF OPEN. Nothing but file edits ran on the other six cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What it runs
+     - 2 cores
+   * - install
+     - pip install of the package into build/venv
+     - 6.1 s
+   * - tests
+     - 578 unit tests
+     - 4 min 58 s
+   * - views
+     - every view of the five core cells
+     - 35 min 34 s
+   * - of it, characterisation
+     - every core cell at typ_1p20V_25C and slow_1p08V_125C, on 2 workers
+     - 34 min 49 s
+   * - stages
+     - the two-buffer test cell, as above
+     - 8.4 s
+   * - sign-off
+     - ``signoff run signoff/core.toml``, verdict SIGNOFF OPEN; spec check 666 s, arcs 325 s, logic 250 s, the ten planted faults 81 s, drc 48 s, abutment 39 s
+     - 12 min 28 s
+   * - whole CI
+     - from "ci: started" to "ci: finished"
+     - 53 min 18 s
+
 The previous run was made on commit 6804d54 ("Bias note, review table (finding 22) and README with the drawn loop ..."), in a fresh clone with an empty HOME, on 2026-12-20, pinned to 2 cores with ``taskset -c 0,1``. It printed "ci: started 2026-12-20T17:10:29Z on 2 cores" and "ci: finished 2026-12-20T17:39:18Z", and sign-off ended with SIGNOFF OPEN. Times are the wall-clock ``real`` figures that ``make check`` prints for each step, and the checks' own times from the sign-off log. Nothing else ran on the two cores.
 
 .. list-table::
@@ -108,7 +138,7 @@ pfscl_dlhq_1 and pfscl_dfrq_1 add two Magic runs (2.4 s and 2.6 s), two extracti
      - arcs 290 s, logic 164 s, spec 454 s (with the margin_latch bench), the nine planted faults 319 s
      - about 21 min
 
-The process time of the sequential cells on the extracted netlists is about 1.7 times that on the schematics (168 against 98 min), and 6 ns between the path edges raised it to 189 min, so their characterisation alone is expected to take about 95 minutes on 2 cores, more than the whole CI budget. Judging each race once the cell has resolved raised the sequential cells' process time from 5.4 to 6.7 times that of pfscl_buf_1 and pfscl_xor2_1 in the same run, whose points did not change, and starting every run from rest, with each path run once per process, lowered it to 4.8 times. On the machine of the 189 min run they would therefore take about 170 min, about 85 minutes on 2 cores. These estimates were not measured on 2 cores. The core stage therefore does not fit in 60 minutes on 2 cores with the latch and the flip-flop, and this stands in the pending list (``ci:budget_core``) with these figures until the constraint searches are made cheaper, for example by narrower brackets taken from the neighbouring table entry, or by moving the constraint tables out of CI and re-simulating fixed points there.
+The process time of the sequential cells on the extracted netlists is about 1.7 times that on the schematics (168 against 98 min), and 6 ns between the path edges raised it to 189 min, so their characterisation alone is expected to take about 95 minutes on 2 cores, more than the whole CI budget. Judging each race once the cell has resolved raised the sequential cells' process time from 5.4 to 6.7 times that of pfscl_buf_1 and pfscl_xor2_1 in the same run, whose points did not change, and starting every run from rest, with each path run once per process, lowered it to 4.8 times. On 2 cores the characterisation of every core cell then took 34 min 49 s (Measured figures, the run at commit e917a3e), and the whole of CI 53 min 18 s. That leaves 6 min 42 s for the critical-charge step and the routed block, which the library plan budgets at 8 minutes each, so the core stage will not fit in 60 minutes on 2 cores once they come. This stands in the pending list (``ci:budget_core``) until the constraint searches are made cheaper, for example by narrower brackets taken from the neighbouring table entry, or by moving the constraint tables out of CI and re-simulating fixed points there.
 
 Steps not built yet
 -------------------
@@ -123,10 +153,10 @@ The figures above cover the core cells, but not the critical-charge step or the 
      - State
    * - layout and extraction of the five core cells
      - 3 min
-     - pfscl_bias, pfscl_buf_1 and pfscl_xor2_1: three Magic runs of under 10 s together, and one extraction for the loop and three for the characteriser
+     - five Magic runs, one extraction for the loop and five for the characteriser, within the 45 s that the views step takes besides the characterisation (commit e917a3e)
    * - characterisation of the core cells at two corners, about 3,000 points in about 40 processes
      - 12 min
-     - 12 min 48 s for pfscl_buf_1 and pfscl_xor2_1 alone (511 points in 21 processes, commit dc4c805), over its line before the latch and the flip-flop come
+     - 34 min 49 s for every core cell (commit e917a3e), far over its line
    * - critical charge of the core and kit cells at the typical corner, about 1,100 strikes of at most 8 steps
      - 8 min
      - not built
@@ -135,9 +165,9 @@ The figures above cover the core cells, but not the critical-charge step or the 
      - not built
    * - sign-off of the core with its faults
      - 20 min
-     - 18 min 30 s without the latch, the flip-flop or the specification's two faults, of which the spec check takes 1084 s, and the project's seven planted faults 24 s (commit dc4c805)
+     - 12 min 28 s with every core cell and the ten planted faults, the specification's two among them, of which the spec check takes 666 s and the planted faults 81 s (commit e917a3e)
 
-The library plan's lines for the core stage add up to 58 minutes, with a tests line of 4 minutes, which the tests miss at 7 min 44 s, a views line of 3 minutes, which the views step meets at about 1 min 14 s without the characterisation, a characterisation line of 12 minutes, which two of the four logic cells already pass at 12 min 48 s, and a sign-off line of 20 minutes. The stages step (23.4 s) has no line of its own. The steps that are not built yet are budgeted but not measured, so the core stage's fit within 60 minutes on 2 cores is still open (``ci:budget_core`` in the pending list) until each of them is measured the same way.
+The library plan's lines for the core stage add up to 58 minutes, with a tests line of 4 minutes, which the tests miss at 4 min 58 s, a views line of 3 minutes, which the views step meets at about 45 s without the characterisation, a characterisation line of 12 minutes, which the four logic cells pass at 34 min 49 s, and a sign-off line of 20 minutes, which sign-off meets at 12 min 28 s (commit e917a3e). The stages step (8.4 s) has no line of its own. The steps that are not built yet are budgeted but not measured, so the core stage's fit within 60 minutes on 2 cores is still open (``ci:budget_core`` in the pending list) until each of them is measured the same way.
 
 Full library
 ------------
