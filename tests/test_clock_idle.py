@@ -11,7 +11,7 @@ from sumvane import cells, extract, kit, spice
 from sumvane.characterise import decks, liberty, sequential
 from sumvane.characterise.run import workers_default
 from sumvane.design import sizes as committed_sizes
-from test_flop_settled import BenchError, agrees, corners, last_crossing, point, read_run, write_deck
+from test_flop_settled import BenchError, agrees, corners, point, read_run, switched, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -79,13 +79,7 @@ def figures(time, q, begin, length, levels, what):
     before = time <= begin
     if not before.any():
         raise BenchError(f"{what}: the run holds no samples before the clock's edge")
-    first, final = numpy.interp(begin, time, q), q[-1]
-    if abs(final - first) < 0.5 * levels.swing:
-        raise BenchError(f"{what}: Q moves by {abs(final - first) * 1e3:.0f} mV, so it did not switch")
-    arrival = last_crossing(time, q, first + 0.5 * (final - first), f"{what}: Q")
-    low = last_crossing(time, q, first + 0.2 * (final - first), f"{what}: Q")
-    high = last_crossing(time, q, first + 0.8 * (final - first), f"{what}: Q")
-    return arrival - (begin + length / 2), abs(high - low)
+    return switched(time, q, begin, length, levels.swing, what)
 
 
 def simulate(case, idle, step, setting, cell, folder):

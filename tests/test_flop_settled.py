@@ -163,15 +163,22 @@ def figures(case, time, q, levels):
         raise BenchError(f"{case.name}: Q moves by {numpy.ptp(q[before]) * 1e3:.2f} mV before the measured edge")
     if numpy.ptp(q[after]) > QUIET_V:
         raise BenchError(f"{case.name}: Q moves by {numpy.ptp(q[after]) * 1e3:.2f} mV at the end of the run")
-    first, final = numpy.interp(begin, time, q), q[-1]
+    first = numpy.interp(begin, time, q)
     swing = levels.vdd / 3
     if abs(first - (levels.vdd if case.target == 0 else levels.vdd - swing)) > 0.3 * swing:
         raise BenchError(f"{case.name}: Q stands at {first:.3f} V before the edge, not at its old level")
+    return switched(time, q, begin, length, swing, case.name)
+
+
+def switched(time, q, begin, length, swing, what):
+    """Delay from the middle of the edge's ramp to Q's last middle crossing, and Q's 20% to 80% transition, in ns,
+    after checking that Q moved by half the swing."""
+    first, final = numpy.interp(begin, time, q), q[-1]
     if abs(final - first) < 0.5 * swing:
-        raise BenchError(f"{case.name}: Q moves by {abs(final - first) * 1e3:.0f} mV, so it did not switch")
-    arrival = last_crossing(time, q, first + 0.5 * (final - first), f"{case.name}: Q")
-    low = last_crossing(time, q, first + 0.2 * (final - first), f"{case.name}: Q")
-    high = last_crossing(time, q, first + 0.8 * (final - first), f"{case.name}: Q")
+        raise BenchError(f"{what}: Q moves by {abs(final - first) * 1e3:.0f} mV, so it did not switch")
+    arrival = last_crossing(time, q, first + 0.5 * (final - first), f"{what}: Q")
+    low = last_crossing(time, q, first + 0.2 * (final - first), f"{what}: Q")
+    high = last_crossing(time, q, first + 0.8 * (final - first), f"{what}: Q")
     return arrival - (begin + length / 2), abs(high - low)
 
 

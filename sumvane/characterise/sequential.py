@@ -333,6 +333,7 @@ class Trial:
     def rest_sources(self, nets):
         """The pin voltages and the fading weight of the pins, as PWL corners by source."""
         end = self.stop + 1.0
+        # zero the pins of a plain run, because each alter stays in the session
         if not self.pins:
             return {REST_WEIGHT: [(0.0, 0.0), (end, 0.0)],
                     **{rest_source(index): [(0.0, 0.0), (end, 0.0)] for index, _ in enumerate(nets)}}
@@ -513,11 +514,14 @@ def stage_outputs(cell):
     return nets
 
 
+def node(cell, net):
+    """The node of a net in the deck: a port by its name, an inner net inside the cell under test."""
+    return net if net in cell.inputs or net in cell.outputs else f"{decks.DUT.lower()}.{net}"
+
+
 def probe(cell, net):
-    """The vector of a net: a port by its name, an inner net inside the cell under test."""
-    if net in cell.inputs or net in cell.outputs:
-        return f"v({net})"
-    return f"v({decks.DUT.lower()}.{net})"
+    """The vector of a net."""
+    return f"v({node(cell, net)})"
 
 
 def movement(waves, cell, nets, ready_ns):
@@ -582,11 +586,6 @@ REST_WEIGHT = "VREST"
 
 def rest_source(index):
     return f"VREST_{index}"
-
-
-def node(cell, net):
-    """The node of a net of the cell under test, as a deck names it."""
-    return net if net in cell.inputs or net in cell.outputs else f"{decks.DUT.lower()}.{net}"
 
 
 def deck(cell, setting):
