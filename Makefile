@@ -10,7 +10,7 @@ ifneq ($(wildcard $(VENV)/bin/python),)
 PYTHON := $(VENV)/bin/python
 endif
 
-.PHONY: library install design size views commit-views layout stages test signoff pending check clean latch-node
+.PHONY: library install design size views commit-views layout stages test signoff pending check clean latch-node path-sta
 
 # main job: install the package and build every cell
 library: install
@@ -79,3 +79,11 @@ latch-node:
 	    benches/latch_node.sp > build/latch_node/deck.sp; \
 	  echo -n "$$variant: "; (cd build/latch_node && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1 | grep -E "^node"); \
 	done; done
+
+# delay of a path of seven cells in ngspice on the extracted cells and in OpenSTA on the
+# Liberty files, for the characterisation guide (Measurement); outside CI
+path-sta:
+	$(PYTHON) -m sumvane design
+	$(PYTHON) -m sumvane schematic
+	$(PYTHON) -m sumvane layout
+	time $(PYTHON) benches/path_sta.py

@@ -167,7 +167,7 @@ The two faults of the specification are planted in the topologies, and each buil
 | sumvane/loop.py, sumvane/extract.py | loop gain of pfscl_bias, and the extraction of a drawn cell by `signoff extract` |
 | sumvane/characterise/ | the characteriser: arcs from the function (logic.py), table indices and run lengths (tables.py), decks (decks.py), measurement (measure.py), jobs and workers (run.py), the Liberty writer and reader (liberty.py, library.py) |
 | sumvane/verilog.py, sumvane/views.py, sumvane/cli.py | Verilog models with specify delays from the Liberty file, generated views, the command line |
-| benches/ | sign-off benches (margin.sp, margin_latch.sp, levels.sp, bias.sp), the bias bench's figure script and its generated loads, and the latch's storage-node capacitance deck (latch_node.sp, make latch-node) |
+| benches/ | sign-off benches (margin.sp, margin_latch.sp, levels.sp, bias.sp), the bias bench's figure script and its generated loads, the latch's storage-node capacitance deck (latch_node.sp, make latch-node), and the script that times a path of seven cells in ngspice and OpenSTA (path_sta.py, make path-sta) |
 | cells/ | schematics, written from the topology |
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | sign-off configurations (core.toml, and two_buffers.toml for the test cell), limits and the pending list |
