@@ -35,6 +35,8 @@ Measurement
 
 An input edge is a straight ramp between the two drive levels, the highest 0 (VDD - 0.85 VDD/3) and the lowest 1 (VDD - 0.05 VDD/3). The Liberty thresholds are shares of a pin's own swing. For an input that is its drive levels, and for an output it is the output's start and end voltage in the same run, because a PFSCL output never reaches 20% or 50% of VDD.
 
+An output and the input that it drives are therefore timed at different voltages, and a PFSCL edge ends more slowly than a ramp, so delays do not add exactly along a path. On a path of seven cells, pfscl_buf_1 and pfscl_xor2_1 in turn with B at 0, 1 and 1 and 5 fF at its end, OpenSTA on the Liberty files gives 10.1% to 10.3% more delay than ngspice on the extracted cells for a rising input and 17.6% to 18.1% more for a falling one, at typ_1p20V_25C and slow_1p08V_125C with input slews of 0.05 and 0.4 ns (make path-sta at commit 2a37afe, outside CI; half the time step moved no ngspice delay by more than 0.4 ps). STA can therefore overstate a path, which can hide a hold violation, so keep a hold margin of at least 18.1% of a data path's delay in STA.
+
 .. list-table::
    :header-rows: 1
 

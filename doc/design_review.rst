@@ -190,6 +190,10 @@ Findings in the Liberty files
      - After 100 ns or more with the clock at 0, clock-to-Q was up to 11% longer than the tables, because leakage pulled the tracking pair's common source down.
      - A hold switch on that node, and every run from rest.
      - tests/test_clock_idle.py
+   * - 26
+     - Delays do not add along a path: OpenSTA gave up to 18.1% more than ngspice on seven pfscl_buf_1 and pfscl_xor2_1 cells, which can hide hold violations.
+     - Hold margin stated in the characterisation guide, Measurement.
+     - make path-sta, outside CI
 
 Cases of the second review
 --------------------------
