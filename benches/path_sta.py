@@ -39,12 +39,10 @@ GATE = "pfscl_xor2_1"
 # (cell, level of B) in order from the input; B is None for the buffer
 PATH = ((BUFFER, None), (GATE, 0), (BUFFER, None), (GATE, 1), (BUFFER, None), (GATE, 1), (BUFFER, None))
 
-# Tails on VBN: one per stage, pfscl_xor2_1 has two; the fixture's stacks make up the 32
-TAILS = {BUFFER: 1, GATE: 2}
-SEGMENT_TAILS = 32
-
-# Stages in series from A to the end, for the run's length
+# Stages in series in each cell, for the run's length. Each stage has one tail on VBN,
+# and the fixture's stacks make up the 32 tails of the segment.
 STAGES = {BUFFER: 1, GATE: 2}
+SEGMENT_TAILS = 32
 
 ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$", re.M)
 
@@ -177,7 +175,7 @@ def span(results, edge):
 
 def stacks():
     """Tails that the fixture's stacks add so that VBN serves a whole segment."""
-    return SEGMENT_TAILS - sum(TAILS[cell] for cell, _ in PATH)
+    return SEGMENT_TAILS - sum(STAGES[cell] for cell, _ in PATH)
 
 
 def main():

@@ -22,8 +22,8 @@ Endpoint: X (output port)
 """
 
 
-def result(share_sta, edge="rise", corner="typ_1p20V_25C"):
-    return path_sta.Result(corner, 0.05, edge, 3.0, 3.0, share_sta)
+def result(sta_ns, edge="rise", corner="typ_1p20V_25C"):
+    return path_sta.Result(corner, 0.05, edge, 3.0, 3.0, sta_ns)
 
 
 def test_arrival_reads_the_one_path():
@@ -81,6 +81,7 @@ def test_deck_holds_the_path_and_b_at_the_drive_levels(monkeypatch):
     setting = decks.segment(decks.setting("typ_1p20V_25C", "buf.spice", "bias.spice"), path_sta.stacks())
     text = path_sta.deck(setting, "xor.spice", "rise", 0.05, 0.01, 40.0)
     assert len(re.findall(r"^X\d ", text, re.M)) == 7
+    assert [re.search(rf"^X{index} N\d (B\d) ", text, re.M).group(1) for index in (2, 4, 6)] == ["B0", "B1", "B1"]
     assert re.search(r"^XFSTACKS VBN VDDF 0 sumvane_stacks count=22$", text, re.M)
     levels = setting.levels
     assert f"VB0 B0 0 {levels.high_zero:.6g}" in text
